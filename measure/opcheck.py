@@ -10,12 +10,14 @@ CURRENT_TOLERANCE = 0.01
 NAMES = ("vout", "vref", "ss", "ipass", "iout", "iload", "ibias")
 
 
-def check_op(path, label):
+def check_op(path, label, ramp=False):
     """Print the operating point in path and raise unless it is the regulating state.
 
     ngspice falls back to a short transient from rest when the operating
     point fails, and that state can pass a guard on vout alone, so the
-    soft-start node and the current balance are checked as well.
+    soft-start node and the current balance are checked as well. A ramp
+    state, with VREF lowered, is held to twice its own vref instead of the
+    nominal output.
     """
     op = read_values(path, NAMES)
     vout, vref, ss = op["vout"], op["vref"], op["ss"]
@@ -26,8 +28,9 @@ def check_op(path, label):
 
     # Test each condition of the regulating state
     faults = []
-    low = VOUT_NOMINAL * (1 - VOUT_TOLERANCE)
-    high = VOUT_NOMINAL * (1 + VOUT_TOLERANCE)
+    target = 2 * vref if ramp else VOUT_NOMINAL
+    low = target * (1 - VOUT_TOLERANCE)
+    high = target * (1 + VOUT_TOLERANCE)
     if not low <= vout <= high:
         faults.append(f"vout {vout:.5f} V lies outside {low:.3f} to {high:.3f} V")
     if ss - vref < SS_ABOVE_VREF:

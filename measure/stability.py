@@ -14,6 +14,7 @@ COLUMNS = ("v(fb_div)", "v(fb)", "i(vtian)")
 SUFFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
 TAG_FILES = (re.compile(r"tian_(.+)_v\.txt"), re.compile(r"tian_(.+)_i\.txt"),
              re.compile(r"op_(.+)\.txt"))
+RAMP_KINDS = ("res", "cur")
 
 
 def load_current(tag):
@@ -23,8 +24,16 @@ def load_current(tag):
     return float(match.group(1)) * SUFFIXES[match.group(2)]
 
 
-def find_tags(folder):
-    """Return the load tags in folder, lightest load first, each with all three files."""
+def ramp_state(tag):
+    """Return the load kind and the target VOUT in volts of a ramp tag such as res_0450."""
+    match = re.fullmatch(r"(res|cur)_(\d{4})", tag)
+    if not match:
+        raise MeasureError(f"tag {tag} does not name a ramp state (such as res_0450 or cur_1150)")
+    return RAMP_KINDS.index(match.group(1)), int(match.group(2)) / 1000
+
+
+def find_tags(folder, order=load_current):
+    """Return the tags in folder, sorted by order, each with all three files."""
     folder = Path(folder)
     if not folder.is_dir():
         raise MeasureError(f"{folder} is not a folder")
@@ -40,7 +49,7 @@ def find_tags(folder):
                    if name not in names]
         if missing:
             raise MeasureError(f"load {tag} lacks {', '.join(missing)} in {folder}")
-    return sorted(tags, key=load_current)
+    return sorted(tags, key=order)
 
 
 def loop_gain(run_v, run_i, label="probe"):
@@ -85,7 +94,7 @@ def loop_gain(run_v, run_i, label="probe"):
     return frequency, gain
 
 
-def margin(frequency, gain, label="probe"):
+def margin(frequency, gain, label="probe", inner_pole=False):
     """Return crossover frequency and phase margin in degrees.
 
     fc is the first frequency at which |T| falls through 1, interpolated
@@ -102,7 +111,14 @@ def margin(frequency, gain, label="probe"):
     if magnitude_db[0] <= 0:
         raise MeasureError(f"{label}: |T| is {magnitude_db[0]:.1f} dB at "
                            f"{eng(frequency[0], 'Hz')}, so it never falls through 1")
-    if abs(phase[0]) >= 90:
+    if inner_pole and abs(phase[0]) >= 90:
+        # Start the phase at -180 deg. A loop with one right-half-plane pole of its own then
+        # rises toward -90 deg and keeps its margin, while a reversed probe falls below -180 deg
+        # and gives a negative one.
+        phase = phase - 360.0 * np.round((phase[0] + 180.0) / 360.0)
+        say(f"{label}: T is negative at {eng(frequency[0], 'Hz')}, taken as a loop with an "
+            "open-loop pole in the right half-plane")
+    elif abs(phase[0]) >= 90:
         raise MeasureError(f"{label}: T has a phase of {phase[0]:.1f} deg at "
                            f"{eng(frequency[0], 'Hz')}, which is not negative feedback "
                            "(probe sign or loop sign)")
@@ -121,32 +137,35 @@ def margin(frequency, gain, label="probe"):
     return crossover, 180.0 + phase_at_crossover
 
 
-def measure_load(folder, tag):
-    check_op(folder / f"op_{tag}.txt", tag)
+def measure_load(folder, tag, ramp=False):
+    check_op(folder / f"op_{tag}.txt", tag, ramp)
     run_v = read_table(folder / f"tian_{tag}_v.txt", "frequency", COLUMNS)
     run_i = read_table(folder / f"tian_{tag}_i.txt", "frequency", COLUMNS)
     frequency, gain = loop_gain(run_v, run_i, f"load {tag}")
-    crossover, phase_margin = margin(frequency, gain, f"load {tag}")
+    crossover, phase_margin = margin(frequency, gain, f"load {tag}", inner_pole=ramp)
     say(f"load {tag}: T {20 * np.log10(abs(gain[0])):.1f} dB at {eng(frequency[0], 'Hz')}, "
         f"crossover {eng(crossover, 'Hz')}, phase margin {phase_margin:.2f} deg")
     return crossover, phase_margin
 
 
 def main(argv):
-    folder = Path(folder_argument(argv, "python3 -m measure.stability FOLDER"))
-    tags = find_tags(folder)
-    say(f"stability: loads {', '.join(tags)} in {folder}")
+    ramp = len(argv) == 2 and argv[0] == "ramp"
+    folder = Path(folder_argument(argv[1:] if ramp else argv,
+                                  "python3 -m measure.stability [ramp] FOLDER"))
+    tags = find_tags(folder, ramp_state if ramp else load_current)
+    say(f"stability: {'ramp states' if ramp else 'loads'} {', '.join(tags)} in {folder}")
 
-    # Check the count against the deck's own, since a load that wrote nothing leaves no trace
-    expected = read_values(folder / "loads.txt", ["loads"])["loads"]
+    # Check the count against the deck's own, since a state that wrote nothing leaves no trace
+    count_file, count_name = ("states.txt", "states") if ramp else ("loads.txt", "loads")
+    expected = read_values(folder / count_file, [count_name])[count_name]
     if expected != len(tags):
-        raise MeasureError(f"the deck ran {expected:g} loads and {len(tags)} have files")
+        raise MeasureError(f"the deck ran {expected:g} {count_name} and {len(tags)} have files")
 
-    # Measure each load, keeping on after a failed one
+    # Measure each state, keeping on after a failed one
     failed = []
     for tag in tags:
         try:
-            crossover, phase_margin = measure_load(folder, tag)
+            crossover, phase_margin = measure_load(folder, tag, ramp)
         except MeasureError as error:
             say(f"load {tag}: no figure, {error}")
             failed.append(tag)
@@ -154,7 +173,7 @@ def main(argv):
         emit("pm_deg", phase_margin)
         emit("fc_hz", crossover)
     if failed:
-        raise MeasureError(f"no phase margin for load {', '.join(failed)}")
+        raise MeasureError(f"no phase margin for {', '.join(failed)}")
     return 0
 
 

@@ -14,6 +14,7 @@ from measure.wavefile import MeasureError, read_table, read_values, real_column
 MICRO = 1e-6
 FINAL_WINDOW = 2e-6
 SETTLE_BAND = 0.02
+RAMP_FRACTION = 0.98
 BIAS_FRACTION = 0.9
 ENABLE_SWING = 1.0
 GROUND_NODES = ("0", "gnd")
@@ -131,6 +132,29 @@ def step_deviation(time, signal, edge, stop, sign):
     return 1e3 * float(excursion[k]), float(times[k])
 
 
+def largest_fall_mv(time, signal, start, stop):
+    """Largest fall of the signal below its running maximum over [start, stop], in mV.
+
+    Returns the fall and the time at which it is deepest. A signal that
+    never falls gives 0.
+    """
+    start, stop = check_span(time, start, stop, "the fall window")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([value_at(time, signal, start)], signal[inside],
+                             [value_at(time, signal, stop)]))
+    fall = np.maximum.accumulate(values) - values
+    k = int(np.argmax(fall))
+    return 1e3 * float(fall[k]), float(times[k])
+
+
+def ramp_fall_mv(time, signal, edge, final):
+    """Largest fall from edge until the signal first reaches RAMP_FRACTION of final, in mV."""
+    reach = time_to_fraction(time, signal, edge, RAMP_FRACTION, final)
+    fall, at = largest_fall_mv(time, signal, edge, edge + reach)
+    return fall, at, reach
+
+
 def undershoot_mv(time, signal, edge, stop):
     return step_deviation(time, signal, edge, stop, -1)
 
@@ -189,6 +213,9 @@ def startup(folder):
     settle = settling_time(time, vout, edge, final, hold=FINAL_WINDOW)
     say(f"startup: EN edge at {eng(edge, 's')}, vout settles to {final:.5f} V "
         f"{eng(settle, 's')} after it")
+    fall, fall_at, reach = ramp_fall_mv(time, vout, edge, final)
+    say(f"startup: vout reaches {RAMP_FRACTION:.0%} of final {eng(reach, 's')} after EN, "
+        f"largest fall before that {fall:.3f} mV at {eng(fall_at, 's')}")
 
     # Find the largest gate-source voltage over the flattened deck
     nodes_path = folder / "startup_nodes.raw"
@@ -200,6 +227,7 @@ def startup(folder):
 
     emit("vout_final", final)
     emit("settle_us", settle / MICRO)
+    emit("ramp_fall_mv", fall)
     emit("vgs_max_v", vgs)
 
 

@@ -16,16 +16,16 @@ xmss nref ss tail vin sg13_hv_pmos w=80u l=1u ng=8 ; copy of xmref, so ss takes 
 xmfb nfb fb tail vin sg13_hv_pmos w=80u l=1u ng=8 ; matches xmref
 
 * NMOS loads
-xmload1 nref nref vss vss sg13_hv_nmos w=1.5u l=4u ; strong inversion, gm and noise well below the pair's
-xmload2 nfb nfb vss vss sg13_hv_nmos w=1.5u l=4u ; matches xmload1
+xmload1 nref nref vss vss sg13_hv_nmos w=12u l=3u ; low VGS keeps the pair saturated with FB at 50 mV, gm still a third of the pair's
+xmload2 nfb nfb vss vss sg13_hv_nmos w=12u l=3u ; matches xmload1
 
 * 1:4 outputs
-xmout1 nmir nref vss vss sg13_hv_nmos w=6u l=4u ; four times xmload1
-xmout2 gate nfb vss vss sg13_hv_nmos w=6u l=4u ; four times xmload2
+xmout1 nmir nref vss vss sg13_hv_nmos w=48u l=3u ; four times xmload1
+xmout2 gate nfb vss vss sg13_hv_nmos w=48u l=3u ; four times xmload2
 
 * PMOS mirror to the gate
-xmmir1 nmir nmir vin vin sg13_hv_pmos w=20u l=1u ng=2 ; W/L 20, saturated with 0.4 V at light load, fast and hot
-xmmir2 gate nmir vin vin sg13_hv_pmos w=20u l=1u ng=2 ; matches xmmir1
+xmmir1 nmir nmir vin vin sg13_hv_pmos w=80u l=2u ng=8 ; VSG near the pass device's at light load, which trims the systematic offset
+xmmir2 gate nmir vin vin sg13_hv_pmos w=80u l=2u ng=8 ; matches xmmir1
 
 * gate pull-up while run_h is low
 xmoff gate run_h vin vin sg13_hv_pmos w=2u l=0.5u ; holds the gate at VIN against the OTA outputs

@@ -7,7 +7,7 @@ xbias vin en_h en_l pbias ok vss ldo_bias
 xsoftstart vin pbias run_l ss vss ldo_softstart
 xota vin pbias run_h vref ss fb gate vss ldo_ota
 xpass vin gate vout ldo_pass
-xcomp vin gate vout vss ldo_comp
+xcomp vin pbias gate vout vss ldo_comp
 xdivider vout fb_div vss ldo_divider
 
 * wire loads, estimates
