@@ -30,11 +30,4 @@ xmmir2 gate nmir vin vin sg13_hv_pmos w=20u l=1u ng=2 ; matches xmmir1
 * gate pull-up while run_h is low
 xmoff gate run_h vin vin sg13_hv_pmos w=2u l=0.5u ; holds the gate at VIN against the OTA outputs
 
-* wire loads, estimates
-cwtail tail vss 30f
-cwnref nref vss 15f
-cwnfb nfb vss 15f
-cwnmir nmir vss 15f
-cwnlim nlim vss 5f
-
 .ends ldo_ota

@@ -1,0 +1,60 @@
+loudless-rail error amplifier gain into the pass gate, 2 mA
+.include spice/ldo_bias.spice
+.include spice/ldo_pass.spice
+
+* supply, reference, soft-start level, enables
+vsupply vin_src 0 {vdd}
+rsupply vin_src vin 0.2
+vrefsrc vref_src 0 0.6
+rref vref_src vref 1k
+cref vref 0 5p
+vsssrc ss_src 0 1.5
+rss ss_src ss 10k
+vrunsrc run_src 0 {vdd}
+rrun run_src run_h 1k
+venh en_h 0 {vdd}
+venl en_l 0 0
+
+* bias block and amplifier
+xbias vin en_h en_l pbias ok 0 ldo_bias
+xota vin pbias run_h vref ss fb gate 0 ldo_ota
+
+* load on gate: pass device and Cc, both to an output held at AC by chold
+xpass vin gate vpass ldo_pass
+voutmeas vpass vout 0
+cc gate vout 15p
+iload vout 0 2m
+chold vout 0 1
+
+* DC loop through half of vout and lservo, closed only below about 1 mHz
+* The drive reaches fb through cdrive, so the sweep sees the amplifier open.
+ehalf half 0 vout 0 0.5
+lservo half fb 1e6
+cdrive drive fb 1
+vdrive drive 0 dc 0 ac 1
+
+* starting guesses for the operating point
+.nodeset v(vout)=1.2 v(fb)=0.6 v(half)=0.6 v(gate)={vdd-0.8} v(pbias)={vdd-1.0}
++ v(xbias.nbias)=0.7 v(xbias.det)={vdd-0.1} v(xbias.pdet)={vdd-0.85} v(xbias.okb)=0
++ v(xbias.kick)=0.02 v(xpass.n1)={vdd-0.25} v(xpass.n2)={vdd-0.6}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+op
+let vout = v(vout)
+let vref = v(vref)
+let ss = v(ss)
+let ipass = @n.xpass.xmpass.nsg13_hv_pmos[ids]
+let iout = i(voutmeas)
+let iload = @iload[dc]
+let ibias = @n.xbias.xmbias.nsg13_hv_pmos[ids]
+let vgate = v(gate)
+let vin = v(vin)
+print vout vref ss ipass iout iload ibias > op_ota.txt
+print vgate vin
+ac dec 40 1 1g
+wrdata ota_gain.txt v(gate) v(fb)
+.endc
+.end

@@ -1,0 +1,366 @@
+# ldo_ota layout
+
+import os
+
+import pya
+
+GDS = "build/gds/ldo_ota.gds"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "Metal3": (30, 0),
+}
+
+# Wire widths and the pitch of gate straps
+STRAP = 0.5
+CHANNEL_STRAP = 0.4
+CHANNEL_PITCH = 0.8
+TRUNK = 0.5
+GRID = 0.005
+
+# Column pitch of the kit's MOS PCells is L + COLUMN, and the active area runs
+# EDGE beyond the outer fingers in all; both are read from the PCells' output.
+COLUMN = 0.38
+EDGE = 0.30
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("ldo_ota")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+variants = {}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
+    top.shapes(index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        cell = layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"no {name} in SG13_dev; set KLAYOUT_PATH to the kit's klayout folder")
+        variants[key] = cell
+    return variants[key]
+
+
+def via(x, y, bottom="Metal1", upper="Metal2"):
+    cell = pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=1, vn_rows=1)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
+
+
+def label(name, layer, x1, y1, x2, y2):
+    rect(layer + ".pin", x1, y1, x2, y2)
+    centre = pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)
+    for purpose in (".pin", ".text"):
+        top.shapes(index[layer + purpose]).insert(pya.DText(name, centre))
+
+
+class Unit:
+    """One PCell transistor with its gate contact bar, placed so that its
+    active area spans x0 to x0 + width and y0 to y0 + height.
+
+    side "up" puts the gate bar above the active area, "down" below it,
+    and "turned" below it with the columns mirrored left to right.
+    """
+
+    def __init__(self, kind, w, l, ng, x0, y0, side):
+        x0, y0 = snap(x0), snap(y0)
+        self.l, self.ng = l, ng
+        self.height = w / ng
+        self.width = ng * (l + COLUMN) + EDGE
+        if side == "up":
+            self.trans = pya.DTrans(0, False, x0, y0)
+        elif side == "down":
+            self.trans = pya.DTrans(0, True, x0, y0 + self.height)
+        else:
+            self.trans = pya.DTrans(2, False, x0 + self.width, y0 + self.height)
+        self.x0, self.y0, self.side = x0, y0, side
+        cell = pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
+        top.insert(pya.DCellInstArray(cell.cell_index(), self.trans))
+        self.gate_bar()
+
+    def local(self, layer, x1, y1, x2, y2):
+        box = pya.DBox(x1, y1, x2, y2).transformed(self.trans)
+        rect(layer, box.left, box.bottom, box.right, box.top)
+        return box
+
+    def column(self, k):
+        return self.trans * pya.DPoint(EDGE / 2 + k * (self.l + COLUMN), 0)
+
+    def gate_bar(self):
+        # Join the finger ends in poly and contact them on Metal1
+        h = self.height
+        left = EDGE + 0.04
+        right = left + (self.ng - 1) * (self.l + COLUMN) + self.l
+        self.local("GatPoly", left, h + 0.10, right, h + 0.45)
+        count = max(1, int((right - left - 0.14 + 0.18) / 0.34))
+        start = (left + right) / 2 - (count - 1) * 0.17
+        for k in range(count):
+            x = start + k * 0.34
+            self.local("Cont", x - 0.08, h + 0.22, x + 0.08, h + 0.38)
+        self.bar_span = (start - 0.13, start + (count - 1) * 0.34 + 0.13)
+        self.bar = self.local("Metal1", self.bar_span[0], h + 0.20, self.bar_span[1], h + 0.40)
+
+    def gate_to(self, strap_y, fraction):
+        """Run a Metal1 riser from the gate bar to a strap, at a fraction of the bar's length."""
+        x = self.bar_span[0] + 0.1 + fraction * (self.bar_span[1] - self.bar_span[0] - 0.2)
+        x = snap((self.trans * pya.DPoint(x, 0)).x)
+        edge = self.bar.bottom if self.side == "up" else self.bar.top
+        rect("Metal1", x - 0.1, edge, x + 0.1, strap_y + (0.1 if strap_y > edge else -0.1))
+        via(x, strap_y)
+        return x
+
+    def column_to(self, k, strap_y):
+        """Connect column k to a strap that runs over the active area."""
+        via(self.column(k).x, strap_y)
+
+    def column_out(self, k, y):
+        """Extend column k in Metal1 beyond the active area to y."""
+        x = self.column(k).x
+        edge = self.y0 if y < self.y0 else self.y0 + self.height
+        rect("Metal1", x - 0.08, edge, x + 0.08, y)
+        return x
+
+    def tie(self):
+        """Short the columns to the gate bar, for a dummy."""
+        h = self.height
+        last = EDGE / 2 + self.ng * (self.l + COLUMN)
+        self.local("Metal1", 0.07, h, last + 0.08, h + 0.40)
+
+
+def row(kinds, x0, y0, side, gap):
+    """Place a row of units from x0 to the right."""
+    units = []
+    x = x0
+    for kind, w, l, ng in kinds:
+        unit = Unit(kind, w, l, ng, x, y0, side)
+        units.append(unit)
+        x += unit.width + gap
+    return units
+
+
+def strap(layer, x1, x2, y, width):
+    rect(layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def trunk(x, y1, y2, stops):
+    rect("Metal3", x - TRUNK / 2, y1 - 0.2, x + TRUNK / 2, y2 + 0.2)
+    for y in stops:
+        via(x, y, "Metal2", "Metal3")
+
+
+# Device sizes
+PAIR = ("pmosHV", 20, 1, 2)
+MIRROR = ("pmosHV", 10, 1, 1)
+SOURCE = ("pmosHV", 10, 2, 1)
+REPLICA = ("pmosHV", 8, 0.5, 1)
+OFF = ("pmosHV", 2, 0.5, 1)
+LOAD = ("nmosHV", 1.5, 4, 1)
+
+# Rows, bottom to top, each gap sized for the gate bars and straps it holds
+Y_PTAP_LOW = 0.0
+Y_N0 = 2.0
+Y_N1 = 7.9
+Y_PTAP_HIGH = 10.4
+Y_M = 15.5
+Y_A = 26.3
+Y_B = 39.9
+X_ROW = 2.0
+
+# Mirror and tail row
+# The tail sources sit symmetric about xmtail, and the replica units between them.
+mirror_units = row([MIRROR] * 6, X_ROW, Y_M, "down", 0.5)
+tail_x = mirror_units[-1].x0 + mirror_units[-1].width + 0.6
+tail_units = row([SOURCE, SOURCE, REPLICA, SOURCE, REPLICA, SOURCE, SOURCE], tail_x, Y_M, "down", 0.5)
+off_x = tail_units[-1].x0 + tail_units[-1].width + 0.6
+off_unit = Unit(*OFF, off_x, Y_M, "down")
+x_right = off_unit.x0 + off_unit.width
+row_width = x_right - X_ROW
+
+# Input pair, spread over the same width
+pair_gap = (row_width - 8 * (PAIR[3] * (PAIR[2] + COLUMN) + EDGE)) / 7
+pair_a = row([PAIR] * 8, X_ROW, Y_A, "up", pair_gap)
+pair_b = row([PAIR] * 8, X_ROW, Y_B, "down", pair_gap)
+
+# NMOS loads and outputs, centred under the rows
+load_width = 7 * (LOAD[2] + COLUMN + EDGE) + 6 * 0.32
+x_load = snap(X_ROW + (row_width - load_width) / 2)
+loads_0 = row([LOAD] * 7, x_load, Y_N0, "up", 0.32)
+loads_1 = row([LOAD] * 7, x_load, Y_N1, "turned", 0.32)
+
+# Wells, implants and thick oxide
+x_tap_left = X_ROW - 2.0
+x_tap_right = x_right + 1.0
+pair_height = PAIR[1] / PAIR[3]
+y_well_top = Y_B + pair_height + 0.45
+rect("NWell", x_tap_left - 0.7, Y_M - 1.3, x_tap_right + 1.7, y_well_top + 0.8)
+for units in (mirror_units + tail_units + [off_unit], pair_a, pair_b):
+    y0 = min(u.y0 for u in units)
+    y1 = max(u.y0 + u.height for u in units)
+    rect("pSD", units[0].x0 - 0.3, y0 - 0.6, units[-1].x0 + units[-1].width + 0.3, y1 + 0.6)
+rect("ThickGateOx", x_tap_left - 1.2, Y_PTAP_LOW - 0.8, x_tap_right + 2.2, y_well_top + 1.3)
+
+# Well ties at both ends of the PMOS rows
+tap_length = Y_B + pair_height - Y_M
+for x in (x_tap_left, x_tap_right):
+    cell = pcell("ntap1", w="1u", l=f"{tap_length:g}u")
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, Y_M)))
+
+# Substrate ties above and below the NMOS rows
+x_ptap = x_load - 1.0
+ptap_width = load_width + 2.0
+for y in (Y_PTAP_LOW, Y_PTAP_HIGH):
+    cell = pcell("ptap1", w=f"{ptap_width:g}u", l="1u")
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x_ptap, y)))
+for x in (x_ptap - 0.6, x_ptap + ptap_width - 0.5):
+    rect("Metal1", x, Y_PTAP_LOW + 0.1, x + 1.1, Y_PTAP_HIGH + 0.9)
+
+# Straps over the mirror and tail row
+s_vin, s_gate, s_nmir, s_tail, s_nlim = (Y_M + d for d in (0.6, 1.6, 3.5, 5.5, 7.0))
+strap("Metal2", x_tap_left, x_tap_right + 1.0, s_vin, STRAP)
+for y in (s_gate, s_nmir, s_tail, s_nlim):
+    strap("Metal2", X_ROW, x_right, y, STRAP)
+for x in (x_tap_left + 0.5, x_tap_right + 0.5):
+    via(x, s_vin)
+
+# Gate straps under the mirror and tail row
+bar_low = Y_M - 0.45
+c_nmir, c_pbias, c_gate, c_run = (bar_low - 0.5 - k * CHANNEL_PITCH for k in range(4))
+for y in (c_nmir, c_gate):
+    strap("Metal2", X_ROW, x_right, y, CHANNEL_STRAP)
+strap("Metal2", x_tap_left - 1.0, x_right, c_pbias, CHANNEL_STRAP)
+strap("Metal2", x_tap_left - 1.0, x_right, c_run, CHANNEL_STRAP)
+strap("Metal2", X_ROW, x_tap_right + 2.0, c_gate, CHANNEL_STRAP)
+
+# Mirror: dummy, xmmir1, xmmir2, xmmir2, xmmir1, dummy
+for unit, drain in zip(mirror_units, (None, s_nmir, s_gate, s_gate, s_nmir, None)):
+    if drain is None:
+        unit.tie()
+        unit.column_to(0, s_vin)
+        unit.column_to(1, s_vin)
+        continue
+    unit.column_to(0, s_vin)
+    unit.column_to(1, drain)
+    unit.gate_to(c_nmir, 0.5)
+
+# Tail: dummy, xmlim, xmr2, xmtail, xmr2, xmlim, dummy
+roles = ("dummy", "lim", "replica", "tail", "replica", "lim", "dummy")
+for unit, role in zip(tail_units, roles):
+    if role == "dummy":
+        unit.tie()
+        unit.column_to(0, s_vin)
+        unit.column_to(1, s_vin)
+    elif role == "lim":
+        unit.column_to(0, s_vin)
+        unit.column_to(1, s_nlim)
+        unit.gate_to(c_pbias, 0.5)
+    elif role == "tail":
+        unit.column_to(0, s_vin)
+        unit.column_to(1, s_tail)
+        unit.gate_to(c_pbias, 0.5)
+    else:
+        unit.column_to(0, s_nlim)
+        unit.column_to(1, s_tail)
+        unit.gate_to(c_gate, 0.5)
+
+# Gate pull-up
+off_unit.column_to(0, s_vin)
+off_unit.column_to(1, s_gate)
+off_unit.gate_to(c_run, 0.5)
+
+# Input pair straps, each row over its own units
+pair_straps = {}
+for units, y0 in ((pair_a, Y_A), (pair_b, Y_B)):
+    ys = {"tail": y0 + 1.5, "nref": y0 + 5.0, "nfb": y0 + 8.5}
+    for y in ys.values():
+        strap("Metal2", X_ROW, x_right, y, STRAP)
+    pair_straps[y0] = ys
+
+# Gate straps between the pair rows
+bar_high = Y_A + pair_height + 0.45
+g_ref, g_ss, g_fb = (bar_high + 0.5 + k * CHANNEL_PITCH for k in range(3))
+for y in (g_ref, g_ss, g_fb):
+    strap("Metal2", x_tap_left - 1.0, x_right, y, CHANNEL_STRAP)
+
+# Input pair in common centroid: row A is dummy, ref, ss, fb, fb, ss, ref, dummy,
+# and row B swaps ref and fb
+gates = {"ref": g_ref, "ss": g_ss, "fb": g_fb}
+drains = {"ref": "nref", "ss": "nref", "fb": "nfb"}
+for units, y0, order, fraction in ((pair_a, Y_A, ("ref", "ss", "fb"), 0.0),
+                                   (pair_b, Y_B, ("fb", "ss", "ref"), 1.0)):
+    names = ("dummy",) + order + order[::-1] + ("dummy",)
+    ys = pair_straps[y0]
+    for unit, name in zip(units, names):
+        if name == "dummy":
+            unit.tie()
+            continue
+        unit.column_to(0, ys["tail"])
+        unit.column_to(2, ys["tail"])
+        unit.column_to(1, ys[drains[name]])
+        unit.gate_to(gates[name], fraction)
+
+    # Bridge the end dummies to the well ties
+    for unit, x_tap in ((units[0], x_tap_left + 0.5), (units[-1], x_tap_right + 0.5)):
+        rect("Metal1", x_tap, y0, unit.column(0 if x_tap < unit.x0 else 2).x, y0 + pair_height)
+
+# NMOS straps between the two rows
+n_bar = Y_N0 + LOAD[1] + 0.40
+n_nref, n_nfb, n_nmir, n_gate = (n_bar + 0.5 + k * CHANNEL_PITCH for k in range(4))
+for y in (n_nref, n_nfb, n_nmir, n_gate):
+    strap("Metal2", x_load, x_load + load_width, y, CHANNEL_STRAP)
+
+# NMOS rows: the outputs interdigitated 1:4 about the loads
+# Row 0 is dummy, out1, out2, load1, out2, out1, dummy, and row 1 swaps the pairs.
+nmos = {"out1": ("nmir", "nref"), "out2": ("gate", "nfb"),
+        "load1": ("nref", "nref"), "load2": ("nfb", "nfb")}
+n_straps = {"nref": n_nref, "nfb": n_nfb, "nmir": n_nmir, "gate": n_gate}
+for units, names, vss_y in (
+        (loads_0, ("dummy", "out1", "out2", "load1", "out2", "out1", "dummy"), Y_PTAP_LOW + 0.5),
+        (loads_1, ("dummy", "out2", "out1", "load2", "out1", "out2", "dummy"), Y_PTAP_HIGH + 0.5)):
+    for unit, name in zip(units, names):
+        unit.column_out(0, vss_y)
+        if name == "dummy":
+            unit.tie()
+            continue
+        drain, gate = nmos[name]
+        y = n_straps[drain]
+        x = unit.column_out(1, y + (0.1 if y > unit.y0 else -0.1))
+        via(x, y)
+        unit.gate_to(n_straps[gate], 0.15)
+
+# Vertical trunks
+x_mid = snap(X_ROW + row_width / 2)
+trunk(x_mid - 6.0, n_nref, pair_straps[Y_B]["nref"],
+      (n_nref, pair_straps[Y_A]["nref"], pair_straps[Y_B]["nref"]))
+trunk(x_mid - 3.0, n_nfb, pair_straps[Y_B]["nfb"],
+      (n_nfb, pair_straps[Y_A]["nfb"], pair_straps[Y_B]["nfb"]))
+trunk(x_mid, s_tail, pair_straps[Y_B]["tail"],
+      (s_tail, pair_straps[Y_A]["tail"], pair_straps[Y_B]["tail"]))
+trunk(x_mid + 3.0, n_nmir, s_nmir, (n_nmir, c_nmir, s_nmir))
+trunk(x_mid + 6.0, n_gate, s_gate, (n_gate, c_gate, s_gate))
+
+# Ports
+x_edge = x_tap_left - 1.0
+for name, y in (("pbias", c_pbias), ("run_h", c_run), ("ref", g_ref), ("ss", g_ss), ("fb", g_fb)):
+    label(name, "Metal2", x_edge, y - 0.2, x_edge + 0.4, y + 0.2)
+label("gate", "Metal2", x_tap_right + 1.6, c_gate - 0.2, x_tap_right + 2.0, c_gate + 0.2)
+label("vin", "Metal1", x_tap_left + 0.1, Y_B, x_tap_left + 0.9, Y_B + 1.0)
+label("vss", "Metal1", x_ptap + 0.1, Y_PTAP_LOW + 0.1, x_ptap + 1.0, Y_PTAP_LOW + 0.9)
+
+# Write the layout
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+options = pya.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(GDS, options)
+box = top.dbbox()
+print(f"ldo_ota: {box.width():.2f} um x {box.height():.2f} um written to {GDS}")
