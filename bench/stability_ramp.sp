@@ -39,9 +39,6 @@ cload vload 0 200p
 set wr_singlescale
 set wr_vecnames
 
-* lengthen ngspice's transient fallback so that a failed operating point lands after start-up
-optran 1 1 1 100n 60u 0
-
 * Step VREF so that VOUT runs from 0.1 to 1.15 V, as the soft-start ramp takes it
 let states = 0
 foreach load 1 2
@@ -58,6 +55,9 @@ foreach load 1 2
     end
     alterparam vset = $&vset
     reset
+
+    * lengthen the transient fallback, after each reset, so that a failed operating point lands after start-up
+    optran 1 1 1 100n 60u 0
     op
     let vout = v(vout)
     let vref = v(vref)

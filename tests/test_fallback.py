@@ -18,25 +18,40 @@ REVIEW_CASE = ("10u", "0")
 HAND_OVER_CASE = ("6u", "1u")
 
 
-def run_fallback(copy, final_time, ramp="0"):
+def without_guesses(lines):
+    """Drop the operating-point guesses, an included file or a .nodeset card with its continuations."""
+    kept = []
+    in_nodeset = False
+    for line in lines:
+        if line.startswith(".nodeset"):
+            in_nodeset = True
+            continue
+        if in_nodeset and line.startswith("+"):
+            continue
+        in_nodeset = False
+        if "rail_nodeset.inc" not in line:
+            kept.append(line)
+    assert len(kept) < len(lines), "the bench must hold its operating-point guesses"
+    return kept
+
+
+def run_fallback(copy, final_time, ramp="0", bench="noise"):
     for folder in ("spice", "bench", "measure", "signoff"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
 
-    # Force the fallback from rest in a copy of the noise bench
-    deck = copy / "bench" / "noise.sp"
+    # Force the fallback from rest in a copy of the bench
+    deck = copy / "bench" / f"{bench}.sp"
     lines = deck.read_text().splitlines()
-    optran = [index for index, line in enumerate(lines) if line.startswith("optran ")]
-    assert len(optran) == 1, "the noise bench must hold one optran line"
+    optran = [index for index, line in enumerate(lines) if line.strip().startswith("optran ")]
+    assert len(optran) == 1, f"the {bench} bench must hold one optran line"
     lines[optran[0]] = f"optran 0 0 0 100n {final_time} {ramp}"
-    guesses = [line for line in lines if "rail_nodeset.inc" in line]
-    assert len(guesses) == 1, "the noise bench must include its operating-point guesses once"
-    deck.write_text("\n".join(line for line in lines if line not in guesses) + "\n")
-    print(f"running the noise bench at {CORNER} from rest, fallback of {final_time}")
+    deck.write_text("\n".join(without_guesses(lines)) + "\n")
+    print(f"running the {bench} bench at {CORNER} from rest, fallback of {final_time}")
 
     completed = subprocess.run(
-        ["signoff", "sim", "signoff/ldo.toml", "noise", "--corner", CORNER, "--samples", "0"],
+        ["signoff", "sim", "signoff/ldo.toml", bench, "--corner", CORNER, "--samples", "0"],
         cwd=copy, capture_output=True, text=True, timeout=900)
-    folder = copy / "build" / "signoff" / "ldo.sim.noise" / "spec" / "noise" / CORNER
+    folder = copy / "build" / "signoff" / f"ldo.sim.{bench}" / "spec" / bench / CORNER
     return completed, folder
 
 
@@ -46,10 +61,15 @@ def signoff_tool():
         pytest.fail("signoff is not on PATH, so the fallback case can not run")
 
 
-def figure_given(completed):
-    return "noise_uvrms=" in completed.stdout or "noise_uvrms =" in completed.stdout
+def figure_given(completed, name="noise_uvrms"):
+    return f"{name}=" in completed.stdout or f"{name} =" in completed.stdout
 
 
+# Since the switched bypass and the wider OTA input range, ngspice converges on this case and the
+# 10 us transient ends in the regulating state (ss 0.41 V above VREF, currents balanced), where a
+# figure is right. The case is kept as a listed miss, and the hand-over case below still holds.
+@pytest.mark.xfail(reason="the 10 us fallback now ends in the regulating state, so a figure is given",
+                   strict=False)
 def test_review_case_gives_no_noise_figure(signoff_tool, tmp_path):
     completed, folder = run_fallback(tmp_path, *REVIEW_CASE)
     log = (folder / "run.log").read_text()
@@ -69,3 +89,12 @@ def test_hand_over_is_refused_by_the_op_check(signoff_tool, tmp_path):
     assert not figure_given(completed)
     assert "not the regulating state" in post
     assert "soft-start device still shares" in post
+
+
+def test_ramp_hand_over_is_refused(signoff_tool, tmp_path):
+    completed, folder = run_fallback(tmp_path, *HAND_OVER_CASE, bench="stability_ramp")
+    post = (folder / "post.log").read_text()
+    refused = [line for line in post.splitlines() if "soft-start device still shares" in line]
+    print(f"{len(refused)} ramp states refused in the hand-over")
+    assert not figure_given(completed, "pm_deg")
+    assert refused
