@@ -17,8 +17,12 @@ SETTLE_BAND = 0.02
 BIAS_FRACTION = 0.9
 ENABLE_SWING = 1.0
 GROUND_NODES = ("0", "gnd")
-VIN_RAMP_CASES = ("ramp20u", "ramp1m", "dip")
+VIN_RAMP_CASES = ("ramp20u", "ramp1m", "dip", "dip1v0", "dip1v5", "dip2v0", "dip2v5")
 VIN_RAMP_LEVEL = 3.0
+VIN_RAMP_PULSE = "enpulse"
+VIN_RAMP_PULSE_LOW = 1e-6
+UNDERVOLTAGE_FLOOR = 1.0
+UNDERVOLTAGE_LEAD = 1e-6
 
 
 # Waveform functions
@@ -318,20 +322,98 @@ def vin_ramp_case(folder, tag):
     return peak, settle
 
 
+def enable_pulse_case(folder, tag=VIN_RAMP_PULSE):
+    path = folder / f"vin_ramp_{tag}.txt"
+    time, (vin, vout, enable) = read_waves(path, ["v(vin)", "v(vout)", "v(en)"])
+    (edge,) = read_seconds(folder / f"ten_{tag}.txt", ["t_us"])
+
+    # Check that EN is halfway up at the deck's time and was low just before
+    check_span(time, edge - VIN_RAMP_PULSE_LOW, time[-1], f"ten of {tag}")
+    share = value_at(time, enable, edge) / value_at(time, vin, edge)
+    before = (time >= edge - VIN_RAMP_PULSE_LOW) & (time <= edge)
+    low = float(np.min(enable[before] / vin[before]))
+    if abs(share - 0.5) > 0.1 or low > 0.1:
+        raise MeasureError(f"v(en) is {share:.0%} of v(vin) at ten of {tag} and {low:.0%} at "
+                           "least in the microsecond before, so ten is not its rising edge")
+
+    peak = float(np.max(vout))
+    final = final_value(time, vout)
+    settle = settling_time(time, vout, edge, final, hold=FINAL_WINDOW)
+    say(f"vin_ramp {tag}: EN rises at {eng(edge, 's')}, vout peak {peak:.4f} V, "
+        f"settles to {final:.5f} V {eng(settle, 's')} later")
+    return peak, settle
+
+
+def undervoltage_thresholds(time, vin, ok, floor=UNDERVOLTAGE_FLOOR):
+    """Return VIN where ok rises, VIN where it falls, and the time it falls, on a VIN triangle.
+
+    ok counts as high above half of VIN. Only samples with VIN at floor or
+    above are judged, and ok must rise once while VIN rises and fall once
+    while it falls.
+    """
+    high = ok > 0.5 * vin
+    margin = ok - 0.5 * vin
+    judged = (vin[:-1] >= floor) & (vin[1:] >= floor)
+    edges = np.flatnonzero(judged & (high[:-1] != high[1:]))
+    rises = [k for k in edges if high[k + 1]]
+    falls = [k for k in edges if not high[k + 1]]
+    if len(rises) != 1 or len(falls) != 1:
+        raise MeasureError(f"ok rises {len(rises)} and falls {len(falls)} times with VIN at "
+                           f"{floor} V or above, where once each is expected")
+
+    # Interpolate VIN and time where ok passes half of VIN
+    crossings = []
+    for k in (rises[0], falls[0]):
+        fraction = margin[k] / (margin[k] - margin[k + 1])
+        crossings.append((vin[k] + fraction * (vin[k + 1] - vin[k]),
+                          time[k] + fraction * (time[k + 1] - time[k])))
+    (rise, rise_at), (fall, fall_at) = crossings
+
+    peak_at = time[int(np.argmax(vin))]
+    if not rise_at < peak_at < fall_at:
+        raise MeasureError(f"ok rises at {eng(rise_at, 's')} and falls at {eng(fall_at, 's')}, "
+                           f"so the VIN peak at {eng(peak_at, 's')} does not lie between them")
+    return float(rise), float(fall), float(fall_at)
+
+
+def undervoltage(folder, tag="triangle"):
+    path = folder / f"vin_ramp_{tag}.txt"
+    time, (vin, vout, ok) = read_waves(path, ["v(vin)", "v(vout)", "v(x1.xloop.ok)"])
+    rise, fall, fall_at = undervoltage_thresholds(time, vin, ok)
+
+    # Take vout just before the lock-out, where the loop must still regulate
+    check_span(time, fall_at - UNDERVOLTAGE_LEAD, fall_at, "the lock-out")
+    vout_there = value_at(time, vout, fall_at - UNDERVOLTAGE_LEAD)
+    say(f"vin_ramp {tag}: ok rises at VIN {rise:.4f} V and falls at VIN {fall:.4f} V, "
+        f"vout {vout_there:.5f} V {eng(UNDERVOLTAGE_LEAD, 's')} before the fall")
+    return rise, fall, vout_there
+
+
 def vin_ramp(folder):
+    cases = [(tag, vin_ramp_case) for tag in VIN_RAMP_CASES]
+    cases.append((VIN_RAMP_PULSE, enable_pulse_case))
     results = []
     failed = []
-    for tag in VIN_RAMP_CASES:
+    for tag, measure in cases:
         try:
-            results.append(vin_ramp_case(folder, tag))
+            results.append(measure(folder, tag))
         except MeasureError as error:
             say(f"vin_ramp {tag}: {error}")
             failed.append(tag)
+    try:
+        thresholds = undervoltage(folder)
+    except MeasureError as error:
+        say(f"vin_ramp triangle: {error}")
+        failed.append("triangle")
     if failed:
         raise MeasureError(f"no figures, since vin_ramp case {', '.join(failed)} failed")
     for peak, settle in results:
         emit("vout_peak_v", peak)
         emit("settle_us", settle / MICRO)
+    rise, fall, vout_there = thresholds
+    emit("uvlo_rise_v", rise)
+    emit("uvlo_fall_v", fall)
+    emit("uvlo_fall_vout_v", vout_there)
 
 
 BENCHES = {"startup": startup, "regulation": regulation, "load_step": load_step,

@@ -19,6 +19,20 @@ xmndet det nbias detsrc vss sg13_hv_nmos w=11u l=4u ; just under half the xmref 
 xrdet1 detsrc detmid vss rppd w=1u l=92.5u ; same unit as xrcore
 xrdet2 detmid vss vss rppd w=1u l=92.5u ; second unit, 2R in all
 
+* undervoltage detector
+* uvs reaches the threshold of xmuvcmp once VIN passes a PMOS VSG, an NMOS VGS and, while ok is
+* low, the drop across xruvhys. The sum stays within 0.2 V over the corners and rises a little
+* with temperature, as does the VIN that the loop needs at 2 mA.
+xmuven uven en_l vin vin sg13_hv_pmos w=1u l=0.5u ; no detector current while disabled
+xruvhys uven uvsup vss rppd w=0.5u l=480u ; about 250 kohm, hysteresis of IB/4 times R
+xmuvhys uvsup okb uven vin sg13_hv_pmos w=1u l=0.5u ; shorts xruvhys while ok is high, full VIN drive
+xmuvdiode uvs uvs uvsup uvsup sg13_hv_pmos w=2u l=4u ; moderate inversion at IB/4, own well for no body effect
+xmuvsink uvs nbias vss vss sg13_hv_nmos w=3u l=2u ; IB/4, a quarter of xmref
+xmuvoff uvs en_l vss vss sg13_hv_nmos w=0.5u l=0.6u ; keeps the gate of xmuvcmp low while disabled
+xmuvcmp uvb uvs vss vss sg13_hv_nmos w=1u l=8u ; long, so its VGS rises with temperature
+xmuvload uvb pbias vin vin sg13_hv_pmos w=1u l=2u ; IB/4 pull-up, uvb high means undervoltage
+xmuvdet det uvb vss vss sg13_hv_nmos w=0.5u l=0.6u ; holds det, and so ok, low in undervoltage
+
 * ok and its complement
 xmokbp okb det vin vin sg13_hv_pmos w=1u l=0.5u ; small load on the slow det node
 xmokbn okb det vss vss sg13_hv_nmos w=0.5u l=0.6u ; small load on the slow det node
@@ -49,5 +63,9 @@ cwdetsrc detsrc vss 5f
 cwokb okb vss 5f
 cwkick kick vss 5f
 cwok ok vss 10f
+cwuven uven vss 5f
+cwuvsup uvsup vss 5f
+cwuvs uvs vss 10f
+cwuvb uvb vss 5f
 
 .ends ldo_bias

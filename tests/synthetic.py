@@ -174,16 +174,55 @@ def bias_folder(folder, final=10e-6, tau=0.5e-6):
     return folder
 
 
-VIN_RAMP_PEAKS = {"ramp20u": 1.25, "ramp1m": 1.21, "dip": 1.3}
+VIN_RAMP_PEAKS = {"ramp20u": 1.25, "ramp1m": 1.21, "dip": 1.3, "dip1v0": 1.22, "dip1v5": 1.26,
+                  "dip2v0": 1.28, "dip2v5": 1.24, "enpulse": 1.27}
+TRIANGLE_TOP = 3.3
+TRIANGLE_BOTTOM = 1.0
+TRIANGLE_HALF = 300e-6
 
 
-def vin_ramp_folder(folder, tau=1e-6):
-    """VIN reaches 3.0 V at 10 us, then vout rises from 0 with a bump of a known peak."""
+def vin_ramp_folder(folder, tau=1e-6, rise=2.3, fall=2.1):
+    """VIN (or EN) reaches its level at 10 us, then vout rises from 0 with a bump of a known peak.
+
+    The triangle case turns ok on at VIN = rise and off at VIN = fall.
+    """
+    time = np.linspace(0, 40e-6, 4001)
     for tag, peak in VIN_RAMP_PEAKS.items():
-        time = np.linspace(0, 40e-6, 4001)
-        vin = np.clip(time / 11e-6 * 3.3, 0, 3.3)
         vout = rc_rise(time, 10e-6, 1.2, tau) + dip(time, 20e-6, 0.5e-6, peak - 1.2)
+        if tag == "enpulse":
+            vin = np.full_like(time, 3.3)
+            enable = 3.3 * (1 - np.clip((time - 8.95e-6) / 0.1e-6, 0, 1)
+                            + np.clip((time - 9.95e-6) / 0.1e-6, 0, 1))
+            write_table(folder / f"vin_ramp_{tag}.txt", "time",
+                        {"time": time, "v(vin)": vin, "v(vout)": vout, "v(en)": enable,
+                         "v(x1.xloop.ok)": vin})
+            write_values(folder / f"ten_{tag}.txt", {"t_us": 10.0})
+            continue
+        vin = np.clip(time / 11e-6 * 3.3, 0, 3.3)
         write_table(folder / f"vin_ramp_{tag}.txt", "time",
                     {"time": time, "v(vin)": vin, "v(vout)": vout})
         write_values(folder / f"t3v0_{tag}.txt", {"t_us": 10.0})
+    write_table(folder / "vin_ramp_triangle.txt", "time", triangle(rise, fall))
     return folder
+
+
+def triangle_time(level, falling=False):
+    """Time at which the triangle passes level, on its way up or down."""
+    if falling:
+        return TRIANGLE_HALF * (2 - (level - TRIANGLE_BOTTOM) / (TRIANGLE_TOP - TRIANGLE_BOTTOM))
+    return TRIANGLE_HALF * level / TRIANGLE_TOP
+
+
+def triangle(rise, fall, points=6001, width=0.2e-6):
+    """VIN from 0 to 3.3 V and down to 1.0 V, ok high from VIN = rise to VIN = fall.
+
+    vout is 1.2 V less 0.1 V for every volt of VIN below 3.3 V, so its value
+    at any instant is known.
+    """
+    time = np.linspace(0, 2 * TRIANGLE_HALF, points)
+    vin = np.where(time <= TRIANGLE_HALF, TRIANGLE_TOP * time / TRIANGLE_HALF,
+                   TRIANGLE_TOP - (TRIANGLE_TOP - TRIANGLE_BOTTOM) * (time / TRIANGLE_HALF - 1))
+    on = 0.5 + 0.5 * np.tanh((time - triangle_time(rise)) / width)
+    off = 0.5 + 0.5 * np.tanh((time - triangle_time(fall, falling=True)) / width)
+    return {"time": time, "v(vin)": vin, "v(vout)": 1.2 - 0.1 * (TRIANGLE_TOP - vin),
+            "v(x1.xloop.ok)": vin * (on - off)}

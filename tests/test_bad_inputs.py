@@ -28,7 +28,9 @@ BENCHES = {
     "bias": (transient, ["bias"], synthetic.bias_folder, [
         ("bias.txt", "table", "i(vbias_meas)")]),
     "vin_ramp": (transient, ["vin_ramp"], synthetic.vin_ramp_folder, [
-        ("vin_ramp_ramp1m.txt", "table", "v(vout)"), ("t3v0_dip.txt", "values", "t_us")]),
+        ("vin_ramp_ramp1m.txt", "table", "v(vout)"), ("t3v0_dip.txt", "values", "t_us"),
+        ("vin_ramp_dip1v5.txt", "table", "v(vin)"), ("vin_ramp_enpulse.txt", "table", "v(en)"),
+        ("ten_enpulse.txt", "values", "t_us"), ("vin_ramp_triangle.txt", "table", "v(x1.xloop.ok)")]),
 }
 FAULTS = {"missing": ("is missing", "lacks"), "empty": ("is empty", "not a binary", "no kit MOS",
                                                       "no sg13_hv"),
