@@ -33,6 +33,11 @@ xmuvcmp uvb uvs vss vss sg13_hv_nmos w=1u l=8u ; long, so its VGS rises with tem
 xmuvload uvb pbias vin vin sg13_hv_pmos w=1u l=2u ; IB/4 pull-up, uvb high means undervoltage
 xmuvdet det uvb vss vss sg13_hv_nmos w=0.5u l=0.6u ; holds det, and so ok, low in undervoltage
 
+* ok delay
+* Slows the rise of det so that run_h waits until a fast VIN step has settled. Otherwise the
+* pass gate is released while VIN still slews, and VOUT kicks up ahead of the soft-start.
+xcdet det vss cap_cmim w=20u l=20u ; about 0.6 pF, 1.5 us for the detector's 1 uA to lift det
+
 * ok and its complement
 xmokbp okb det vin vin sg13_hv_pmos w=1u l=0.5u ; small load on the slow det node
 xmokbn okb det vss vss sg13_hv_nmos w=0.5u l=0.6u ; small load on the slow det node
