@@ -1,22 +1,48 @@
 # loudless-rail
 
 CONFIG := signoff/ldo.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+DRAWN := ldo_ota ldo_comp
 PYTHON ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: sim test pytest signoff pending
+.PHONY: sim test pytest layout rulecheck signoff crossings pictures pending
 
 # start-up bench at the typical corner
 sim:
 	signoff sim $(CONFIG) startup --corner tt
 
-# measurement tests, then the whole sign-off
-test: pytest signoff
+# layouts, measurement tests, own rule checks, then every sign-off configuration
+test: layout pytest rulecheck signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
+# drawn blocks into build/gds
+layout:
+	mkdir -p build/gds
+	for cell in $(DRAWN); do \
+	  echo "layout: $$cell"; \
+	  rm -f build/gds/$$cell.gds; \
+	  $(KLAYOUT) -r layout/$$cell.py || exit 1; \
+	  test -s build/gds/$$cell.gds || { echo "layout: build/gds/$$cell.gds was not written"; exit 1; }; \
+	done
+
+# the two kit rules measured by the project's own script
+rulecheck: layout
+	for cell in $(DRAWN); do $(PYTHON) layout/rulecheck.py build/gds/$$cell.gds $$cell || exit 1; done
+
+# every configuration, each run whole even after a failed one
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# crossings of the specification's ranges, outside CI
+crossings: layout
+	signoff run crossings/ldo_crossings.toml; $(PYTHON) doc/crossings.py
+
+# layout pictures for the documents
+pictures: layout
+	for cell in $(DRAWN); do $(KLAYOUT) -r doc/plot_layout.py -rd cell=$$cell || exit 1; done
 
 pending:
 	@cat signoff/pending
