@@ -6,8 +6,8 @@ xcc1 gate nz cap_cmim w=70u l=70u ; 7.5 pF, under the 8 pF limit of one cell
 xcc2 gate nz cap_cmim w=70u l=70u ; second half of Cc
 
 * nulling device
-* Triode with no DC current. Its VSG is M10's, so Rz gm2 stays near Wpass/Wz.
-xmz nz zg vout vout sg13_hv_pmos w=70u l=0.5u ng=8 ; Wpass/18, near 1 + C2 (C1 + Cc)/Cc^2
+* Triode with no DC current. Its VSG is M10's, so Rz gm2 stays near Wpass/(n Wz) in weak inversion.
+xmz nz zg vout vout sg13_hv_pmos w=48u l=0.5u ng=8 ; Wpass/(18 n), n near 1.45, puts Rz gm2 near 1 + C2 (C1 + Cc)/Cc^2
 
 * replica of the pass device
 xmr nrep gate vin vin sg13_hv_pmos w=5u l=0.5u ; Wpass/250, 8 uA at 2 mA
@@ -41,13 +41,5 @@ xmbsink byp nhold vss vss sg13_hv_nmos w=2u l=4u ; 0.5 uA, empties byp before ru
 * Ties Cc to VOUT while Mz has no gate drive, during the soft-start ramp and after an overload.
 xmsw nz byp nbyp vss sg13_hv_nmos w=10u l=0.6u ; about 0.3 kohm at 2 V of gate drive
 xrbyp nbyp vout vss rppd w=2u l=14u b=0 ; about 1.9 kohm, near 0.8/(2 pi fc Cc) on the ramp
-
-* wire loads, estimates
-cwnz nz vss 20f
-cwzg zg vss 10f
-cwnrep nrep vss 10f
-cwctl ctl vss 5f
-cwbyp byp vss 5f
-cwnhold nhold vss 2f
 
 .ends ldo_comp

@@ -1,0 +1,325 @@
+# ldo_comp layout
+
+import os
+
+import pya
+
+GDS = "build/gds/ldo_comp.gds"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
+}
+
+# Wire widths, in um
+CHANNEL_STRAP = 0.4
+CHANNEL_PITCH = 0.8
+STRAP = 0.5
+GRID = 0.005
+
+# Column pitch of the kit's MOS PCells is L + COLUMN, and the active area runs
+# EDGE beyond the outer fingers in all; both are read from the PCells' output.
+COLUMN = 0.38
+EDGE = 0.30
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+top = layout.create_cell("ldo_comp")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+variants = {}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(layer, x1, y1, x2, y2):
+    x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
+    top.shapes(index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def pcell(name, **params):
+    key = (name, tuple(sorted(params.items())))
+    if key not in variants:
+        cell = layout.create_cell(name, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"no {name} in SG13_dev; set KLAYOUT_PATH to the kit's klayout folder")
+        variants[key] = cell
+    return variants[key]
+
+
+def place(cell, x, y, rotation=0):
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, snap(x), snap(y))))
+
+
+def via(x, y, bottom="Metal1", upper="Metal2"):
+    place(pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=1, vn_rows=1), x, y)
+
+    # Pad the stack's inner metals up to their minimum area
+    inner = ("Metal3", "Metal4") if bottom == "Metal2" else ()
+    for layer in inner:
+        rect(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def label(name, layer, x1, y1, x2, y2):
+    rect(layer + ".pin", x1, y1, x2, y2)
+    centre = pya.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))
+    for purpose in (".pin", ".text"):
+        top.shapes(index[layer + purpose]).insert(pya.DText(name, centre))
+
+
+class Unit:
+    """One PCell transistor with its gate contact bar above the active area,
+    which spans x0 to x0 + width and y0 to y0 + height."""
+
+    def __init__(self, kind, w, l, ng, x0, y0):
+        self.x0, self.y0 = snap(x0), snap(y0)
+        self.l, self.ng = l, ng
+        self.height = w / ng
+        self.width = ng * (l + COLUMN) + EDGE
+        place(pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng)), self.x0, self.y0)
+        self.gate_bar()
+
+    def column(self, k):
+        return snap(self.x0 + EDGE / 2 + k * (self.l + COLUMN))
+
+    def gate_bar(self):
+        # Join the finger ends in poly and contact them on Metal1
+        top_edge = self.y0 + self.height
+        left = self.x0 + EDGE + 0.04
+        right = left + (self.ng - 1) * (self.l + COLUMN) + self.l
+        rect("GatPoly", left, top_edge + 0.10, right, top_edge + 0.45)
+        count = max(1, int((right - left - 0.14 + 0.18) / 0.34))
+
+        # Keep a single finger's bar clear of the risers on its two columns
+        if self.ng == 1:
+            room = (self.column(1) - 0.08) - (self.column(0) + 0.08) - 2 * 0.2 - 0.26
+            count = max(1, min(count, int(room / 0.34) + 1))
+        start = (left + right) / 2 - (count - 1) * 0.17
+        for k in range(count):
+            x = start + k * 0.34
+            rect("Cont", x - 0.08, top_edge + 0.22, x + 0.08, top_edge + 0.38)
+        self.bar = (start - 0.13, start + (count - 1) * 0.34 + 0.13)
+        self.bar_top = top_edge + 0.40
+        rect("Metal1", self.bar[0], top_edge + 0.20, self.bar[1], self.bar_top)
+
+    def gate_to(self, strap_y):
+        """Run a Metal1 riser from the middle of the gate bar up to a strap."""
+        x = snap((self.bar[0] + self.bar[1]) / 2)
+        rect("Metal1", x - 0.1, self.bar_top - 0.1, x + 0.1, strap_y + 0.1)
+        return x
+
+    def column_out(self, k, y):
+        """Extend column k in Metal1 beyond the active area to y."""
+        x = self.column(k)
+        edge = self.y0 if y < self.y0 else self.y0 + self.height
+        rect("Metal1", x - 0.08, edge, x + 0.08, y)
+        return x
+
+    def diode(self):
+        """Join the gate bar to the drain column, for a diode."""
+        rect("Metal1", self.bar[0], self.bar_top - 0.2, self.column(1) + 0.08, self.bar_top)
+
+    def tie(self):
+        """Short the columns to the gate bar, for a dummy."""
+        last = self.column(self.ng) + 0.08
+        rect("Metal1", self.x0 + 0.07, self.y0 + self.height, last, self.bar_top)
+
+
+def row(kinds, x0, y0, gap):
+    units = []
+    x = x0
+    for kind in kinds:
+        unit = Unit(*kind, x, y0)
+        units.append(unit)
+        x += unit.width + gap
+    return units
+
+
+# Device sizes
+NULLING = ("pmosHV", 48, 0.5, 8)
+REPLICA = ("pmosHV", 5, 0.5, 1)
+HOLD_SOURCE = ("pmosHV", 1, 8, 1)
+MIRROR = ("nmosHV", 1, 2, 1)
+INVERTER = ("nmosHV", 2, 1, 1)
+HOLD_SINK = ("nmosHV", 1, 4, 1)
+SWITCH = ("nmosHV", 5, 0.6, 1)
+
+# Rows and channel, bottom to top
+Y_RAIL = 0.0
+Y_DEV = 1.7
+Y_CHANNEL = 9.0
+NETS = ("vout", "zg", "nrep", "ctl", "byp", "nhold", "nbyp", "pbias", "nz", "gate")
+strap_y = {net: Y_CHANNEL + k * CHANNEL_PITCH for k, net in enumerate(NETS)}
+taps = {net: [] for net in NETS}
+
+
+def riser_to(net, x):
+    via(x, strap_y[net])
+    taps[net].append(x)
+
+
+# Cc plates and the nulling trunk
+X_TRUNK = 1.0
+X_CAP = 0.6
+Y_CAP = snap(strap_y["gate"] + 1.9)
+CAP = 70.0
+CAP_PITCH = CAP + 1.2
+
+# Nulling device, bodies at VOUT
+x_mz = X_TRUNK + 1.5
+mz = Unit(*NULLING, x_mz, Y_DEV)
+
+# Matched group at VOUT: dummy, xm11, xm10, dummy
+vout_units = row([REPLICA] * 4, mz.x0 + mz.width + 0.6, Y_DEV, 0.5)
+vout_well = (mz.x0 - 0.62, vout_units[-1].x0 + vout_units[-1].width + 0.62)
+
+# Matched group at VIN: dummy, xmr, xmr3, xmr3, dummy, then the hold-off source
+x_vin = vout_well[1] + 1.8 + 0.62
+vin_units = row([REPLICA] * 5, x_vin, Y_DEV, 0.5)
+hold_source = Unit(*HOLD_SOURCE, vin_units[-1].x0 + vin_units[-1].width + 0.6, Y_DEV)
+vin_well = (x_vin - 0.62, hold_source.x0 + hold_source.width + 0.62)
+
+# NMOS mirror in common centroid: dummy, then A B C B A C A B C B A, then dummy,
+# with A = xmn1, B = xmn2 and C = xmn3
+MIRROR_ORDER = ("dummy",) + tuple("ABCBACABCBA") + ("dummy",)
+x_nmos = vin_well[1] + 1.2
+mirror = row([MIRROR] * len(MIRROR_ORDER), x_nmos, Y_DEV, 0.32)
+
+# Bypass drive and switch
+x_next = mirror[-1].x0 + mirror[-1].width + 0.6
+inverter = Unit(*INVERTER, x_next, Y_DEV)
+hold = row([HOLD_SINK] * 3, inverter.x0 + inverter.width + 0.6, Y_DEV, 0.32)
+switch = row([SWITCH] * 2, hold[-1].x0 + hold[-1].width + 0.6, Y_DEV, 0.5)
+x_nmos_end = switch[-1].x0 + switch[-1].width
+
+# Bypass resistor, turned to lie along the row
+# Its PCell is drawn upright, so a quarter turn puts the l end (nbyp) on the left.
+x_res = x_nmos_end + 1.6
+res_length = 14.0
+place(pcell("rppd", w="2u", l=f"{res_length:g}u", b="0"), x_res + res_length + 0.43, Y_DEV, 1)
+res_left = x_res + 0.15
+res_right = x_res + res_length + 0.71
+
+# Wells, implants and thick oxide
+y_top = Y_DEV + mz.height
+for left, right in (vout_well, vin_well):
+    rect("NWell", left, Y_RAIL - 0.62, right, y_top + 0.62)
+for units in ([mz] + vout_units, vin_units + [hold_source]):
+    rect("pSD", units[0].x0 - 0.18, Y_DEV - 0.4, units[-1].x0 + units[-1].width + 0.18,
+         Y_DEV + max(u.height for u in units) + 0.4)
+rect("ThickGateOx", vout_well[0] - 0.5, Y_RAIL - 0.8, x_nmos_end + 0.8, y_top + 1.3)
+
+# Well and substrate ties along the bottom
+for left, right in (vout_well, vin_well):
+    place(pcell("ntap1", w=f"{snap(right - left - 1.24):g}u", l="1u"), left + 0.62, Y_RAIL)
+ptap_left = vin_well[1] + 0.62
+ptap_width = snap(x_res + res_length + 1.2 - ptap_left)
+place(pcell("ptap1", w=f"{ptap_width:g}u", l="1u"), ptap_left, Y_RAIL)
+y_rail = Y_RAIL + 0.5
+
+# Nulling device: sources down to the VOUT tie, drains on a strap over the fingers
+y_drain = Y_DEV + mz.height / 2
+for k in range(0, mz.ng + 1, 2):
+    mz.column_out(k, y_rail)
+for k in range(1, mz.ng + 1, 2):
+    via(mz.column(k), y_drain)
+rect("Metal2", X_TRUNK - 0.3, y_drain - STRAP / 2, mz.column(mz.ng - 1) + 0.3, y_drain + STRAP / 2)
+riser_to("zg", mz.gate_to(strap_y["zg"]))
+
+# VOUT group
+for unit, name in zip(vout_units, ("dummy", "m11", "m10", "dummy")):
+    unit.column_out(0, y_rail)
+    if name == "dummy":
+        unit.tie()
+        continue
+    drain = "zg" if name == "m10" else "ctl"
+    if name == "m10":
+        unit.diode()
+    else:
+        riser_to("zg", unit.gate_to(strap_y["zg"]))
+    riser_to(drain, unit.column_out(1, strap_y[drain] + 0.1))
+riser_to("vout", vout_units[-1].gate_to(strap_y["vout"]))
+
+# VIN group
+for unit, name in zip(vin_units, ("dummy", "mr", "mr3", "mr3", "dummy")):
+    unit.column_out(0, y_rail)
+    if name == "dummy":
+        unit.tie()
+        continue
+    riser_to("gate", unit.gate_to(strap_y["gate"]))
+    drain = "nrep" if name == "mr" else "byp"
+    riser_to(drain, unit.column_out(1, strap_y[drain] + 0.1))
+hold_source.column_out(0, y_rail)
+riser_to("nhold", hold_source.column_out(1, strap_y["nhold"] + 0.1))
+riser_to("pbias", hold_source.gate_to(strap_y["pbias"]))
+
+# NMOS mirror
+mirror_nets = {"A": ("nrep", "nrep"), "B": ("zg", "nrep"), "C": ("ctl", "nrep")}
+for unit, name in zip(mirror, MIRROR_ORDER):
+    unit.column_out(0, y_rail)
+    if name == "dummy":
+        unit.tie()
+        continue
+    drain, gate = mirror_nets[name]
+    riser_to(drain, unit.column_out(1, strap_y[drain] + 0.1))
+    riser_to(gate, unit.gate_to(strap_y[gate]))
+
+# Bypass drive: inverter, then sink, hold-off diode, sink
+inverter.column_out(0, y_rail)
+riser_to("byp", inverter.column_out(1, strap_y["byp"] + 0.1))
+riser_to("ctl", inverter.gate_to(strap_y["ctl"]))
+for unit, drain in zip(hold, ("byp", "nhold", "byp")):
+    unit.column_out(0, y_rail)
+    riser_to(drain, unit.column_out(1, strap_y[drain] + 0.1))
+    riser_to("nhold", unit.gate_to(strap_y["nhold"]))
+
+# Bypass switch and resistor
+for unit in switch:
+    riser_to("nbyp", unit.column_out(0, strap_y["nbyp"] + 0.1))
+    riser_to("byp", unit.gate_to(strap_y["byp"]))
+    riser_to("nz", unit.column_out(1, strap_y["nz"] + 0.1))
+for x, net in ((res_left, "nbyp"), (res_right, "vout")):
+    rect("Metal1", x - 0.1, Y_DEV + 1.0, x + 0.1, strap_y[net] + 0.1)
+    riser_to(net, x)
+
+# Nulling trunk from the drain strap to the Cc bottom plate
+taps["nz"].append(X_TRUNK)
+via(X_TRUNK, y_drain, "Metal2", "Metal5")
+via(X_TRUNK, strap_y["nz"], "Metal2", "Metal5")
+rect("Metal5", X_TRUNK - 0.5, y_drain - 0.3, X_TRUNK + 0.5, Y_CAP)
+
+# Cc, two cells side by side with their bottom plates merged
+for k in range(2):
+    place(pcell("cmim", w=f"{CAP:g}u", l=f"{CAP:g}u"), X_CAP + k * CAP_PITCH, Y_CAP)
+
+# Gate up to the top plates, at the seam between the cells
+x_seam = snap(X_CAP + CAP + 0.6)
+taps["gate"].append(x_seam)
+via(x_seam, strap_y["gate"], "Metal2", "TopMetal1")
+rect("TopMetal1", x_seam - 2.0, strap_y["gate"] - 0.82, x_seam + 2.0, Y_CAP + 2.0)
+
+# Channel straps
+x_left = X_TRUNK - 0.3
+for net, xs in taps.items():
+    start = x_left if net in ("gate", "pbias", "vout") else min(xs) - 0.3
+    rect("Metal2", start, strap_y[net] - CHANNEL_STRAP / 2, max(xs) + 0.3, strap_y[net] + CHANNEL_STRAP / 2)
+
+# Ports
+for net in ("gate", "pbias", "vout"):
+    y = strap_y[net]
+    label(net, "Metal2", x_left, y - 0.2, x_left + 0.4, y + 0.2)
+label("vin", "Metal1", vin_well[0] + 1.0, Y_RAIL + 0.2, vin_well[0] + 1.8, Y_RAIL + 0.8)
+label("vss", "Metal1", ptap_left + 0.5, Y_RAIL + 0.2, ptap_left + 1.3, Y_RAIL + 0.8)
+
+# Write the layout
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+options = pya.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(GDS, options)
+box = top.dbbox()
+print(f"ldo_comp: {box.width():.2f} um x {box.height():.2f} um written to {GDS}")
