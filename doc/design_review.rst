@@ -42,8 +42,9 @@ specification was eased for any of them.
      - ``run_h`` is EN and ``ok``. It holds the pass gate at VIN and the
        soft-start capacitor at zero until the bias current passes about half
        its final value.
-     - ``vin_ramp`` (ramps in 20 us and 1 ms, 10 us dip) at every corner, with
-       the project rows ``vin_ramp_peak`` and ``vin_ramp_settle``
+     - ``vin_ramp`` (ramps in 20 us and 1 ms, 10 us dips to 0, 1.0, 1.5, 2.0
+       and 2.5 V, a 1 us EN low pulse) at every corner, with the project rows
+       ``vin_ramp_peak`` and ``vin_ramp_settle``
    * - DR4
      - Noise bench at ss_3v0_m40: a failed operating point falls back to a
        10 us transient from rest, which ends inside the soft-start hand-over
@@ -53,10 +54,13 @@ specification was eased for any of them.
        bias currents, and gives no figure unless vout is within 2%, ss is at
        least 0.25 V above VREF and the load capacitor carries under 1% of the
        pass current. The benches also lengthen ngspice's fallback to 60 us.
-     - ``tests/test_fallback.py`` forces the 10 us fallback from rest at
-       ss_3v0_m40 (no figure), and a 6 us fallback with a 1 us supply ramp
-       that ends inside the hand-over (refused by the check);
-       ``tests/test_opcheck.py`` holds each condition alone
+     - ``tests/test_fallback.py`` forces a 6 us fallback with a 1 us supply
+       ramp at ss_3v0_m40, which ends inside the hand-over, on ``noise`` and on
+       ``stability_ramp`` (refused by the check in both); ``tests/test_opcheck.py``
+       holds each condition alone. The review's own case, the 10 us fallback from
+       rest, is kept as a listed miss (xfail): ngspice now converges on it and the
+       transient ends in the regulating state (ss 0.41 V above VREF), where a
+       figure is right
    * - DR5
      - The first architecture put the Tian probe's sources inside ``loudless_rail``, so the
        product netlist carried ideal sources between analog blocks.
@@ -102,3 +106,53 @@ specification was eased for any of them.
        noise and DC error at 2 mA, and compare both with the transistor
        benches in project rows.
      - Not built yet; listed in ``signoff/pending``
+   * - FC1
+     - ``startup`` at every corner: VOUT rings between 0.2 and 0.9 V at about
+       5 MHz until it passes 1.0 V, because Mz is off while VOUT is below the
+       VSG of M10 plus its sink's drain voltage, and Cc then floats on nz. The
+       same state follows an overload that pulls VOUT below 1 V.
+     - Serious, a ringing PLL supply at every start
+     - Switched bypass in ``ldo_comp``: ``xmsw`` and the rppd ``xrbyp`` tie nz
+       to VOUT while a copy of M10 (``xm11``) carries less than 3/4 of the
+       replica current, and open once Mz has its gate drive. A bias-derived
+       sink holds the switch open until the pass device conducts.
+     - ``startup`` prints ``ramp_fall_mv`` (project row ``ramp_fall``, at most
+       10 mV) and ``stability_ramp`` gives ``pm_deg`` at 44 soft-start states
+       (project row ``ramp_phase_margin``, at least 45 deg), every corner
+   * - FC2
+     - ``vin_ramp`` with EN tied to VIN: the bias and ``ok`` come up near VIN of
+       1.2 to 1.8 V, so on the 1 ms ramp at ff_3v6_105 VOUT follows VIN to
+       1.284 V, and a dip that stops at 1.0 V or above skips the soft-start.
+     - Serious, overshoot and an uncontrolled restart
+     - Undervoltage detector in ``ldo_bias`` (one PMOS VSG plus one NMOS VGS,
+       hysteresis from an rppd), and ``ok`` needs VIN above its threshold.
+       ``en_l`` also clears ``ok``. A capacitor on ``det`` delays ``ok`` so
+       that a fast VIN return settles before the pass gate is released.
+     - ``vin_ramp`` dips to 1.0, 1.5, 2.0 and 2.5 V and the EN pulse, under
+       ``vin_ramp_peak`` and ``vin_ramp_settle``; the bench prints the rising
+       and falling thresholds at every corner
+   * - FC3
+     - A fixed resistor across Mz small enough for the ramp states (about
+       3 kohm) caps Rz gm2 near 6 at 50 uA and costs 11 to 16 deg there; a
+       7.2 kohm one gives 26 to 44 deg on the ramp at ss_3v0_m40.
+     - Serious, the failure would move to the binding 50 uA row
+     - The bypass of FC1 is switched, so Mz alone sets Rz in regulation.
+     - ``stability`` (every load) and ``stability_ramp`` at every corner, with
+       the rppd corners of the lock; the corner crossings add slow MOS with
+       fast passives and the reverse (``make crossings``)
+   * - FC4
+     - The .ac guard of DR4 refuses every ramp state, whose VOUT is not 1.2 V.
+     - Blocks the ramp row
+     - Each ramp state is held to its own target: VOUT within 2% of twice VREF,
+       ss at least 0.25 V above VREF, currents balanced within 1%.
+     - ``stability_ramp``, and the forced fallback of ``tests/test_fallback.py``
+       repeated on that bench
+   * - FC5
+     - The worst ramp state lies between 0.6 and 0.9 V, where Mz turns on at
+       the largest pass current, and a 10 mV fall limit alone passes a ring of
+       up to 35 mV peak to peak.
+     - Moderate to serious
+     - 50 mV steps from 0.1 to 1.15 V with both loads, and one definition of the
+       ramp window (from EN until VOUT first reaches 98% of its final value).
+     - ``stability_ramp`` and ``startup`` at every corner
+
