@@ -149,6 +149,10 @@ def row(kinds, x0, y0, side, gap):
     return units
 
 
+def row_width(kinds, gap):
+    return sum(ng * (l + COLUMN) + EDGE for _, _, l, ng in kinds) + gap * (len(kinds) - 1)
+
+
 def strap(layer, x1, x2, y, width):
     rect(layer, x1, y - width / 2, x2, y + width / 2)
 
@@ -161,42 +165,57 @@ def trunk(x, y1, y2, stops):
 
 # Device sizes
 PAIR = ("pmosHV", 20, 1, 2)
-MIRROR = ("pmosHV", 10, 1, 1)
+MIRROR = ("pmosHV", 40, 2, 4)
+MIRROR_END = ("pmosHV", 10, 2, 1)
 SOURCE = ("pmosHV", 10, 2, 1)
 REPLICA = ("pmosHV", 8, 0.5, 1)
 OFF = ("pmosHV", 2, 0.5, 1)
-LOAD = ("nmosHV", 1.5, 4, 1)
+LOAD = ("nmosHV", 12, 3, 1)
+ROW_GAP = 0.5
 
 # Rows, bottom to top, each gap sized for the gate bars and straps it holds
 Y_PTAP_LOW = 0.0
 Y_N0 = 2.0
-Y_N1 = 7.9
-Y_PTAP_HIGH = 10.4
-Y_M = 15.5
-Y_A = 26.3
-Y_B = 39.9
+Y_N1 = 18.4
+Y_PTAP_HIGH = 31.4
+Y_M = 35.7
+Y_MA = 46.5
+Y_MB = 58.4
+Y_A = 69.2
+Y_B = 82.8
 X_ROW = 2.0
 
-# Mirror and tail row
+# Row width, set by the wider of the pair and mirror rows at the least gap
+PAIR_ROW = [PAIR] * 8
+MIRROR_ROW = [MIRROR_END, MIRROR, MIRROR, MIRROR_END]
+TAIL_ROW = [SOURCE, SOURCE, REPLICA, SOURCE, REPLICA, SOURCE, SOURCE]
+width = max(row_width(PAIR_ROW, ROW_GAP), row_width(MIRROR_ROW, ROW_GAP))
+x_right = snap(X_ROW + width)
+width = x_right - X_ROW
+x_mid = snap(X_ROW + width / 2)
+
+# Tail row, centred on the trunks
 # The tail sources sit symmetric about xmtail, and the replica units between them.
-mirror_units = row([MIRROR] * 6, X_ROW, Y_M, "down", 0.5)
-tail_x = mirror_units[-1].x0 + mirror_units[-1].width + 0.6
-tail_units = row([SOURCE, SOURCE, REPLICA, SOURCE, REPLICA, SOURCE, SOURCE], tail_x, Y_M, "down", 0.5)
+tail_width = row_width(TAIL_ROW, ROW_GAP)
+tail_x = snap(x_mid - tail_width / 2)
+tail_units = row(TAIL_ROW, tail_x, Y_M, "down", ROW_GAP)
 off_x = tail_units[-1].x0 + tail_units[-1].width + 0.6
 off_unit = Unit(*OFF, off_x, Y_M, "down")
-x_right = off_unit.x0 + off_unit.width
-row_width = x_right - X_ROW
 
-# Input pair, spread over the same width
-pair_gap = (row_width - 8 * (PAIR[3] * (PAIR[2] + COLUMN) + EDGE)) / 7
-pair_a = row([PAIR] * 8, X_ROW, Y_A, "up", pair_gap)
-pair_b = row([PAIR] * 8, X_ROW, Y_B, "down", pair_gap)
+# Mirror rows and input pair rows, spread over the same width
+mirror_gap = (width - row_width(MIRROR_ROW, 0)) / 3
+mirror_a = row(MIRROR_ROW, X_ROW, Y_MA, "up", mirror_gap)
+mirror_b = row(MIRROR_ROW, X_ROW, Y_MB, "down", mirror_gap)
+pair_gap = (width - row_width(PAIR_ROW, 0)) / 7
+pair_a = row(PAIR_ROW, X_ROW, Y_A, "up", pair_gap)
+pair_b = row(PAIR_ROW, X_ROW, Y_B, "down", pair_gap)
 
 # NMOS loads and outputs, centred under the rows
-load_width = 7 * (LOAD[2] + COLUMN + EDGE) + 6 * 0.32
-x_load = snap(X_ROW + (row_width - load_width) / 2)
-loads_0 = row([LOAD] * 7, x_load, Y_N0, "up", 0.32)
-loads_1 = row([LOAD] * 7, x_load, Y_N1, "turned", 0.32)
+LOAD_ROW = [LOAD] * 7
+load_width = row_width(LOAD_ROW, 0.32)
+x_load = snap(x_mid - load_width / 2)
+loads_0 = row(LOAD_ROW, x_load, Y_N0, "up", 0.32)
+loads_1 = row(LOAD_ROW, x_load, Y_N1, "turned", 0.32)
 
 # Wells, implants and thick oxide
 x_tap_left = X_ROW - 2.0
@@ -204,7 +223,7 @@ x_tap_right = x_right + 1.0
 pair_height = PAIR[1] / PAIR[3]
 y_well_top = Y_B + pair_height + 0.45
 rect("NWell", x_tap_left - 0.7, Y_M - 1.3, x_tap_right + 1.7, y_well_top + 0.8)
-for units in (mirror_units + tail_units + [off_unit], pair_a, pair_b):
+for units in (tail_units + [off_unit], mirror_a, mirror_b, pair_a, pair_b):
     y0 = min(u.y0 for u in units)
     y1 = max(u.y0 + u.height for u in units)
     rect("pSD", units[0].x0 - 0.3, y0 - 0.6, units[-1].x0 + units[-1].width + 0.3, y1 + 0.6)
@@ -225,33 +244,20 @@ for y in (Y_PTAP_LOW, Y_PTAP_HIGH):
 for x in (x_ptap - 0.6, x_ptap + ptap_width - 0.5):
     rect("Metal1", x, Y_PTAP_LOW + 0.1, x + 1.1, Y_PTAP_HIGH + 0.9)
 
-# Straps over the mirror and tail row
-s_vin, s_gate, s_nmir, s_tail, s_nlim = (Y_M + d for d in (0.6, 1.6, 3.5, 5.5, 7.0))
+# Straps over the tail row
+s_vin, s_gate, s_tail, s_nlim = (Y_M + d for d in (0.6, 1.6, 5.5, 7.0))
 strap("Metal2", x_tap_left, x_tap_right + 1.0, s_vin, STRAP)
-for y in (s_gate, s_nmir, s_tail, s_nlim):
+for y in (s_gate, s_tail, s_nlim):
     strap("Metal2", X_ROW, x_right, y, STRAP)
 for x in (x_tap_left + 0.5, x_tap_right + 0.5):
     via(x, s_vin)
 
-# Gate straps under the mirror and tail row
+# Gate straps under the tail row
 bar_low = Y_M - 0.45
-c_nmir, c_pbias, c_gate, c_run = (bar_low - 0.5 - k * CHANNEL_PITCH for k in range(4))
-for y in (c_nmir, c_gate):
-    strap("Metal2", X_ROW, x_right, y, CHANNEL_STRAP)
+c_pbias, c_gate, c_run = (bar_low - 0.5 - k * CHANNEL_PITCH for k in range(3))
 strap("Metal2", x_tap_left - 1.0, x_right, c_pbias, CHANNEL_STRAP)
 strap("Metal2", x_tap_left - 1.0, x_right, c_run, CHANNEL_STRAP)
 strap("Metal2", X_ROW, x_tap_right + 2.0, c_gate, CHANNEL_STRAP)
-
-# Mirror: dummy, xmmir1, xmmir2, xmmir2, xmmir1, dummy
-for unit, drain in zip(mirror_units, (None, s_nmir, s_gate, s_gate, s_nmir, None)):
-    if drain is None:
-        unit.tie()
-        unit.column_to(0, s_vin)
-        unit.column_to(1, s_vin)
-        continue
-    unit.column_to(0, s_vin)
-    unit.column_to(1, drain)
-    unit.gate_to(c_nmir, 0.5)
 
 # Tail: dummy, xmlim, xmr2, xmtail, xmr2, xmlim, dummy
 roles = ("dummy", "lim", "replica", "tail", "replica", "lim", "dummy")
@@ -277,6 +283,41 @@ for unit, role in zip(tail_units, roles):
 off_unit.column_to(0, s_vin)
 off_unit.column_to(1, s_gate)
 off_unit.gate_to(c_run, 0.5)
+
+
+def bridge(units, y0, height):
+    """Join the end dummies of a row to the well ties in Metal1."""
+    for unit, x_tap in ((units[0], x_tap_left + 0.5), (units[-1], x_tap_right + 0.5)):
+        rect("Metal1", x_tap, y0, unit.column(0 if x_tap < unit.x0 else unit.ng).x, y0 + height)
+
+
+# Mirror straps, each row over its own units, and the gate strap between the rows
+mirror_straps = {}
+for y0 in (Y_MA, Y_MB):
+    ys = {"vin": y0 + 1.5, "nmir": y0 + 5.0, "gate": y0 + 8.5}
+    strap("Metal2", x_tap_left, x_tap_right + 1.0, ys["vin"], STRAP)
+    for x in (x_tap_left + 0.5, x_tap_right + 0.5):
+        via(x, ys["vin"])
+    for name in ("nmir", "gate"):
+        strap("Metal2", X_ROW, x_right, ys[name], STRAP)
+    mirror_straps[y0] = ys
+m_nmir = Y_MA + MIRROR[1] / MIRROR[3] + 0.45 + 0.5
+strap("Metal2", X_ROW, x_right, m_nmir, CHANNEL_STRAP)
+
+# Mirror in common centroid: row A is dummy, xmmir1, xmmir2, dummy, and row B swaps
+# the two devices
+mirror_height = MIRROR[1] / MIRROR[3]
+for units, y0, names in ((mirror_a, Y_MA, ("dummy", "nmir", "gate", "dummy")),
+                         (mirror_b, Y_MB, ("dummy", "gate", "nmir", "dummy"))):
+    ys = mirror_straps[y0]
+    for unit, name in zip(units, names):
+        if name == "dummy":
+            unit.tie()
+            continue
+        for k in range(unit.ng + 1):
+            unit.column_to(k, ys["vin"] if k % 2 == 0 else ys[name])
+        unit.gate_to(m_nmir, 0.5)
+    bridge(units, y0, mirror_height)
 
 # Input pair straps, each row over its own units
 pair_straps = {}
@@ -308,13 +349,10 @@ for units, y0, order, fraction in ((pair_a, Y_A, ("ref", "ss", "fb"), 0.0),
         unit.column_to(2, ys["tail"])
         unit.column_to(1, ys[drains[name]])
         unit.gate_to(gates[name], fraction)
-
-    # Bridge the end dummies to the well ties
-    for unit, x_tap in ((units[0], x_tap_left + 0.5), (units[-1], x_tap_right + 0.5)):
-        rect("Metal1", x_tap, y0, unit.column(0 if x_tap < unit.x0 else 2).x, y0 + pair_height)
+    bridge(units, y0, pair_height)
 
 # NMOS straps between the two rows
-n_bar = Y_N0 + LOAD[1] + 0.40
+n_bar = Y_N0 + LOAD[1] / LOAD[3] + 0.40
 n_nref, n_nfb, n_nmir, n_gate = (n_bar + 0.5 + k * CHANNEL_PITCH for k in range(4))
 for y in (n_nref, n_nfb, n_nmir, n_gate):
     strap("Metal2", x_load, x_load + load_width, y, CHANNEL_STRAP)
@@ -339,15 +377,16 @@ for units, names, vss_y in (
         unit.gate_to(n_straps[gate], 0.15)
 
 # Vertical trunks
-x_mid = snap(X_ROW + row_width / 2)
 trunk(x_mid - 6.0, n_nref, pair_straps[Y_B]["nref"],
       (n_nref, pair_straps[Y_A]["nref"], pair_straps[Y_B]["nref"]))
 trunk(x_mid - 3.0, n_nfb, pair_straps[Y_B]["nfb"],
       (n_nfb, pair_straps[Y_A]["nfb"], pair_straps[Y_B]["nfb"]))
 trunk(x_mid, s_tail, pair_straps[Y_B]["tail"],
       (s_tail, pair_straps[Y_A]["tail"], pair_straps[Y_B]["tail"]))
-trunk(x_mid + 3.0, n_nmir, s_nmir, (n_nmir, c_nmir, s_nmir))
-trunk(x_mid + 6.0, n_gate, s_gate, (n_gate, c_gate, s_gate))
+trunk(x_mid + 3.0, n_nmir, mirror_straps[Y_MB]["nmir"],
+      (n_nmir, mirror_straps[Y_MA]["nmir"], m_nmir, mirror_straps[Y_MB]["nmir"]))
+trunk(x_mid + 6.0, n_gate, mirror_straps[Y_MB]["gate"],
+      (n_gate, c_gate, s_gate, mirror_straps[Y_MA]["gate"], mirror_straps[Y_MB]["gate"]))
 
 # Ports
 x_edge = x_tap_left - 1.0
