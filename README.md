@@ -71,7 +71,14 @@ Run the measurement tests and then the whole sign-off (this is what CI runs):
 
     make test
 
-`make test` needs Python 3 with numpy and pytest (`pip install -r requirements.txt`). A whole sign-off takes about a minute on eight cores.
+`make test` needs Python 3 with numpy, pytest and the klayout module (`pip install -r requirements.txt`). A whole sign-off takes about a minute on eight cores.
+
+Draw the error amplifier and check it against two of the kit's layout rules, the substrate tie distance (LU.b) and the wide-metal spacing rules:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ldo_ota.py
+    python3 layout/rulecheck.py build/gds/ldo_ota.gds ldo_ota
+
+The rule check prints every violation with its place and the worst of each rule. It exits with 1 on a violation and with 2 when it cannot run, for example on a missing or unreadable file, a missing cell or a missing layer.
 
 ## Layout of the repository
 
@@ -80,6 +87,7 @@ Run the measurement tests and then the whole sign-off (this is what CI runs):
 | `spice/` | one hand-written subcircuit per leaf block, and `loudless_rail.spice` with `ldo_loop` and the IP top |
 | `bench/` | ngspice testbenches, one per figure group |
 | `measure/` | Python measurement scripts run after each bench |
+| `layout/` | KLayout scripts that draw the drawn blocks from the kit's PCells, and the project's own rule check |
 | `tests/` | tests of the measurement scripts and of the top level, with their ngspice cases in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design review table and a note for each design failure met on the way |
