@@ -91,7 +91,23 @@ def disk(radius):
 
 
 def reach(ties, distance):
-    return ties.minkowski_sum(disk(distance))
+    """Cover every point within distance of a tie, as a disk at each corner and a band along each edge."""
+    # KLayout's own Minkowski sum gives the same shape but takes seconds on a guard ring
+    circle = disk(distance)
+    covered = db.Region()
+    for polygon in ties.each():
+        covered.insert(polygon)
+        contours = [list(polygon.each_point_hull())]
+        contours += [list(polygon.each_point_hole(hole)) for hole in range(polygon.holes())]
+        for points in contours:
+            for k, start in enumerate(points):
+                end = points[(k + 1) % len(points)]
+                covered.insert(circle.moved(start.x, start.y))
+                length = start.distance(end)
+                normal = db.Vector(round((start.y - end.y) / length * distance),
+                                   round((end.x - start.x) / length * distance))
+                covered.insert(db.Polygon([start + normal, end + normal, end - normal, start - normal]))
+    return covered.merged()
 
 
 def farthest(area, ties, low, high):
