@@ -144,6 +144,7 @@ def row(kinds, x0, y0, gap):
 NULLING = ("pmosHV", 48, 0.5, 8)
 REPLICA = ("pmosHV", 5, 0.5, 1)
 HOLD_SOURCE = ("pmosHV", 1, 8, 1)
+PULL_CAP = ("pmosHV", 4, 2, 1)
 MIRROR = ("nmosHV", 1, 2, 1)
 INVERTER = ("nmosHV", 2, 1, 1)
 HOLD_SINK = ("nmosHV", 1, 4, 1)
@@ -153,7 +154,7 @@ SWITCH = ("nmosHV", 5, 0.6, 1)
 Y_RAIL = 0.0
 Y_DEV = 1.7
 Y_CHANNEL = 9.0
-NETS = ("vout", "zg", "nrep", "ctl", "byp", "nhold", "nbyp", "pbias", "nz", "gate")
+NETS = ("vout", "zg", "nrep", "ctl", "byp", "nhold", "nrep3", "nbyp", "pbias", "nz", "gate")
 strap_y = {net: Y_CHANNEL + k * CHANNEL_PITCH for k, net in enumerate(NETS)}
 taps = {net: [] for net in NETS}
 
@@ -178,11 +179,12 @@ mz = Unit(*NULLING, x_mz, Y_DEV)
 vout_units = row([REPLICA] * 4, mz.x0 + mz.width + 0.6, Y_DEV, 0.5)
 vout_well = (mz.x0 - 0.62, vout_units[-1].x0 + vout_units[-1].width + 0.62)
 
-# Matched group at VIN: dummy, xmr, xmr3, xmr3, dummy, then the hold-off source
+# Matched group at VIN: dummy, xmr, xmr3, xmr3, dummy, then the hold-off source and the pull-up cap
 x_vin = vout_well[1] + 1.8 + 0.62
 vin_units = row([REPLICA] * 5, x_vin, Y_DEV, 0.5)
 hold_source = Unit(*HOLD_SOURCE, vin_units[-1].x0 + vin_units[-1].width + 0.6, Y_DEV)
-vin_well = (x_vin - 0.62, hold_source.x0 + hold_source.width + 0.62)
+pull_cap = Unit(*PULL_CAP, hold_source.x0 + hold_source.width + 0.6, Y_DEV)
+vin_well = (x_vin - 0.62, pull_cap.x0 + pull_cap.width + 0.62)
 
 # NMOS mirror in common centroid: dummy, then A B C B A C A B C B A, then dummy,
 # with A = xmn1, B = xmn2 and C = xmn3
@@ -209,7 +211,7 @@ res_right = x_res + res_length + 0.71
 y_top = Y_DEV + mz.height
 for left, right in (vout_well, vin_well):
     rect("NWell", left, Y_RAIL - 0.62, right, y_top + 0.62)
-for units in ([mz] + vout_units, vin_units + [hold_source]):
+for units in ([mz] + vout_units, vin_units + [hold_source, pull_cap]):
     rect("pSD", units[0].x0 - 0.18, Y_DEV - 0.4, units[-1].x0 + units[-1].width + 0.18,
          Y_DEV + max(u.height for u in units) + 0.4)
 rect("ThickGateOx", vout_well[0] - 0.5, Y_RAIL - 0.8, x_nmos_end + 0.8, y_top + 1.3)
@@ -247,7 +249,10 @@ riser_to("vout", vout_units[-1].gate_to(strap_y["vout"]))
 
 # VIN group
 for unit, name in zip(vin_units, ("dummy", "mr", "mr3", "mr3", "dummy")):
-    unit.column_out(0, y_rail)
+    if name == "mr3":
+        riser_to("nrep3", unit.column_out(0, strap_y["nrep3"] + 0.1))
+    else:
+        unit.column_out(0, y_rail)
     if name == "dummy":
         unit.tie()
         continue
@@ -257,6 +262,9 @@ for unit, name in zip(vin_units, ("dummy", "mr", "mr3", "mr3", "dummy")):
 hold_source.column_out(0, y_rail)
 riser_to("nhold", hold_source.column_out(1, strap_y["nhold"] + 0.1))
 riser_to("pbias", hold_source.gate_to(strap_y["pbias"]))
+pull_cap.column_out(0, y_rail)
+riser_to("nrep3", pull_cap.column_out(1, strap_y["nrep3"] + 0.1))
+riser_to("pbias", pull_cap.gate_to(strap_y["pbias"]))
 
 # NMOS mirror
 mirror_nets = {"A": ("nrep", "nrep"), "B": ("zg", "nrep"), "C": ("ctl", "nrep")}

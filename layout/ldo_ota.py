@@ -169,7 +169,7 @@ MIRROR = ("pmosHV", 40, 2, 4)
 MIRROR_END = ("pmosHV", 10, 2, 1)
 SOURCE = ("pmosHV", 10, 2, 1)
 REPLICA = ("pmosHV", 8, 0.5, 1)
-OFF = ("pmosHV", 2, 0.5, 1)
+OFF = ("pmosHV", 16, 0.5, 2)
 LOAD = ("nmosHV", 12, 3, 1)
 ROW_GAP = 0.5
 
@@ -282,6 +282,7 @@ for unit, role in zip(tail_units, roles):
 # Gate pull-up
 off_unit.column_to(0, s_vin)
 off_unit.column_to(1, s_gate)
+off_unit.column_to(2, s_vin)
 off_unit.gate_to(c_run, 0.5)
 
 

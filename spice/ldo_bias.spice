@@ -29,6 +29,7 @@ xmuvhys uvsup okb uven vin sg13_hv_pmos w=1u l=0.5u ; shorts xruvhys while ok is
 xmuvdiode uvs uvs uvsup uvsup sg13_hv_pmos w=2u l=4u ; moderate inversion at IB/4, own well for no body effect
 xmuvsink uvs nbias vss vss sg13_hv_nmos w=3u l=2u ; IB/4, a quarter of xmref
 xmuvoff uvs en_l vss vss sg13_hv_nmos w=0.5u l=0.6u ; keeps the gate of xmuvcmp low while disabled
+xmuvclr uvb en_l vss vss sg13_hv_nmos w=0.5u l=0.6u ; holds uvb at ground when EN falls, against the pull of xmuvcmp's gate
 xmuvcmp uvb uvs vss vss sg13_hv_nmos w=1u l=8u ; long, so its VGS rises with temperature
 xmuvload uvb pbias vin vin sg13_hv_pmos w=1u l=2u ; IB/4 pull-up, uvb high means undervoltage
 xmuvdet det uvb vss vss sg13_hv_nmos w=0.5u l=0.6u ; holds det, and so ok, low in undervoltage

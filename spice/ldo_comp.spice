@@ -27,7 +27,10 @@ xmn3 ctl nrep vss vss sg13_hv_nmos w=3u l=2u ; 3/4 of xmn2, threshold at 75% of 
 
 * bypass switch drive
 * byp swings from VSS to VIN, as the enable gates do, so the switch is fully on at any VOUT.
-xmr3 byp gate vin vin sg13_hv_pmos w=10u l=0.5u ; Wpass/125, outruns xmbsink once the pass device carries 60 uA
+* The pull-up runs through a bias mirror, so the switch stays open while VIN ramps up before
+* the bias, and xminv holds it open at heavy load.
+xmbcap nrep3 pbias vin vin sg13_hv_pmos w=4u l=2u ; one bias unit, caps the pull-up and blocks it until the bias runs
+xmr3 byp gate nrep3 vin sg13_hv_pmos w=10u l=0.5u ; Wpass/125, outruns xmbsink once the pass device carries 60 uA
 xminv byp ctl vss vss sg13_hv_nmos w=2u l=1u ; sinks xmr3 with VOUT on its gate
 
 * byp hold-off

@@ -28,6 +28,6 @@ xmmir1 nmir nmir vin vin sg13_hv_pmos w=80u l=2u ng=8 ; VSG near the pass device
 xmmir2 gate nmir vin vin sg13_hv_pmos w=80u l=2u ng=8 ; matches xmmir1
 
 * gate pull-up while run_h is low
-xmoff gate run_h vin vin sg13_hv_pmos w=2u l=0.5u ; holds the gate at VIN against the OTA outputs
+xmoff gate run_h vin vin sg13_hv_pmos w=16u l=0.5u ng=2 ; holds the gate within a VT of VIN while VIN steps by 3.3 V in 100 ns
 
 .ends ldo_ota
