@@ -28,6 +28,19 @@ def worst(values, row):
     return max(values, key=lambda value: abs(value - middle))
 
 
+def logged(bench, corner, name):
+    """Values of a figure in a bench's own log, for a corner whose row signoff dropped."""
+    path = RUN / "spec" / bench / corner / "post.log"
+    if not path.is_file():
+        return []
+    values = []
+    for line in path.read_text().splitlines():
+        key, _, text = line.partition(" = ")
+        if key.strip() == name and text:
+            values.append(float(text))
+    return values
+
+
 def holds(value, row):
     return row.get("min", value) <= value <= row.get("max", value)
 
@@ -62,7 +75,9 @@ def main():
              f"{' and '.join(sorted(netlists))} netlists. Each cell is the worst value of",
              "that row at that corner, and a value",
              "marked with an asterisk misses the row's limit. A cell without a value had",
-             "no figure, which also counts as a miss.", "",
+             "no figure, which also counts as a miss. signoff drops a row's values at every",
+             "corner once one corner's run fails, and a value marked with a dagger is then",
+             "read from that bench's own log at that corner, so it was not judged.", "",
              f"The run ended {verdict}.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Limit"] + [f"     - {corner}" for corner in corners]
@@ -76,14 +91,19 @@ def main():
         lines += [f"   * - {name}", f"     - {limit} {row.get('unit', '')}".rstrip()]
         for corner in corners:
             values = found.get((name, corner))
+            dagger = ""
+            if not values:
+                bench, _, figure = row["figure"].partition(".")
+                values = logged(bench, corner, figure)
+                dagger = " †" if values else ""
             if not values:
                 lines.append("     - none *")
                 misses += 1
                 continue
             value = worst(values, row)
-            mark = "" if holds(value, row) else " *"
+            mark = "" if holds(value, row) and not dagger else " *"
             misses += bool(mark)
-            lines.append(f"     - {value:.4g}{mark}")
+            lines.append(f"     - {value:.4g}{dagger}{mark}")
     lines += ["", f"Misses: {misses}.", ""]
     TABLE.write_text("\n".join(lines))
     print(f"crossings: wrote {TABLE}, {misses} misses")

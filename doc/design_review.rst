@@ -156,3 +156,77 @@ specification was eased for any of them.
        ramp window (from EN until VOUT first reaches 98% of its final value).
      - ``stability_ramp`` and ``startup`` at every corner
 
+
+Review of the repairs
+---------------------
+
+The repairs of FC1 and FC2 were read once more, before they were final, by a
+reviewer who had only the specification, the architecture and the changed
+netlists, and who ran scratch transients and loop-gain probes at the five
+corners and at the crossings. The faults it showed are below. It found the ramp
+margin (at least 64 deg, also in 10 mV steps across the bypass hand-over), the
+margin in regulation, the load step, the lock-out thresholds, chatter with
+50 mV of noise on a slow VIN triangle, and EN inside the hysteresis band to
+hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR1
+     - A 10 us VIN dip to 1.0 V with 1 us edges: ``ok`` rises while VIN still
+       climbs, VOUT jumps ahead of the soft start and falls back by 43 to
+       158 mV before the ramp.
+     - Medium
+     - A 0.6 pF capacitor on ``det`` delays ``ok`` by about 3 us
+       (``failure-ok-during-vin-slew``).
+     - ``vin_ramp`` dips at every corner (no fall after the restart in the
+       runs of tt, ss_3v0_m40 and ff_3v6_105)
+   * - RR2
+     - The same dip with 100 ns edges: the pass gate lags VIN while ``run_h``
+       is low, and VOUT reaches 0.46 V before the lock-out releases.
+     - Medium, fast edges only
+     - ``xmoff`` widened from 2 to 16 um; the bump falls to 94 mV
+       (``failure-fast-vin-edges``).
+     - Not a row. The residual bump on edges faster than the 1 us of the
+       ``vin_ramp`` cases is listed in ``signoff/pending``
+   * - RR3
+     - EN tied to VIN, VIN ramped in 20 us at ss_3v0_105: the bypass closes
+       before the bias runs and VOUT rises to 65 mV and falls back.
+     - Low to medium
+     - The pull-up of the switch gate runs through a bias mirror
+       (``xmbcap``), so it is off until the bias runs
+       (``failure-bypass-drive``).
+     - ``vin_ramp`` (20 us ramp) at every corner
+   * - RR4
+     - A 1 us EN low pulse drives uvb to -0.96 V, with 4.2 V from gate to drain
+       on ``xmuvload``.
+     - Medium, reliability
+     - ``xmuvclr`` holds uvb at ground from ``en_l``.
+     - ``vin_ramp`` EN pulse case; scratch run gave -0.13 V at worst
+   * - RR5
+     - ss_3v0_105, 2 mA current-source load: the switch gate sits at 0.49 V
+       in regulation (1.66 V at VOUT of 1.17 V), so the switch is partly on.
+     - Low, no row missed
+     - Same as RR3: ``xminv`` only sinks one bias unit.
+     - ``stability`` at every corner; scratch run gave at most 49 mV on byp
+       up to 4 mA
+   * - RR6
+     - EN low: the switch gate leaks up to VIN at 105 C (3.59 V at ff_3v6_105).
+     - Low
+     - Same as RR3; byp now rests at 1.1 V at ff_3v6_105.
+     - Scratch operating point with EN low
+   * - RR7
+     - A 10 us dip from 3.3 V to 2.5 V, which keeps ``ok`` high, peaks above
+       1.32 V with edges of 300 ns or faster (1.59 V at 100 ns, ss_3v0_m40).
+       The same happens without the repairs, so it comes from the loop's
+       supply rejection above 1 MHz.
+     - Medium, not in any row
+     - None. The rows give no VIN edge rate and the bench uses 1 us edges. The
+       datasheet must state the limit.
+     - Listed in ``signoff/pending``

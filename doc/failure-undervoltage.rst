@@ -40,9 +40,10 @@ Results
 -------
 The thresholds come from a VIN triangle in the ``vin_ramp`` bench (0 to VIN in
 300 us and down to 1.0 V in 300 us, 2 mA load), read on ``ok`` inside the IP. The
-last column is VOUT 1 us before ``ok`` falls. All figures below are from
-``signoff sim signoff/ldo.toml vin_ramp --corner C`` at each corner, on the
-schematic.
+last column is VOUT 1 us before ``ok`` falls. The table comes from the run
+``signoff run signoff/ldo.toml`` with the drawn core extracted and the other
+blocks as schematics, after the later changes to ``ok`` (its delay capacitor and
+the uvb clamp).
 
 .. list-table::
    :header-rows: 1
@@ -52,25 +53,27 @@ schematic.
      - Falling threshold
      - VOUT before lock-out
    * - tt
-     - 2.315 V
-     - 2.065 V
-     - 1.2001 V
-   * - ss_3v0_m40
-     - 2.328 V
-     - 2.118 V
+     - 2.344 V
+     - 2.063 V
      - 1.1999 V
+   * - ss_3v0_m40
+     - 2.369 V
+     - 2.117 V
+     - 1.1998 V
    * - ss_3v0_105
-     - 2.450 V
-     - 2.157 V
-     - 1.2005 V
+     - 2.479 V
+     - 2.155 V
+     - 1.1997 V
    * - ff_3v6_105
-     - 2.361 V
-     - 2.054 V
-     - 1.2017 V
+     - 2.382 V
+     - 2.052 V
+     - 1.1997 V
    * - ff_3v6_m40
-     - 2.201 V
-     - 1.979 V
-     - 1.2001 V
+     - 2.229 V
+     - 1.978 V
+     - 1.2000 V
+
+The figures below the table were taken on the schematic before those changes.
 
 Over the eight cases of the bench (two ramps, five dips, the EN pulse) the peak
 output was at most 1.252 V (ss_3v0_105, dip from 3.3 V to 2.5 V, where the lock-out
