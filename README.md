@@ -4,6 +4,8 @@ loudless-rail is a capless low-dropout regulator, delivered as hard IP in IHP SG
 
 The loop is a two-stage Miller amplifier. A PMOS-input current-mirror OTA drives the gate of a PMOS pass device, and an rppd divider of ratio two closes the loop against a 0.6 V reference from outside the IP. The Miller capacitor Cc runs in series with a triode PMOS (Mz) whose gate voltage is copied from a diode (M10) fed by a scaled replica of the pass device at its current density. Mz therefore conducts like a scaled copy of the pass device, so its resistance tracks 1/gm2 and the compensation zero follows the output pole from 50 uA to 2 mA. A second replica adds OTA tail current in proportion to the load, which raises the crossover, and with it the supply rejection, at full load.
 
+While VOUT is too low for M10 to give Mz its gate drive (during the soft-start ramp and after an overload), a switched rppd bypass ties Cc to VOUT, and it opens once a copy of M10 carries most of its current. An undervoltage lock-out keeps the pass gate at VIN and the soft-start capacitor empty until VIN is high enough for the loop to regulate, so every start is soft, whether EN or VIN rises last.
+
 ## Block diagram
 
 ```
@@ -36,30 +38,43 @@ The loop is a two-stage Miller amplifier. A PMOS-input current-mirror OTA drives
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/ldo.toml` of this revision, on the schematic netlists with estimated wire loads (no layout is drawn yet). The run writes them to `build/signoff/ldo/spec/table.md`. Worst is over the five corners of the specification (tt; ss at 3.0 V, -40 C and 105 C; ff at 3.6 V, -40 C and 105 C) and, where stated, over 30 mismatch samples at each corner.
+Every figure below comes from the run `signoff run signoff/ldo.toml` of this revision. The error amplifier (`ldo_ota`) and the compensation block (`ldo_comp`) are simulated from their extracted layouts (wiring capacitance only), and the other blocks from their schematics with estimated wire loads. signoff labels these rows "schematic", since not every block is drawn. The run writes them to `build/signoff/ldo/spec/table.md`. Worst is over the five corners of the specification (tt; ss at 3.0 V, -40 C and 105 C; ff at 3.6 V, -40 C and 105 C) and, where stated, over 30 mismatch samples at each corner.
 
-| Figure | Limit | Worst (schematic) | Where |
+| Figure | Limit | Worst (extracted core) | Where |
 |---|---|---|---|
-| Output after enable, 2 mA | 1.17 to 1.23 V | 1.2005 V | ff_3v6_105 |
-| Phase margin, 50 uA to 2 mA | at least 50 deg (stretch 60) | 63.9 deg | ff_3v6_105, 50 uA |
-| Integrated output noise, 10 kHz to 1 MHz, 2 mA | at most 150 uVrms (stretch 80) | 47.4 uVrms | ss_3v0_105 |
-| Output voltage, 50 uA to 2 mA | 1.17 to 1.23 V | 1.2022 V | ff_3v6_105 |
-| Output voltage, mismatch mean plus and minus 3 sigma, 50 uA | 1.17 to 1.23 V | 1.1919 to 1.2110 V | ff_3v6_105 (high end) |
-| Output voltage, mismatch mean plus and minus 3 sigma, 2 mA | 1.17 to 1.23 V | 1.1919 to 1.2092 V | ff_3v6_105 (high end) |
-| Supply rejection at 100 kHz, 2 mA | at least 25 dB | 28.3 dB | ss_3v0_105 |
-| Undershoot, 0.2 to 2 mA in 1 us | at most 90 mV | 30.3 mV | ss_3v0_105 |
-| Start-up, EN to within 2% | at most 20 us | 6.72 us | ss_3v0_m40 |
+| Output after enable, 2 mA | 1.17 to 1.23 V | 1.2003 V | ff_3v6_m40 |
+| Phase margin, 50 uA to 2 mA | at least 50 deg (stretch 60) | 62.4 deg | ff_3v6_105, 50 uA |
+| Integrated output noise, 10 kHz to 1 MHz, 2 mA | at most 150 uVrms (stretch 80) | 51.1 uVrms | ss_3v0_105 |
+| Output voltage, 50 uA to 2 mA | 1.17 to 1.23 V | 1.2019 V | ff_3v6_105 |
+| Output voltage, mismatch mean plus and minus 3 sigma, 50 uA | 1.17 to 1.23 V | 1.1916 to 1.2112 V | ff_3v6_105 (high end) |
+| Output voltage, mismatch mean plus and minus 3 sigma, 2 mA | 1.17 to 1.23 V | 1.1911 to 1.2094 V | ff_3v6_105 |
+| Supply rejection at 100 kHz, 2 mA | at least 25 dB | 28.1 dB | ss_3v0_105 |
+| Undershoot, 0.2 to 2 mA in 1 us | at most 90 mV | 29.0 mV | ss_3v0_105 |
+| Start-up, EN to within 2% | at most 20 us | 11.5 us | ss_3v0_m40 |
 | Bias start-up, EN to 90% of bias current | at most 5 us | 0.72 us | ss_3v0_105 |
-| Ground current, 50 uA load | at most 400 uA | 121.8 uA | tt |
-| Peak output, EN tied to VIN, VIN ramps and dip | at most 1.32 V | 1.284 V | ff_3v6_105, 1 ms ramp |
-| Settling after VIN reaches 3.0 V | at most 50 us | 6.49 us | ss_3v0_m40, 10 us dip |
+| Ground current, 50 uA load | at most 400 uA | 124.6 uA | tt |
+| Peak output, EN tied to VIN: ramps, dips, EN pulse | at most 1.32 V | 1.250 V | ss_3v0_105, dip to 2.5 V |
+| Settling after VIN reaches 3.0 V or EN rises again | at most 50 us | 11.5 us | ss_3v0_m40 |
+| Largest fall of VOUT before it first reaches 98% | at most 10 mV | 1.13 mV | ss_3v0_m40 |
+| Phase margin at soft-start states, VOUT 0.1 to 1.15 V | at least 45 deg | 67.7 deg | ff_3v6_m40, 600 ohm, VOUT 0.1 V |
 | Model phase margin against transistors, 2 mA | at most 5 deg | not built | |
 
-The last two output rows and their limits are the project's own. The crossover runs from 1.5 MHz (50 uA, ss_3v0_105) to 4.3 MHz (2 mA, ff_3v6_m40) in the same run.
+The last four output rows and their limits are the project's own. In the same run the crossover runs from 1.97 MHz (50 uA, ss_3v0_105) to 4.29 MHz (2 mA, ff_3v6_m40), and the undervoltage lock-out releases at 2.23 to 2.48 V and trips at 1.98 to 2.16 V of VIN over the five corners. The largest gate-source voltage is 3.60 V at ff_3v6_105 and ff_3v6_m40, on the enable logic, which swings from rail to rail by design.
+
+The drawn blocks have configurations of their own (tt, ss_3v0_m40 and ff_3v6_105), whose runs `signoff run signoff/ldo_ota.toml` and `signoff run signoff/ldo_comp.toml` of this revision gave:
+
+| Block | Area | Own row | Worst (extracted) |
+|---|---|---|---|
+| `ldo_ota` | 3,278 um2 (34.4 x 95.4 um) | DC gain from fb to the pass gate, at least 40 dB; unity-gain frequency, 3.6 to 7.9 MHz | 50.4 dB (ff_3v6_105); 5.52 to 5.58 MHz |
+| `ldo_comp` | 12,859 um2 (142.4 x 90.3 um) | Rz gm2 at 100 uA and 2 mA, 12.3 to 26.3 | 16.0 (ff_3v6_105, 100 uA) to 18.6 |
+
+The whole IP is estimated at about 0.03 mm2. This estimate adds to the two drawn blocks the pass device with its clamp, the divider, the soft-start capacitor, the bias, the enable logic and about 30% for wiring between blocks, and it is not a drawn figure.
+
+The corner crossings (fast MOS at 3.0 V and 105 C, the skewed processes, and slow MOS against fast passives and the reverse) are run by `make crossings` outside CI, and their table is in `doc/crossings.rst`.
 
 ## Sign-off
 
-You need the command `signoff`, the project's sign-off tool, on your PATH, with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. It runs every bench in `bench/` at every corner, holds each figure to the locked limits in `signoff/ldo.limits.toml`, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists every part of the specification that is not built yet. The current revision ends SIGNOFF OPEN.
+You need the command `signoff`, the project's sign-off tool, on your PATH, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. For each configuration in `signoff/` it runs the benches at every corner, holds each figure to the limits, checks the drawn blocks with DRC, LVS and extraction, plants the listed faults, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists every part of the specification that is not built yet. In this revision `signoff/ldo.toml` ends SIGNOFF OPEN, with the model's agreement as its only open row, and `signoff/ldo_ota.toml` and `signoff/ldo_comp.toml` end SIGNOFF PASS.
 
 ## Commands
 
@@ -67,18 +82,22 @@ Run the start-up bench at the typical corner and print its figures:
 
     make sim
 
-Run the measurement tests and then the whole sign-off (this is what CI runs):
+Draw the two blocks, run the measurement tests and the project's own rule check, and then every sign-off configuration (this is what CI runs):
 
     make test
 
-`make test` needs Python 3 with numpy, pytest and the klayout module (`pip install -r requirements.txt`). A whole sign-off takes about a minute on eight cores.
+`make test` needs Python 3 with numpy, pytest and the klayout module (`pip install -r requirements.txt`). A whole run takes about ten minutes on eight cores.
 
-Draw the error amplifier and check it against two of the kit's layout rules, the substrate tie distance (LU.b) and the wide-metal spacing rules:
+The drawn blocks go to `build/gds/` (`make layout`). The project's own rule check measures two of the kit's layout rules, the substrate tie distance (LU.b) and the wide-metal spacing rules, on both blocks (`make rulecheck`):
 
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/ldo_ota.py
     python3 layout/rulecheck.py build/gds/ldo_ota.gds ldo_ota
 
-The rule check prints every violation with its place and the worst of each rule. It exits with 1 on a violation and with 2 when it cannot run, for example on a missing or unreadable file, a missing cell or a missing layer.
+It prints every violation with its place and the worst of each rule. It exits with 1 on a violation and with 2 when it cannot run, for example on a missing or unreadable file, a missing cell or a missing layer.
+
+Run the corner crossings and write `doc/crossings.rst`, or render the layout pictures in `doc/`:
+
+    make crossings
+    make pictures
 
 ## Layout of the repository
 
@@ -87,7 +106,8 @@ The rule check prints every violation with its place and the worst of each rule.
 | `spice/` | one hand-written subcircuit per leaf block, and `loudless_rail.spice` with `ldo_loop` and the IP top |
 | `bench/` | ngspice testbenches, one per figure group |
 | `measure/` | Python measurement scripts run after each bench |
-| `layout/` | KLayout scripts that draw the drawn blocks from the kit's PCells, and the project's own rule check |
+| `layout/` | KLayout scripts that draw `ldo_ota` and `ldo_comp` from the kit's PCells, and the project's own rule check |
+| `crossings/` | the corner-crossing configuration, which CI does not run |
 | `tests/` | tests of the measurement scripts and of the top level, with their ngspice cases in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table and a note for each design failure met on the way |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `doc/` | the design review table, a note for each design failure met on the way, the crossing table and the layout pictures |
