@@ -33,8 +33,9 @@ open.
 
 Results
 -------
-``signoff sim signoff/ldo.toml startup --corner C`` at each of the five corners
-(schematic) gave a largest fall of 0.25 to 1.75 mV before VOUT first reaches
-98% of its final value, against 10 mV. ``stability_ramp`` gave phase margins of
-at least 64 deg over the 44 soft-start states at every corner, and ``stability``
-kept at least 60 deg in regulation, since the bypass is open there.
+The run ``signoff run signoff/ldo.toml``, with ``ldo_ota`` and ``ldo_comp`` from
+their extracted layouts, gave a largest fall of 0.25 to 1.13 mV before VOUT
+first reaches 98% of its final value over the five corners, against 10 mV.
+``stability_ramp`` gave at least 67.7 deg over the 44 soft-start states at every
+corner, and ``stability`` kept at least 62.4 deg in regulation, since the bypass
+is open there.
