@@ -56,11 +56,10 @@ specification was eased for any of them.
        pass current. The benches also lengthen ngspice's fallback to 60 us.
      - ``tests/test_fallback.py`` forces a 6 us fallback with a 1 us supply
        ramp at ss_3v0_m40, which ends inside the hand-over, on ``noise`` and on
-       ``stability_ramp`` (refused by the check in both); ``tests/test_opcheck.py``
-       holds each condition alone. The review's own case, the 10 us fallback from
-       rest, is kept as a listed miss (xfail): ngspice now converges on it and the
-       transient ends in the regulating state (ss 0.41 V above VREF), where a
-       figure is right
+       ``stability_ramp`` (refused by the check in both), and the review's own
+       case, the 10 us fallback from rest on ``noise``, which now ends on the
+       soft-start ramp (ss 0.50 V) and is refused; ``tests/test_opcheck.py``
+       holds each condition alone
    * - DR5
      - The first architecture put the Tian probe's sources inside ``loudless_rail``, so the
        product netlist carried ideal sources between analog blocks.

@@ -39,6 +39,12 @@ def run_fallback(copy, final_time, ramp="0", bench="noise"):
     for folder in ("spice", "bench", "measure", "signoff"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
 
+    # Bring the drawn core, since the configuration simulates its extracted layout
+    layouts = ROOT / "build" / "gds"
+    assert (layouts / "ldo_ota.gds").is_file() and (layouts / "ldo_comp.gds").is_file(), \
+        "build/gds lacks the drawn core, so run make layout first"
+    shutil.copytree(layouts, copy / "build" / "gds")
+
     # Force the fallback from rest in a copy of the bench
     deck = copy / "bench" / f"{bench}.sp"
     lines = deck.read_text().splitlines()
@@ -65,11 +71,6 @@ def figure_given(completed, name="noise_uvrms"):
     return f"{name}=" in completed.stdout or f"{name} =" in completed.stdout
 
 
-# Since the switched bypass and the wider OTA input range, ngspice converges on this case and the
-# 10 us transient ends in the regulating state (ss 0.41 V above VREF, currents balanced), where a
-# figure is right. The case is kept as a listed miss, and the hand-over case below still holds.
-@pytest.mark.xfail(reason="the 10 us fallback now ends in the regulating state, so a figure is given",
-                   strict=False)
 def test_review_case_gives_no_noise_figure(signoff_tool, tmp_path):
     completed, folder = run_fallback(tmp_path, *REVIEW_CASE)
     log = (folder / "run.log").read_text()
