@@ -86,7 +86,7 @@ Draw the two blocks, run the measurement tests and the project's own rule check,
 
     make test
 
-`make test` needs Python 3 with numpy, pytest and the klayout module (`pip install -r requirements.txt`). A whole run takes about ten minutes on eight cores.
+`make test` needs Python 3 with numpy, pytest and the klayout module (`pip install -r requirements.txt`). A whole run takes about six minutes on eight cores.
 
 The drawn blocks go to `build/gds/` (`make layout`). The project's own rule check measures two of the kit's layout rules, the substrate tie distance (LU.b) and the wide-metal spacing rules, on both blocks (`make rulecheck`):
 
