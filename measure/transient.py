@@ -331,6 +331,12 @@ def bias(folder):
     emit("start_us", start / MICRO)
 
 
+def peak_and_settle(time, vout, start):
+    """Peak of vout over the record, its final value, and its settling time from start."""
+    final = final_value(time, vout)
+    return float(np.max(vout)), final, settling_time(time, vout, start, final, hold=FINAL_WINDOW)
+
+
 def vin_ramp_case(folder, tag):
     path = folder / f"vin_ramp_{tag}.txt"
     time, (vin, vout) = read_waves(path, ["v(vin)", "v(vout)"])
@@ -342,9 +348,7 @@ def vin_ramp_case(folder, tag):
     if abs(vin_there - VIN_RAMP_LEVEL) > 0.05:
         raise MeasureError(f"v(vin) is {vin_there:.3f} V at t3v0 of {tag}, not {VIN_RAMP_LEVEL} V")
 
-    peak = float(np.max(vout))
-    final = final_value(time, vout)
-    settle = settling_time(time, vout, level_time, final, hold=FINAL_WINDOW)
+    peak, final, settle = peak_and_settle(time, vout, level_time)
     say(f"vin_ramp {tag}: VIN at 3.0 V at {eng(level_time, 's')}, vout peak {peak:.4f} V, "
         f"settles to {final:.5f} V {eng(settle, 's')} later")
     return peak, settle
@@ -364,9 +368,7 @@ def enable_pulse_case(folder, tag=VIN_RAMP_PULSE):
         raise MeasureError(f"v(en) is {share:.0%} of v(vin) at ten of {tag} and {low:.0%} at "
                            "least in the microsecond before, so ten is not its rising edge")
 
-    peak = float(np.max(vout))
-    final = final_value(time, vout)
-    settle = settling_time(time, vout, edge, final, hold=FINAL_WINDOW)
+    peak, final, settle = peak_and_settle(time, vout, edge)
     say(f"vin_ramp {tag}: EN rises at {eng(edge, 's')}, vout peak {peak:.4f} V, "
         f"settles to {final:.5f} V {eng(settle, 's')} later")
     return peak, settle
