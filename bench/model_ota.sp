@@ -1,0 +1,92 @@
+loudless-rail model block run: error amplifier into its real load at 2 mA
+* supply, reference, enables; the reference path is noiseless
+vsupply vin 0 {vdd}
+vrefsrc vref_src 0 0.6
+rref vref_src vref 1k noisy=0
+cref vref 0 5p
+venh en_h 0 {vdd}
+venl en_l 0 0
+vrun run_h vin 0
+vrunl run_l 0 0
+
+* bias, soft-start at its clamp, amplifier
+xbias vin en_h en_l pbias ok 0 ldo_bias
+xsoftstart vin pbias run_l ss 0 ldo_softstart
+xota vin pbias run_h vref ss fb gate 0 ldo_ota
+
+* real load on gate: pass device and compensation block into a held output
+xpass vin gate vpass ldo_pass
+vmeas vpass vout 0
+vhold vout 0 1.2
+xcomp vin pbias gate vout 0 ldo_comp
+
+* wire loads of ldo_loop
+cwgate gate 0 {cw_gate}
+cwfb fb 0 {cw_fb}
+cwpbias pbias 0 {cw_pbias}
+cwss ss 0 {cw_ss}
+cwvref vref 0 {cw_vref}
+
+* input servo, closed only below about 1 mHz
+* It sets fb so that the gate sits at the pass device's 2 mA voltage, or, with balance = 1,
+* at the mirror's own diode voltage. The drive reaches fb through cdrive.
+.param balance = 0
+bservo ctl 0 v = 0.6 - 1e3 * (v(gate) - (1 - balance) * {gate_voltage} - balance * v(xota.nmir))
+lservo ctl fb 1e6
+cdrive drive fb 1
+vdrive drive 0 dc 0 ac 0
+
+* test current into the gate
+itest 0 gate dc 0 ac 0
+
+* starting guesses for the operating point
+.nodeset v(fb)=0.6 v(gate)={gate_voltage} v(ss)=1.5 v(pbias)={vdd-1.0}
++ v(xbias.nbias)=0.7 v(xbias.det)={vdd-0.1} v(xbias.pdet)={vdd-0.85} v(xbias.okb)=0
++ v(xbias.kick)=0.02 v(xsoftstart.clamp)=0.65 v(xota.tail)=1.85 v(xota.nref)=0.8
++ v(xota.nfb)=0.8 v(xota.nmir)={vdd-0.9} v(xota.nlim)={vdd-0.07} v(xcomp.zg)=0.37
++ v(xcomp.nrep)=0.9 v(xcomp.nz)=1.2 v(xpass.n1)={vdd-0.25} v(xpass.n2)={vdd-0.6}
++ v(xbias.uvb)=0.02 v(xbias.uvs)={vdd-1.0} v(xbias.uvsup)={vdd} v(xbias.uven)={vdd}
++ v(xcomp.nhold)=0.7 v(xcomp.nrep3)={vdd-0.02} v(xcomp.nbyp)=1.2 v(xcomp.ctl)=1.05 v(xcomp.byp)=0.1
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+op
+let vfb = v(fb)
+let vref = v(vref)
+let vgate = v(gate)
+let vmirror = v(xota.nmir)
+let ipass = i(vmeas)
+let vss = v(ss)
+print vfb vref vgate vmirror ipass vss > ota_op.txt
+
+* input drive, gate loaded
+alter vdrive ac = 1
+ac dec 20 1k 1g
+wrdata ota_drive.txt v(gate) v(fb) i(vdrive)
+alter vdrive ac = 0
+
+* gate impedance, input held
+alter itest ac = 1
+ac dec 20 1k 1g
+wrdata ota_output.txt v(gate) v(fb)
+alter itest ac = 0
+
+* noise referred to the input
+noise v(gate) vdrive dec 40 10k 1meg
+setplot previous
+wrdata ota_noise.txt inoise_spectrum
+
+* balance point of the mirror
+setplot const
+alterparam balance = 1
+reset
+op
+let vfb = v(fb)
+let vref = v(vref)
+let vgate = v(gate)
+let vmirror = v(xota.nmir)
+print vfb vref vgate vmirror > ota_balance.txt
+.endc
+.end

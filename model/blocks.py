@@ -1,0 +1,192 @@
+"""Loop parameters from block runs"""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from measure.wavefile import MeasureError, read_table, read_values
+
+HELD_OUTPUT = 1.2
+LOW_FREQUENCY = 1e3
+OTA_POLE_FREQUENCY = 5e6
+LOAD_CAPACITANCE = 200e-12
+BAND = (10e3, 1e6)
+
+
+def value_at(frequency, values, point, label):
+    """Return values at point, interpolated in log frequency."""
+    if not frequency[0] <= point <= frequency[-1]:
+        raise MeasureError(f"{label}: the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz "
+                           f"does not reach {point:g} Hz")
+    log_frequency = np.log10(frequency)
+    where = math.log10(point)
+    return (np.interp(where, log_frequency, values.real)
+            + 1j * np.interp(where, log_frequency, values.imag))
+
+
+def positive(name, value, label):
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{label}: {name} comes out as {value:g}, which is not positive")
+    return value
+
+
+def complex_column(table, name, path):
+    values = table[name]
+    if not np.iscomplexobj(values):
+        raise MeasureError(f"{path} holds {name} as a real column where an AC result is needed")
+    return values
+
+
+def noise_spectrum(path, column):
+    table = read_table(path, "frequency", [column])
+    frequency, density = table["frequency"], table[column]
+    if np.iscomplexobj(density) or np.any(density < 0):
+        raise MeasureError(f"{path} must hold {column} as a real, non-negative density")
+    if frequency[0] > BAND[0] * (1 + 1e-6) or frequency[-1] < BAND[1] * (1 - 1e-6):
+        raise MeasureError(f"{path} spans {frequency[0]:g} to {frequency[-1]:g} Hz, "
+                           "short of 10 kHz to 1 MHz")
+    return frequency, density
+
+
+def divider(folder):
+    """Return ratio, total resistance, tap resistance and tap capacitance, and the tap noise."""
+    folder = Path(folder)
+    op = read_values(folder / "divider_op.txt", ["vfb", "idiv"])
+    beta = positive("the divider ratio", op["vfb"] / HELD_OUTPUT, "divider")
+    resistance = positive("the divider resistance", HELD_OUTPUT / op["idiv"], "divider")
+    if not 0.3 < beta < 0.7:
+        raise MeasureError(f"divider: the ratio is {beta:.4f}, far from one half")
+
+    # Tap impedance under a unit current
+    path = folder / "divider_tap.txt"
+    table = read_table(path, "frequency", ["v(fb)"])
+    frequency, impedance = table["frequency"], complex_column(table, "v(fb)", path)
+    r_fb = positive("the tap resistance", value_at(frequency, impedance, LOW_FREQUENCY, "divider").real,
+                    "divider")
+    high = 1e6
+    admittance = 1 / value_at(frequency, impedance, high, "divider")
+    c_fb = positive("the tap capacitance", admittance.imag / (2 * math.pi * high), "divider")
+
+    noise = noise_spectrum(folder / "divider_noise.txt", "onoise_spectrum")
+    return {"beta": beta, "r_divider": resistance, "r_fb": r_fb, "c_fb_divider": c_fb}, noise
+
+
+def pass_device(folder):
+    """Return gm2, the output resistance and capacitance, Cgd, Cc, Rz and Cz, and the drain noise."""
+    folder = Path(folder)
+    op = read_values(folder / "pass_op.txt", ["ipass", "vgate", "vin", "vzg", "vbyp"])
+    omega = 2 * math.pi * LOW_FREQUENCY
+
+    # Gate drive with the output held
+    path = folder / "pass_gate.txt"
+    table = read_table(path, "frequency", ["i(vmeas)", "i(vhold)", "v(gate)"])
+    frequency = table["frequency"]
+    drain = complex_column(table, "i(vmeas)", path) / complex_column(table, "v(gate)", path)
+    held = complex_column(table, "i(vhold)", path) / table["v(gate)"]
+    gm2 = positive("gm2", -value_at(frequency, drain, LOW_FREQUENCY, "pass").real, "pass")
+    high = 1e6
+    cgd = positive("Cgd", value_at(frequency, drain, high, "pass").imag / (2 * math.pi * high), "pass")
+
+    # Miller branch: what reaches the held output from the gate other than the drain current
+    branch = value_at(frequency, held - drain, LOW_FREQUENCY, "pass")
+    cc = positive("Cc", branch.imag / omega, "pass")
+
+    # Output drive with the gate held
+    path = folder / "pass_output.txt"
+    table = read_table(path, "frequency", ["i(vmeas)", "i(vhold)", "v(vout)"])
+    frequency = table["frequency"]
+    total = -complex_column(table, "i(vhold)", path) / complex_column(table, "v(vout)", path)
+    output = value_at(frequency, total, LOW_FREQUENCY, "pass")
+    g_out = positive("the output conductance", output.real, "pass")
+    c_out = output.imag / omega - cc - cgd
+
+    # Nulling node with gate and output held
+    path = folder / "pass_null.txt"
+    table = read_table(path, "frequency", ["v(xcomp.nz)"])
+    node = 1 / value_at(table["frequency"], complex_column(table, "v(xcomp.nz)", path),
+                        LOW_FREQUENCY, "pass")
+    rz = positive("Rz", 1 / node.real, "pass")
+    cz = positive("Cz", node.imag / omega - cc, "pass")
+
+    noise = noise_spectrum(folder / "pass_noise.txt", "onoise_spectrum")
+    return {"gm2": gm2, "g_out": g_out, "c_out": c_out, "cgd": cgd, "cc": cc, "rz": rz, "cz": cz,
+            "gate_load": op["vgate"], "pass_current": op["ipass"]}, noise
+
+
+def amplifier(folder, cc, cgd):
+    """Return gm1, r1, C1, the OTA's pole, its input capacitance and offsets, and its input noise."""
+    folder = Path(folder)
+    op = read_values(folder / "ota_op.txt", ["vfb", "vref", "vgate", "vmirror", "ipass", "vss"])
+    balance = read_values(folder / "ota_balance.txt", ["vfb", "vref", "vgate", "vmirror"])
+    if abs(balance["vgate"] - balance["vmirror"]) > 1e-3:
+        raise MeasureError(f"ota: the balance run left the gate {balance['vgate']:.4f} V against "
+                           f"the mirror's {balance['vmirror']:.4f} V")
+
+    # Gate impedance with the input held
+    path = folder / "ota_output.txt"
+    table = read_table(path, "frequency", ["v(gate)"])
+    frequency = table["frequency"]
+    impedance = complex_column(table, "v(gate)", path)
+
+    # Transfer to the gate under an input drive, over the same impedance
+    path = folder / "ota_drive.txt"
+    drive = read_table(path, "frequency", ["v(gate)", "v(fb)", "i(vdrive)"])
+    if len(drive["frequency"]) != len(frequency) or not np.allclose(drive["frequency"], frequency):
+        raise MeasureError("ota: the drive and impedance runs have different frequency points")
+    fb = complex_column(drive, "v(fb)", path)
+    transconductance = complex_column(drive, "v(gate)", path) / fb / impedance
+    admittance_in = -complex_column(drive, "i(vdrive)", path) / fb
+
+    gm1 = positive("gm1", value_at(frequency, transconductance, LOW_FREQUENCY, "ota").real, "ota")
+    gate = 1 / value_at(frequency, impedance, LOW_FREQUENCY, "ota")
+    omega = 2 * math.pi * LOW_FREQUENCY
+    r1 = positive("r1", 1 / gate.real, "ota")
+    c1 = positive("C1", gate.imag / omega - cc - cgd, "ota")
+
+    # One pole standing for the mirror and load nodes, from the phase at a typical crossover
+    phase = np.angle(value_at(frequency, transconductance, OTA_POLE_FREQUENCY, "ota"))
+    if not -math.pi / 2 < phase < 0:
+        raise MeasureError(f"ota: the transconductance has a phase of {math.degrees(phase):.1f} deg "
+                           f"at {OTA_POLE_FREQUENCY:g} Hz, not a lag below 90 deg")
+    p_ota = 2 * math.pi * OTA_POLE_FREQUENCY / math.tan(-phase)
+    high = 1e6
+    c_in = positive("the input capacitance",
+                    value_at(frequency, admittance_in, high, "ota").imag / (2 * math.pi * high), "ota")
+
+    noise = noise_spectrum(folder / "ota_noise.txt", "inoise_spectrum")
+    return {"gm1": gm1, "r1": r1, "c1": c1, "p_ota": p_ota, "c_in": c_in,
+            "vref": op["vref"], "offset": balance["vfb"] - balance["vref"],
+            "gate_balance": balance["vgate"], "fb_load": op["vfb"], "gate_ota": op["vgate"]}, noise
+
+
+def wire_loads(path):
+    """Return the estimated wire capacitors of ldo_loop, by instance name, in farads."""
+    loads = {}
+    inside = False
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "ldo_loop"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower().startswith("cw"):
+            if len(words) != 4:
+                raise MeasureError(f"{path}: wire load line '{line.strip()}' is not 'name a b value'")
+            loads[words[0].lower()] = spice_number(words[3], f"{path}: {words[0]}")
+    if not loads:
+        raise MeasureError(f"{path} holds no wire loads in ldo_loop")
+    return loads
+
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text, where):
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise MeasureError(f"{where} holds '{text}', which is not a SPICE number")
+    return float(match.group(1)) * SCALES.get(match.group(2) or "", 1.0)
