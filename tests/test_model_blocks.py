@@ -1,0 +1,227 @@
+"""Loop parameters from block results of known values"""
+
+import math
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from measure.wavefile import MeasureError
+from model import bench, blocks
+
+FREQUENCY = 10 ** (np.arange(60, 181) / 20)      # 1 kHz to 1 GHz, 20 points a decade
+NOISE_FREQUENCY = 10 ** (np.arange(160, 241) / 40)  # 10 kHz to 1 MHz
+
+KNOWN = {"beta": 0.49, "r_divider": 24e3, "r_fb": 5.9e3, "c_fb_divider": 40e-15,
+         "gm2": 16e-3, "g_out": 90e-6, "c_out": 3e-12, "cgd": 0.55e-12, "cc": 14.5e-12,
+         "rz": 1.1e3, "cz": 0.4e-12, "gm1": 0.6e-3, "r1": 1.3e6, "c1": 2.1e-12,
+         "p_ota": 9.4e7, "c_in": 0.2e-12}
+
+
+def write_table(path, columns):
+    """Write a wrdata file: frequency, then each column, complex as a repeated name."""
+    header = ["frequency"]
+    data = [FREQUENCY if len(next(iter(columns.values()))) == len(FREQUENCY) else NOISE_FREQUENCY]
+    for name, values in columns.items():
+        if np.iscomplexobj(values):
+            header += [name, name]
+            data += [values.real, values.imag]
+        else:
+            header.append(name)
+            data.append(values)
+    rows = [" ".join(f"{value:.12e}" for value in row) for row in np.column_stack(data)]
+    path.write_text(" ".join(header) + "\n" + "\n".join(rows) + "\n")
+
+
+def write_values(path, values):
+    path.write_text("".join(f"{name} = {value:.12e}\n" for name, value in values.items()))
+
+
+def noise(path, column, level):
+    write_table(path, {column: np.full(len(NOISE_FREQUENCY), level)})
+
+
+@pytest.fixture
+def divider_run(tmp_path):
+    k = KNOWN
+    s = 2j * math.pi * FREQUENCY
+    write_values(tmp_path / "divider_op.txt", {"vfb": 1.2 * k["beta"], "idiv": 1.2 / k["r_divider"]})
+    write_table(tmp_path / "divider_tap.txt", {"v(fb)": 1 / (1 / k["r_fb"] + s * k["c_fb_divider"])})
+    noise(tmp_path / "divider_noise.txt", "onoise_spectrum", 1e-8)
+    return tmp_path
+
+
+@pytest.fixture
+def pass_run(tmp_path):
+    k = KNOWN
+    s = 2j * math.pi * FREQUENCY
+    ones = np.ones(len(FREQUENCY), dtype=complex)
+    write_values(tmp_path / "pass_op.txt", {"ipass": 2.05e-3, "vgate": 2.47, "vin": 3.3, "vzg": 0.2,
+                                             "vbyp": 1.19})
+    drain = -k["gm2"] + s * k["cgd"]
+    write_table(tmp_path / "pass_gate.txt", {"i(vmeas)": drain, "i(vhold)": drain + s * k["cc"],
+                                              "v(gate)": ones})
+    pass_out = -(k["g_out"] + s * (k["cgd"] + k["c_out"]))
+    write_table(tmp_path / "pass_output.txt", {"i(vmeas)": pass_out, "i(vhold)": pass_out - s * k["cc"],
+                                                "v(vout)": ones})
+    write_table(tmp_path / "pass_null.txt",
+                {"v(xcomp.nz)": 1 / (1 / k["rz"] + s * (k["cc"] + k["cz"]))})
+    noise(tmp_path / "pass_noise.txt", "onoise_spectrum", 2e-11)
+    return tmp_path
+
+
+@pytest.fixture
+def ota_run(tmp_path):
+    k = KNOWN
+    s = 2j * math.pi * FREQUENCY
+    write_values(tmp_path / "ota_op.txt", {"vfb": 0.6001, "vref": 0.6, "vgate": 2.47, "vmirror": 2.39,
+                                            "ipass": 2.05e-3, "vss": 1.5})
+    write_values(tmp_path / "ota_balance.txt", {"vfb": 0.6002, "vref": 0.6, "vgate": 2.36,
+                                                 "vmirror": 2.36})
+    impedance = 1 / (1 / k["r1"] + s * (k["c1"] + k["cc"] + k["cgd"]))
+    zeros = np.zeros(len(FREQUENCY), dtype=complex)
+    write_table(tmp_path / "ota_output.txt", {"v(gate)": impedance, "v(fb)": zeros})
+    gm = k["gm1"] / (1 + s / k["p_ota"])
+    write_table(tmp_path / "ota_drive.txt", {"v(gate)": gm * impedance, "v(fb)": zeros + 1,
+                                              "i(vdrive)": -s * k["c_in"]})
+    noise(tmp_path / "ota_noise.txt", "inoise_spectrum", 1.5e-8)
+    return tmp_path
+
+
+def test_divider_known_values(divider_run):
+    figures, (frequency, density) = blocks.divider(divider_run)
+    for name in ("beta", "r_divider", "r_fb", "c_fb_divider"):
+        print(f"divider {name}: {figures[name]:.6g}")
+        assert figures[name] == pytest.approx(KNOWN[name], rel=1e-6)
+    assert density[0] == pytest.approx(1e-8)
+
+
+def test_pass_known_values(pass_run):
+    figures, _ = blocks.pass_device(pass_run)
+    for name in ("gm2", "g_out", "c_out", "cgd", "cc", "rz", "cz"):
+        print(f"pass {name}: {figures[name]:.6g}")
+        assert figures[name] == pytest.approx(KNOWN[name], rel=1e-4)
+    assert figures["gate_load"] == pytest.approx(2.47)
+
+
+def test_ota_known_values(ota_run):
+    figures, _ = blocks.amplifier(ota_run, KNOWN["cc"], KNOWN["cgd"])
+    for name in ("gm1", "r1", "c1", "c_in"):
+        print(f"ota {name}: {figures[name]:.6g}")
+        assert figures[name] == pytest.approx(KNOWN[name], rel=1e-4)
+    assert figures["p_ota"] == pytest.approx(KNOWN["p_ota"], rel=1e-2)
+    assert figures["offset"] == pytest.approx(0.2e-3, abs=1e-12)
+    assert figures["gate_balance"] == pytest.approx(2.36)
+
+
+def test_swapped_pass_currents_fail(pass_run):
+    text = (pass_run / "pass_gate.txt").read_text().splitlines()
+    header = text[0].replace("i(vmeas) i(vmeas) i(vhold) i(vhold)", "i(vhold) i(vhold) i(vmeas) i(vmeas)")
+    (pass_run / "pass_gate.txt").write_text("\n".join([header] + text[1:]) + "\n")
+    with pytest.raises(MeasureError):
+        blocks.pass_device(pass_run)
+
+
+def test_reversed_ota_drive_fails(ota_run):
+    path = ota_run / "ota_drive.txt"
+    lines = path.read_text().splitlines()
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        fields[1], fields[2] = (f"{-float(fields[1]):.12e}", f"{-float(fields[2]):.12e}")
+        rows.append(" ".join(fields))
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    with pytest.raises(MeasureError):
+        blocks.amplifier(ota_run, KNOWN["cc"], KNOWN["cgd"])
+
+
+def test_unbalanced_mirror_fails(ota_run):
+    write_values(ota_run / "ota_balance.txt", {"vfb": 0.6002, "vref": 0.6, "vgate": 2.36, "vmirror": 2.30})
+    with pytest.raises(MeasureError):
+        blocks.amplifier(ota_run, KNOWN["cc"], KNOWN["cgd"])
+
+
+BLOCK_FILES = {
+    "divider": ["divider_op.txt", "divider_tap.txt", "divider_noise.txt"],
+    "pass": ["pass_op.txt", "pass_gate.txt", "pass_output.txt", "pass_null.txt", "pass_noise.txt"],
+    "ota": ["ota_op.txt", "ota_balance.txt", "ota_output.txt", "ota_drive.txt", "ota_noise.txt"],
+}
+
+
+def read_block(block, folder):
+    if block == "divider":
+        return blocks.divider(folder)
+    if block == "pass":
+        return blocks.pass_device(folder)
+    return blocks.amplifier(folder, KNOWN["cc"], KNOWN["cgd"])
+
+
+@pytest.mark.parametrize("block,name", [(block, name) for block, names in BLOCK_FILES.items()
+                                        for name in names])
+def test_missing_block_file_fails(request, block, name):
+    folder = request.getfixturevalue(f"{block}_run")
+    (folder / name).unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        read_block(block, folder)
+
+
+@pytest.mark.parametrize("block,name", [(block, name) for block, names in BLOCK_FILES.items()
+                                        for name in names])
+def test_garbled_block_file_fails(request, block, name):
+    folder = request.getfixturevalue(f"{block}_run")
+    path = folder / name
+    lines = path.read_text().splitlines()
+    lines[-1] = lines[-1].replace("e", "x", 1) if "=" not in lines[-1] else lines[-1].split("=")[0] + "= bad"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        read_block(block, folder)
+
+
+def test_short_noise_band_fails(divider_run):
+    path = divider_run / "divider_noise.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:40]) + "\n")
+    with pytest.raises(MeasureError, match="short of"):
+        blocks.divider(divider_run)
+
+
+def test_wire_loads_of_the_top_level():
+    loads = blocks.wire_loads(ROOT / "spice" / "loudless_rail.spice")
+    assert loads["cwgate"] == pytest.approx(150e-15)
+    assert loads["cwvout"] == pytest.approx(200e-15)
+
+
+def test_wire_loads_missing_fail(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text(".subckt ldo_loop a b\nr1 a b 1k\n.ends ldo_loop\n")
+    with pytest.raises(MeasureError):
+        blocks.wire_loads(path)
+
+
+@pytest.mark.parametrize("text,value", [("150f", 150e-15), ("1meg", 1e6), ("2.5", 2.5), ("3u", 3e-6)])
+def test_spice_number(text, value):
+    assert blocks.spice_number(text, "test") == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["abc", "1.2.3", "", "5x"])
+def test_spice_number_garbled(text):
+    with pytest.raises(MeasureError):
+        blocks.spice_number(text, "test")
+
+
+def test_failed_simulation_raises(tmp_path):
+    deck = "failing deck\nx1 a 0 no_such_cell\n.end\n"
+    with pytest.raises(MeasureError):
+        bench.simulate("failing", tmp_path / "failing", deck)
+
+
+def test_clean_simulation_passes(tmp_path):
+    deck = "clean deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a) > out.txt\n.endc\n.end\n"
+    folder = bench.simulate("clean", tmp_path / "clean", deck)
+    assert (folder / "out.txt").is_file()
+
+
+def test_command_needs_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_HEADER"):
+        bench.main([])
