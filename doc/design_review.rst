@@ -101,10 +101,11 @@ specification was eased for any of them.
        OTA, divider or pass noise, or the OTA offset, so the model can agree on
        phase margin while it can not predict output noise or DC error.
      - The main figure would have no model
-     - The model bench must add block .noise and offset runs, print output
-       noise and DC error at 2 mA, and compare both with the transistor
-       benches in project rows.
-     - Not built yet; listed in ``signoff/pending``
+     - The model bench adds .noise runs of the OTA, divider and pass device and
+       the OTA's offset at the mirror's balance, and prints output noise and
+       VOUT at 2 mA against a whole-loop run of its own.
+     - ``model`` at every corner, under the project rows model_noise_agreement
+       (10%) and model_dc_agreement (2 mV)
    * - FC1
      - ``startup`` at every corner: VOUT rings between 0.2 and 0.9 V at about
        5 MHz until it passes 1.0 V, because Mz is off while VOUT is below the
