@@ -1,4 +1,4 @@
-loudless-rail model comparison run: whole loop at 2 mA
+loudless-rail model comparison run: whole loop at one load
 * supply, reference, enable; noiseless outside the IP
 vsupply vin_src 0 {vdd}
 rsupply vin_src vin 0.2 noisy=0
@@ -15,7 +15,7 @@ itian 0 fb_div dc 0 ac 0
 
 * load
 voutmeas vout vload 0
-iload vload 0 2m
+iload vload 0 {load_current}
 cload vload 0 200p
 
 * starting guesses for the operating point
@@ -45,16 +45,16 @@ let ipass = @n.x1.xpass.xmpass.nsg13_hv_pmos[ids]
 let iout = i(voutmeas)
 let iload = @iload[dc]
 let ibias = @n.x1.xbias.xmbias.nsg13_hv_pmos[ids]
-print vout vref ss ipass iout iload ibias > op_2m.txt
+print vout vref ss ipass iout iload ibias > op_load.txt
 
 * loop gain, voltage and current injection
 alter vtian ac = 1
 ac dec 40 1 1g
-wrdata tian_2m_v.txt v(fb_div) v(fb) i(vtian)
+wrdata tian_load_v.txt v(fb_div) v(fb) i(vtian)
 alter vtian ac = 0
 alter itian ac = 1
 ac dec 40 1 1g
-wrdata tian_2m_i.txt v(fb_div) v(fb) i(vtian)
+wrdata tian_load_i.txt v(fb_div) v(fb) i(vtian)
 alter itian ac = 0
 
 * output noise; the input source only needs an AC value

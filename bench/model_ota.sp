@@ -1,4 +1,4 @@
-loudless-rail model block run: error amplifier into its real load at 2 mA
+loudless-rail model block run: error amplifier into its real load
 * supply, reference, enables; the reference path is noiseless
 vsupply vin 0 {vdd}
 vrefsrc vref_src 0 0.6
@@ -28,10 +28,10 @@ cwss ss 0 {cw_ss}
 cwvref vref 0 {cw_vref}
 
 * input servo, closed only below about 1 mHz
-* It sets fb so that the gate sits at the pass device's 2 mA voltage, or, with balance = 1,
-* at the mirror's own diode voltage. The drive reaches fb through cdrive.
-.param balance = 0
-bservo ctl 0 v = 0.6 - 1e3 * (v(gate) - (1 - balance) * {gate_voltage} - balance * v(xota.nmir))
+* It sets fb so that the gate sits at the pass device's voltage plus vtarget, which the DC sweep
+* moves across the mirror's balance. The drive reaches fb through cdrive.
+vtarget target 0 dc 0
+bservo ctl 0 v = 0.6 - 100 * (v(gate) - {gate_voltage} - v(target))
 lservo ctl fb 1e6
 cdrive drive fb 1
 vdrive drive 0 dc 0 ac 0
@@ -52,6 +52,9 @@ itest 0 gate dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
+* lengthen ngspice's transient fallback so that a failed operating point lands after start-up
+optran 1 1 1 100n 60u 0
+
 op
 let vfb = v(fb)
 let vref = v(vref)
@@ -59,7 +62,8 @@ let vgate = v(gate)
 let vmirror = v(xota.nmir)
 let ipass = i(vmeas)
 let vss = v(ss)
-print vfb vref vgate vmirror ipass vss > ota_op.txt
+let ibias = @n.xbias.xmbias.nsg13_hv_pmos[ids]
+print vfb vref vgate vmirror ipass vss ibias > ota_op.txt
 
 * input drive, gate loaded
 alter vdrive ac = 1
@@ -78,15 +82,8 @@ noise v(gate) vdrive dec 40 10k 1meg
 setplot previous
 wrdata ota_noise.txt inoise_spectrum
 
-* balance point of the mirror
-setplot const
-alterparam balance = 1
-reset
-op
-let vfb = v(fb)
-let vref = v(vref)
-let vgate = v(gate)
-let vmirror = v(xota.nmir)
-print vfb vref vgate vmirror > ota_balance.txt
+* gate swept across the mirror's balance, each point starting from the last
+dc vtarget -0.6 0.6 2m
+wrdata ota_transfer.txt v(gate) v(fb) v(xota.nmir) v(vref)
 .endc
 .end

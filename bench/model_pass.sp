@@ -1,4 +1,4 @@
-loudless-rail model block run: pass device with replica and nulling device at 2 mA
+loudless-rail model block run: pass device with replica and nulling device
 * supply and bias, no source resistance, so the servo cannot settle with VIN pulled down
 vsupply vin 0 {vdd}
 venh en_h 0 {vdd}
@@ -33,13 +33,17 @@ inull 0 xcomp.nz dc 0 ac 0
 set wr_singlescale
 set wr_vecnames
 
+* lengthen ngspice's transient fallback so that a failed operating point lands after start-up
+optran 1 1 1 100n 60u 0
+
 op
 let ipass = i(vmeas)
 let vgate = v(gate)
 let vin = v(vin)
 let vzg = v(xcomp.zg)
 let vbyp = v(xcomp.byp)
-print ipass vgate vin vzg vbyp > pass_op.txt
+let ibias = @n.xbias.xmbias.nsg13_hv_pmos[ids]
+print ipass vgate vin vzg vbyp ibias > pass_op.txt
 
 * gate drive, output held
 alter vdrive ac = 1
@@ -56,7 +60,7 @@ alter vhold ac = 0
 * nulling node, gate and output held
 alter inull ac = 1
 ac dec 10 1k 100meg
-wrdata pass_null.txt v(xcomp.nz)
+wrdata pass_null.txt v(xcomp.nz) i(vmeas) i(vhold)
 alter inull ac = 0
 
 * drain current noise, gate held

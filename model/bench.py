@@ -66,19 +66,18 @@ def simulate(name, folder, text):
     if match := FAILURES.search(log):
         line = log[log.rfind("\n", 0, match.start()) + 1:].splitlines()[0].strip()
         raise MeasureError(f"{name}: ngspice printed '{line[:160]}'; see {folder / name}.log")
-    if "transient op" in log.lower() or "transient operating point" in log.lower():
-        if name != "loop":
-            raise MeasureError(f"{name}: the operating point fell back to a transient")
+    if "transient op" in log.lower():
+        say(f"model: the operating point of {name} fell back to a transient, so its state is checked")
     return folder
 
 
-def transistor_figures(folder):
-    """Return the Tian phase margin, the output noise and VOUT of the whole loop at 2 mA."""
-    op = check_op(folder / "op_2m.txt", "loop 2m")
-    run_v = read_table(folder / "tian_2m_v.txt", "frequency", COLUMNS)
-    run_i = read_table(folder / "tian_2m_i.txt", "frequency", COLUMNS)
-    frequency, gain = tian_gain(run_v, run_i, "loop 2m")
-    crossover, pm = margin(frequency, gain, "loop 2m")
+def transistor_figures(folder, label):
+    """Return the Tian phase margin, the output noise and VOUT of the whole loop."""
+    op = check_op(folder / "op_load.txt", label)
+    run_v = read_table(folder / "tian_load_v.txt", "frequency", COLUMNS)
+    run_i = read_table(folder / "tian_load_i.txt", "frequency", COLUMNS)
+    frequency, gain = tian_gain(run_v, run_i, label)
+    crossover, pm = margin(frequency, gain, label)
     frequency, density = blocks.noise_spectrum(folder / "loop_noise.txt", "onoise_spectrum")
     noise = math.sqrt(band_power(frequency, density ** 2))
     return {"pm": pm, "crossover": crossover, "noise": noise, "vout": op["vout"]}
@@ -90,7 +89,8 @@ def build_loop(divider, pass_device, amplifier, wires):
                 p_ota=amplifier["p_ota"], gm2=pass_device["gm2"],
                 r2=1 / (pass_device["g_out"] + 1 / divider["r_divider"]),
                 c2=blocks.LOAD_CAPACITANCE + wires["cwvout"] + pass_device["c_out"],
-                cc=pass_device["cc"], rz=pass_device["rz"], cz=pass_device["cz"],
+                cc=pass_device["cc"], rz=pass_device["rz"], c_null=pass_device["c_null"],
+                cz=pass_device["cz"],
                 cgd=pass_device["cgd"], beta=divider["beta"], r_fb=divider["r_fb"],
                 c_fb=divider["c_fb_divider"] + amplifier["c_in"])
 
@@ -106,67 +106,84 @@ def common_grid(*spectra):
     return frequency, densities
 
 
+class Corner:
+    """The block runs and the model at one corner, one load at a time."""
+
+    def __init__(self):
+        self.header = environment_path("SIGNOFF_HEADER")
+        self.netlist = environment_path("SIGNOFF_NETLIST")
+        self.folder = environment_path("SIGNOFF_DIR")
+        self.wires = blocks.wire_loads(TOP_LEVELS)
+        for name in ("cwgate", "cwvout", "cwfb", "cwfbdiv", "cwpbias", "cwss", "cwvref"):
+            if name not in self.wires:
+                raise MeasureError(f"{TOP_LEVELS} has no wire load {name} in ldo_loop")
+        say(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}")
+
+        # Divider ratio, resistance and noise, the same at every load
+        deck = compose(DECKS["divider"], self.header, self.netlist, {"cw_fbdiv": self.wires["cwfbdiv"]})
+        self.divider, self.divider_noise = blocks.divider(simulate("divider", self.folder / "divider",
+                                                                   deck))
+
+    def model(self, load, tag):
+        """Run the pass device and OTA at one load and return the model's figures."""
+        pass_current = load + blocks.HELD_OUTPUT / self.divider["r_divider"]
+        deck = compose(DECKS["pass"], self.header, self.netlist, {"pass_current": pass_current})
+        pass_device, pass_noise = blocks.pass_device(simulate("pass", self.folder / f"pass_{tag}", deck),
+                                                     pass_current)
+
+        # OTA into its real load, gate at the pass device's voltage
+        wires = self.wires
+        parameters = {"gate_voltage": pass_device["gate_load"], "cw_gate": wires["cwgate"],
+                      "cw_fb": wires["cwfb"], "cw_pbias": wires["cwpbias"], "cw_ss": wires["cwss"],
+                      "cw_vref": wires["cwvref"]}
+        deck = compose(DECKS["ota"], self.header, self.netlist, parameters)
+        amplifier, ota_noise = blocks.amplifier(simulate("ota", self.folder / f"ota_{tag}", deck),
+                                                pass_device)
+
+        # Loop figures
+        loop = build_loop(self.divider, pass_device, amplifier, wires)
+        for name, value in vars(loop).items():
+            say(f"model {tag}: {name} {value:.5g}")
+        crossover, pm = phase_margin(loop)
+        frequency, densities = common_grid(ota_noise, self.divider_noise, pass_noise)
+        noise = integrated_noise(loop, frequency, *densities)
+        vout = dc_output(amplifier["vref"], amplifier["offset"], amplifier["gate_balance"],
+                         pass_device["gate_load"], loop.gm1, loop.r1, loop.beta)
+        say(f"model {tag}: OTA offset {amplifier['offset'] * 1e3:.3f} mV, gate "
+            f"{amplifier['gate_balance']:.4f} V at balance and {pass_device['gate_load']:.4f} V at load")
+        return {"pm": pm, "crossover": crossover, "noise": noise, "vout": vout}
+
+    def transistors(self, load, tag):
+        """Run the whole loop at one load for the comparison."""
+        deck = compose(DECKS["loop"], self.header, self.netlist, {"load_current": load}, [TOP_LEVELS])
+        return transistor_figures(simulate("loop", self.folder / f"loop_{tag}", deck), f"loop {tag}")
+
+
+def compare(tag, model, transistors):
+    say(f"model {tag}: crossover {eng(model['crossover'], 'Hz')} against "
+        f"{eng(transistors['crossover'], 'Hz')}")
+    say(f"model {tag}: phase margin {model['pm']:.2f} deg against {transistors['pm']:.2f} deg")
+    say(f"model {tag}: noise {eng(model['noise'], 'Vrms')} against {eng(transistors['noise'], 'Vrms')}")
+    say(f"model {tag}: VOUT {model['vout']:.5f} V against {transistors['vout']:.5f} V")
+    return {"pm_error": abs(model["pm"] - transistors["pm"]),
+            "noise_error": abs(model["noise"] / transistors["noise"] - 1) * 100,
+            "dc_error": abs(model["vout"] - transistors["vout"]) * 1e3}
+
+
 def main(argv):
     if argv:
         raise MeasureError("usage: python3 -m model.bench (from signoff's model bench)")
-    header = environment_path("SIGNOFF_HEADER")
-    netlist = environment_path("SIGNOFF_NETLIST")
-    folder = environment_path("SIGNOFF_DIR")
-    corner = os.environ.get("SIGNOFF_CORNER", "?")
-    say(f"model: corner {corner}")
-    wires = blocks.wire_loads(TOP_LEVELS)
-    for name in ("cwgate", "cwvout", "cwfb", "cwfbdiv", "cwpbias", "cwss", "cwvref"):
-        if name not in wires:
-            raise MeasureError(f"{TOP_LEVELS} has no wire load {name} in ldo_loop")
-
-    # Divider ratio, resistance and noise
-    run_folder = simulate("divider", folder / "divider",
-                          compose(DECKS["divider"], header, netlist, {"cw_fbdiv": wires["cwfbdiv"]}))
-    divider, divider_noise = blocks.divider(run_folder)
-
-    # Pass device, replica and Mz at the loop's pass current
-    pass_current = LOAD + blocks.HELD_OUTPUT / divider["r_divider"]
-    run_folder = simulate("pass", folder / "pass",
-                          compose(DECKS["pass"], header, netlist, {"pass_current": pass_current}))
-    pass_device, pass_noise = blocks.pass_device(run_folder)
-
-    # OTA into its real load, gate at the pass device's voltage
-    parameters = {"gate_voltage": pass_device["gate_load"], "cw_gate": wires["cwgate"],
-                  "cw_fb": wires["cwfb"], "cw_pbias": wires["cwpbias"], "cw_ss": wires["cwss"],
-                  "cw_vref": wires["cwvref"]}
-    run_folder = simulate("ota", folder / "ota", compose(DECKS["ota"], header, netlist, parameters))
-    amplifier, ota_noise = blocks.amplifier(run_folder, pass_device["cc"], pass_device["cgd"])
-
-    # Whole loop at 2 mA for the comparison
-    run_folder = simulate("loop", folder / "loop",
-                          compose(DECKS["loop"], header, netlist, {}, [TOP_LEVELS]))
-    transistors = transistor_figures(run_folder)
-
-    # Model
-    loop = build_loop(divider, pass_device, amplifier, wires)
-    for name, value in vars(loop).items():
-        say(f"model: {name} {value:.5g}")
-    crossover, pm_model = phase_margin(loop)
-    frequency, (ota_density, divider_density, pass_density) = common_grid(ota_noise, divider_noise,
-                                                                           pass_noise)
-    noise_model = integrated_noise(loop, frequency, ota_density, divider_density, pass_density)
-    vout_model = dc_output(amplifier["vref"], amplifier["offset"], amplifier["gate_balance"],
-                           pass_device["gate_load"], loop.gm1, loop.r1, loop.beta)
-
-    # Compare
-    say(f"model: crossover {eng(crossover, 'Hz')} against {eng(transistors['crossover'], 'Hz')}")
-    say(f"model: phase margin {pm_model:.2f} deg against {transistors['pm']:.2f} deg")
-    say(f"model: noise {eng(noise_model, 'Vrms')} against {eng(transistors['noise'], 'Vrms')}")
-    say(f"model: VOUT {vout_model:.5f} V against {transistors['vout']:.5f} V, OTA offset "
-        f"{amplifier['offset'] * 1e3:.3f} mV, gate {amplifier['gate_balance']:.4f} V at balance and "
-        f"{pass_device['gate_load']:.4f} V at 2 mA")
-    emit("pm_model_deg", pm_model)
+    corner = Corner()
+    model = corner.model(LOAD, "2m")
+    transistors = corner.transistors(LOAD, "2m")
+    errors = compare("2m", model, transistors)
+    emit("pm_model_deg", model["pm"])
     emit("pm_transistor_deg", transistors["pm"])
-    emit("pm_error_deg", abs(pm_model - transistors["pm"]))
-    emit("noise_model_uvrms", noise_model * 1e6)
-    emit("noise_error_pct", abs(noise_model / transistors["noise"] - 1) * 100)
-    emit("dc_model_v", vout_model)
-    emit("dc_error_mv", abs(vout_model - transistors["vout"]) * 1e3)
+    emit("pm_error_deg", errors["pm_error"])
+    emit("noise_model_uvrms", model["noise"] * 1e6)
+    emit("noise_error_pct", errors["noise_error"])
+    emit("dc_model_v", model["vout"])
+    emit("dc_error_mv", errors["dc_error"])
     return 0
 
 

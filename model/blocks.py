@@ -6,13 +6,17 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.wavefile import MeasureError, read_table, read_values
+from measure.wavefile import MeasureError, read_table, read_values, real_column
 
 HELD_OUTPUT = 1.2
 LOW_FREQUENCY = 1e3
 OTA_POLE_FREQUENCY = 5e6
 LOAD_CAPACITANCE = 200e-12
 BAND = (10e3, 1e6)
+CURRENT_TOLERANCE = 0.01
+GATE_TOLERANCE = 2e-3
+SS_ABOVE_VREF = 0.25
+OFFSET_LIMIT = 0.05
 
 
 def value_at(frequency, values, point, label):
@@ -73,10 +77,14 @@ def divider(folder):
     return {"beta": beta, "r_divider": resistance, "r_fb": r_fb, "c_fb_divider": c_fb}, noise
 
 
-def pass_device(folder):
+def pass_device(folder, pass_current):
     """Return gm2, the output resistance and capacitance, Cgd, Cc, Rz and Cz, and the drain noise."""
     folder = Path(folder)
-    op = read_values(folder / "pass_op.txt", ["ipass", "vgate", "vin", "vzg", "vbyp"])
+    op = read_values(folder / "pass_op.txt", ["ipass", "vgate", "vin", "vzg", "vbyp", "ibias"])
+    if abs(op["ipass"] / pass_current - 1) > CURRENT_TOLERANCE:
+        raise MeasureError(f"pass: the servo left {op['ipass'] * 1e6:.2f} uA in the pass device "
+                           f"against {pass_current * 1e6:.2f} uA")
+    positive("the bias current", op["ibias"], "pass")
     omega = 2 * math.pi * LOW_FREQUENCY
 
     # Gate drive with the output held
@@ -100,29 +108,56 @@ def pass_device(folder):
     total = -complex_column(table, "i(vhold)", path) / complex_column(table, "v(vout)", path)
     output = value_at(frequency, total, LOW_FREQUENCY, "pass")
     g_out = positive("the output conductance", output.real, "pass")
-    c_out = output.imag / omega - cc - cgd
 
-    # Nulling node with gate and output held
+    # Nulling node with gate and output held: what reaches VOUT is the path across Mz
     path = folder / "pass_null.txt"
-    table = read_table(path, "frequency", ["v(xcomp.nz)"])
-    node = 1 / value_at(table["frequency"], complex_column(table, "v(xcomp.nz)", path),
-                        LOW_FREQUENCY, "pass")
+    table = read_table(path, "frequency", ["v(xcomp.nz)", "i(vmeas)", "i(vhold)"])
+    frequency = table["frequency"]
+    nz = complex_column(table, "v(xcomp.nz)", path)
+    node = 1 / value_at(frequency, nz, LOW_FREQUENCY, "pass")
+    across = value_at(frequency, (complex_column(table, "i(vhold)", path)
+                                  - complex_column(table, "i(vmeas)", path)) / nz, LOW_FREQUENCY, "pass")
     rz = positive("Rz", 1 / node.real, "pass")
-    cz = positive("Cz", node.imag / omega - cc, "pass")
+    c_null = positive("the capacitance across Mz", across.imag / omega, "pass")
+    cz = positive("Cz", node.imag / omega - cc - c_null, "pass")
+
+    # Output capacitance less the Miller branch and Cgd, which the loop holds apart
+    c_out = output.imag / omega - cc - cz - cgd
 
     noise = noise_spectrum(folder / "pass_noise.txt", "onoise_spectrum")
     return {"gm2": gm2, "g_out": g_out, "c_out": c_out, "cgd": cgd, "cc": cc, "rz": rz, "cz": cz,
-            "gate_load": op["vgate"], "pass_current": op["ipass"]}, noise
+            "c_null": c_null,
+            "gate_load": op["vgate"], "pass_current": op["ipass"], "ibias": op["ibias"]}, noise
 
 
-def amplifier(folder, cc, cgd):
-    """Return gm1, r1, C1, the OTA's pole, its input capacitance and offsets, and its input noise."""
+def amplifier(folder, pass_device):
+    """Return gm1, r1, C1, the OTA's pole, its input capacitance and offsets, and its input noise.
+
+    Both operating points are checked against the pass device's run, since a
+    failed one falls back to a transient from rest.
+    """
     folder = Path(folder)
-    op = read_values(folder / "ota_op.txt", ["vfb", "vref", "vgate", "vmirror", "ipass", "vss"])
-    balance = read_values(folder / "ota_balance.txt", ["vfb", "vref", "vgate", "vmirror"])
-    if abs(balance["vgate"] - balance["vmirror"]) > 1e-3:
-        raise MeasureError(f"ota: the balance run left the gate {balance['vgate']:.4f} V against "
-                           f"the mirror's {balance['vmirror']:.4f} V")
+    cc, cgd = pass_device["cc"], pass_device["cgd"]
+    op = read_values(folder / "ota_op.txt", ["vfb", "vref", "vgate", "vmirror", "ipass", "vss", "ibias"])
+    balance = mirror_balance(folder / "ota_transfer.txt", pass_device["gate_load"])
+    faults = []
+    if abs(op["vgate"] - pass_device["gate_load"]) > GATE_TOLERANCE:
+        faults.append(f"the gate sits at {op['vgate']:.4f} V, not at the pass device's "
+                      f"{pass_device['gate_load']:.4f} V")
+    if abs(op["ipass"] / pass_device["pass_current"] - 1) > 2 * CURRENT_TOLERANCE:
+        faults.append(f"the pass device carries {op['ipass'] * 1e6:.2f} uA, not "
+                      f"{pass_device['pass_current'] * 1e6:.2f} uA")
+    if op["vss"] - op["vref"] < SS_ABOVE_VREF:
+        faults.append(f"ss is only {op['vss'] - op['vref']:.3f} V above vref")
+    if abs(op["ibias"] / pass_device["ibias"] - 1) > CURRENT_TOLERANCE:
+        faults.append(f"the bias current is {op['ibias'] * 1e6:.3f} uA, against "
+                      f"{pass_device['ibias'] * 1e6:.3f} uA in the pass run")
+    for label, state in (("load", op), ("balance", balance)):
+        if abs(state["vfb"] - state["vref"]) > OFFSET_LIMIT:
+            faults.append(f"fb lies {(state['vfb'] - state['vref']) * 1e3:.1f} mV from vref at the "
+                          f"{label} point")
+    if faults:
+        raise MeasureError("ota: " + "; ".join(faults))
 
     # Gate impedance with the input held
     path = folder / "ota_output.txt"
@@ -159,6 +194,37 @@ def amplifier(folder, cc, cgd):
     return {"gm1": gm1, "r1": r1, "c1": c1, "p_ota": p_ota, "c_in": c_in,
             "vref": op["vref"], "offset": balance["vfb"] - balance["vref"],
             "gate_balance": balance["vgate"], "fb_load": op["vfb"], "gate_ota": op["vgate"]}, noise
+
+
+def mirror_balance(path, gate_load):
+    """Return fb, vref and the gate where a gate sweep crosses the mirror's own voltage.
+
+    The sweep moves the servo's gate target by v-sweep from the pass
+    device's voltage, and the gate must follow it near the crossing.
+    """
+    table = read_table(path, "v-sweep", ["v(gate)", "v(fb)", "v(xota.nmir)", "v(vref)"])
+    columns = {name: real_column(table, name, path)
+               for name in ("v-sweep", "v(gate)", "v(fb)", "v(xota.nmir)", "v(vref)")}
+    difference = columns["v(gate)"] - columns["v(xota.nmir)"]
+    exact = np.flatnonzero(difference == 0)
+    changes = np.flatnonzero(difference[:-1] * difference[1:] < 0)
+    if len(exact) + len(changes) != 1:
+        raise MeasureError(f"{path}: the gate crosses the mirror's voltage "
+                           f"{len(exact) + len(changes)} times in the sweep, not once")
+    if len(exact):
+        k = min(exact[0], len(difference) - 2)
+        fraction = float(exact[0] - k)
+    else:
+        k = changes[0]
+        fraction = difference[k] / (difference[k] - difference[k + 1])
+    state = {name: float(columns[column][k] + fraction * (columns[column][k + 1] - columns[column][k]))
+             for name, column in (("vfb", "v(fb)"), ("vref", "v(vref)"), ("vgate", "v(gate)"),
+                                  ("target", "v-sweep"))}
+    if abs(state["vgate"] - gate_load - state["target"]) > GATE_TOLERANCE:
+        raise MeasureError(f"{path}: the gate misses the servo's target by "
+                           f"{(state['vgate'] - gate_load - state['target']) * 1e3:.1f} mV at the "
+                           "mirror's balance")
+    return state
 
 
 def wire_loads(path):

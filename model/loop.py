@@ -29,6 +29,7 @@ class Loop:
     c2: float       # capacitance at VOUT, the 200 pF load included
     cc: float       # Miller capacitor
     rz: float       # nulling resistance of Mz
+    c_null: float   # capacitance across Mz, nulling node to VOUT
     cz: float       # capacitance from the nulling node to ground
     cgd: float      # pass device gate to drain
     beta: float     # divider ratio
@@ -61,13 +62,13 @@ def admittance(loop, s):
 
     # Nulling node between Cc and Mz
     y[NULL, GATE] = -s * loop.cc
-    y[NULL, NULL] = s * (loop.cc + loop.cz) + 1 / loop.rz
-    y[NULL, OUT] = -1 / loop.rz
+    y[NULL, NULL] = s * (loop.cc + loop.cz) + 1 / loop.rz + s * loop.c_null
+    y[NULL, OUT] = -1 / loop.rz - s * loop.c_null
 
     # Output: pass device, load, Mz and Cgd
     y[OUT, GATE] = loop.gm2 - s * loop.cgd
-    y[OUT, NULL] = -1 / loop.rz
-    y[OUT, OUT] = 1 / loop.r2 + s * (loop.c2 + loop.cgd) + 1 / loop.rz
+    y[OUT, NULL] = -1 / loop.rz - s * loop.c_null
+    y[OUT, OUT] = 1 / loop.r2 + s * (loop.c2 + loop.cgd + loop.c_null) + 1 / loop.rz
 
     # Divider tap: beta vout behind r_fb
     y[TAP, OUT] = -loop.beta / loop.r_fb

@@ -14,8 +14,12 @@ NOISE_FREQUENCY = 10 ** (np.arange(160, 241) / 40)  # 10 kHz to 1 MHz
 
 KNOWN = {"beta": 0.49, "r_divider": 24e3, "r_fb": 5.9e3, "c_fb_divider": 40e-15,
          "gm2": 16e-3, "g_out": 90e-6, "c_out": 3e-12, "cgd": 0.55e-12, "cc": 14.5e-12,
-         "rz": 1.1e3, "cz": 0.4e-12, "gm1": 0.6e-3, "r1": 1.3e6, "c1": 2.1e-12,
+         "rz": 1.1e3, "cz": 0.4e-12, "c_null": 0.15e-12, "gm1": 0.6e-3, "r1": 1.3e6, "c1": 2.1e-12,
          "p_ota": 9.4e7, "c_in": 0.2e-12}
+
+
+PASS_STATE = {"cc": KNOWN["cc"], "cgd": KNOWN["cgd"], "gate_load": 2.47, "pass_current": 2.05e-3,
+              "ibias": 4e-6}
 
 
 def write_table(path, columns):
@@ -35,6 +39,16 @@ def write_table(path, columns):
 
 def write_values(path, values):
     path.write_text("".join(f"{name} = {value:.12e}\n" for name, value in values.items()))
+
+
+def write_transfer(path, balance_fb, balance_gate, gain=500.0, gate_load=2.47):
+    """Write a gate sweep whose gate meets a flat mirror voltage at balance_gate."""
+    target = np.arange(-300, 301) * 2e-3
+    gate = gate_load + target
+    fb = balance_fb + (gate - balance_gate) / gain
+    mirror = np.full(len(target), balance_gate)
+    rows = [f"{a:.12e} {b:.12e} {c:.12e} {d:.12e} {0.6:.12e}" for a, b, c, d in zip(target, gate, fb, mirror)]
+    path.write_text("v-sweep v(gate) v(fb) v(xota.nmir) v(vref)\n" + "\n".join(rows) + "\n")
 
 
 def noise(path, column, level):
@@ -57,15 +71,16 @@ def pass_run(tmp_path):
     s = 2j * math.pi * FREQUENCY
     ones = np.ones(len(FREQUENCY), dtype=complex)
     write_values(tmp_path / "pass_op.txt", {"ipass": 2.05e-3, "vgate": 2.47, "vin": 3.3, "vzg": 0.2,
-                                             "vbyp": 1.19})
+                                             "vbyp": 1.19, "ibias": 4e-6})
     drain = -k["gm2"] + s * k["cgd"]
     write_table(tmp_path / "pass_gate.txt", {"i(vmeas)": drain, "i(vhold)": drain + s * k["cc"],
                                               "v(gate)": ones})
     pass_out = -(k["g_out"] + s * (k["cgd"] + k["c_out"]))
-    write_table(tmp_path / "pass_output.txt", {"i(vmeas)": pass_out, "i(vhold)": pass_out - s * k["cc"],
-                                                "v(vout)": ones})
-    write_table(tmp_path / "pass_null.txt",
-                {"v(xcomp.nz)": 1 / (1 / k["rz"] + s * (k["cc"] + k["cz"]))})
+    write_table(tmp_path / "pass_output.txt",
+                {"i(vmeas)": pass_out, "i(vhold)": pass_out - s * (k["cc"] + k["cz"]), "v(vout)": ones})
+    nz = 1 / (1 / k["rz"] + s * (k["cc"] + k["cz"] + k["c_null"]))
+    write_table(tmp_path / "pass_null.txt", {"v(xcomp.nz)": nz, "i(vmeas)": 0 * nz,
+                                              "i(vhold)": nz * (1 / k["rz"] + s * k["c_null"])})
     noise(tmp_path / "pass_noise.txt", "onoise_spectrum", 2e-11)
     return tmp_path
 
@@ -75,9 +90,8 @@ def ota_run(tmp_path):
     k = KNOWN
     s = 2j * math.pi * FREQUENCY
     write_values(tmp_path / "ota_op.txt", {"vfb": 0.6001, "vref": 0.6, "vgate": 2.47, "vmirror": 2.39,
-                                            "ipass": 2.05e-3, "vss": 1.5})
-    write_values(tmp_path / "ota_balance.txt", {"vfb": 0.6002, "vref": 0.6, "vgate": 2.36,
-                                                 "vmirror": 2.36})
+                                            "ipass": 2.05e-3, "vss": 1.5, "ibias": 4e-6})
+    write_transfer(tmp_path / "ota_transfer.txt", balance_fb=0.6002, balance_gate=2.36)
     impedance = 1 / (1 / k["r1"] + s * (k["c1"] + k["cc"] + k["cgd"]))
     zeros = np.zeros(len(FREQUENCY), dtype=complex)
     write_table(tmp_path / "ota_output.txt", {"v(gate)": impedance, "v(fb)": zeros})
@@ -97,15 +111,15 @@ def test_divider_known_values(divider_run):
 
 
 def test_pass_known_values(pass_run):
-    figures, _ = blocks.pass_device(pass_run)
-    for name in ("gm2", "g_out", "c_out", "cgd", "cc", "rz", "cz"):
+    figures, _ = blocks.pass_device(pass_run, 2.05e-3)
+    for name in ("gm2", "g_out", "c_out", "cgd", "cc", "rz", "cz", "c_null"):
         print(f"pass {name}: {figures[name]:.6g}")
         assert figures[name] == pytest.approx(KNOWN[name], rel=1e-4)
     assert figures["gate_load"] == pytest.approx(2.47)
 
 
 def test_ota_known_values(ota_run):
-    figures, _ = blocks.amplifier(ota_run, KNOWN["cc"], KNOWN["cgd"])
+    figures, _ = blocks.amplifier(ota_run, PASS_STATE)
     for name in ("gm1", "r1", "c1", "c_in"):
         print(f"ota {name}: {figures[name]:.6g}")
         assert figures[name] == pytest.approx(KNOWN[name], rel=1e-4)
@@ -119,7 +133,7 @@ def test_swapped_pass_currents_fail(pass_run):
     header = text[0].replace("i(vmeas) i(vmeas) i(vhold) i(vhold)", "i(vhold) i(vhold) i(vmeas) i(vmeas)")
     (pass_run / "pass_gate.txt").write_text("\n".join([header] + text[1:]) + "\n")
     with pytest.raises(MeasureError):
-        blocks.pass_device(pass_run)
+        blocks.pass_device(pass_run, 2.05e-3)
 
 
 def test_reversed_ota_drive_fails(ota_run):
@@ -132,19 +146,59 @@ def test_reversed_ota_drive_fails(ota_run):
         rows.append(" ".join(fields))
     path.write_text("\n".join([lines[0]] + rows) + "\n")
     with pytest.raises(MeasureError):
-        blocks.amplifier(ota_run, KNOWN["cc"], KNOWN["cgd"])
+        blocks.amplifier(ota_run, PASS_STATE)
 
 
-def test_unbalanced_mirror_fails(ota_run):
-    write_values(ota_run / "ota_balance.txt", {"vfb": 0.6002, "vref": 0.6, "vgate": 2.36, "vmirror": 2.30})
-    with pytest.raises(MeasureError):
-        blocks.amplifier(ota_run, KNOWN["cc"], KNOWN["cgd"])
+def test_balance_on_either_side(ota_run):
+    for gate in (2.20, 2.70):
+        write_transfer(ota_run / "ota_transfer.txt", balance_fb=0.5995, balance_gate=gate)
+        figures, _ = blocks.amplifier(ota_run, PASS_STATE)
+        print(f"balance at {gate} V: offset {figures['offset'] * 1e3:.4f} mV")
+        assert figures["gate_balance"] == pytest.approx(gate, abs=1e-9)
+        assert figures["offset"] == pytest.approx(-0.5e-3, abs=1e-9)
+
+
+def test_no_balance_in_sweep_fails(ota_run):
+    write_transfer(ota_run / "ota_transfer.txt", balance_fb=0.6002, balance_gate=3.5)
+    with pytest.raises(MeasureError, match="0 times"):
+        blocks.amplifier(ota_run, PASS_STATE)
+
+
+def test_gate_off_target_at_balance_fails(ota_run):
+    path = ota_run / "ota_transfer.txt"
+    lines = path.read_text().splitlines()
+    rows = []
+    for line in lines[1:]:
+        fields = line.split()
+        fields[1] = f"{float(fields[1]) + 0.01:.12e}"
+        fields[3] = f"{float(fields[3]) + 0.01:.12e}"
+        rows.append(" ".join(fields))
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    with pytest.raises(MeasureError, match="misses"):
+        blocks.amplifier(ota_run, PASS_STATE)
+
+
+@pytest.mark.parametrize("name,value,words", [("vgate", 2.40, "gate sits"), ("ipass", 1.0e-3, "carries"),
+                                              ("vss", 0.7, "ss is"), ("ibias", 2e-6, "bias current"),
+                                              ("vfb", -50.0, "fb lies")])
+def test_wrong_ota_state_fails(ota_run, name, value, words):
+    state = {"vfb": 0.6001, "vref": 0.6, "vgate": 2.47, "vmirror": 2.39, "ipass": 2.05e-3, "vss": 1.5,
+             "ibias": 4e-6}
+    state[name] = value
+    write_values(ota_run / "ota_op.txt", state)
+    with pytest.raises(MeasureError, match=words):
+        blocks.amplifier(ota_run, PASS_STATE)
+
+
+def test_pass_servo_miss_fails(pass_run):
+    with pytest.raises(MeasureError, match="servo"):
+        blocks.pass_device(pass_run, 1.0e-3)
 
 
 BLOCK_FILES = {
     "divider": ["divider_op.txt", "divider_tap.txt", "divider_noise.txt"],
     "pass": ["pass_op.txt", "pass_gate.txt", "pass_output.txt", "pass_null.txt", "pass_noise.txt"],
-    "ota": ["ota_op.txt", "ota_balance.txt", "ota_output.txt", "ota_drive.txt", "ota_noise.txt"],
+    "ota": ["ota_op.txt", "ota_transfer.txt", "ota_output.txt", "ota_drive.txt", "ota_noise.txt"],
 }
 
 
@@ -152,8 +206,8 @@ def read_block(block, folder):
     if block == "divider":
         return blocks.divider(folder)
     if block == "pass":
-        return blocks.pass_device(folder)
-    return blocks.amplifier(folder, KNOWN["cc"], KNOWN["cgd"])
+        return blocks.pass_device(folder, 2.05e-3)
+    return blocks.amplifier(folder, PASS_STATE)
 
 
 @pytest.mark.parametrize("block,name", [(block, name) for block, names in BLOCK_FILES.items()

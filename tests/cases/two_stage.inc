@@ -1,7 +1,7 @@
 * two-stage Miller loop of ideal parts, values near the regulator's at 2 mA
 * The parasitic capacitors are larger than the regulator's, so that each one moves the loop gain.
 .param gm1=0.6m r1=1.3meg c1=2p p_ota=94meg
-.param gm2=16m r2=9.2k c2=200p cc=14.5p rz=1.1k cz=1p cgd=0.6p
+.param gm2=16m r2=9.2k c2=200p cc=14.5p rz=1.1k c_null=1p cz=1p cgd=0.6p
 .param beta=0.5 r_fb=5.7k c_fb=1p rn=20k
 
 * OTA: transconductance with its own pole, into the pass gate
@@ -18,6 +18,7 @@ cgd gate out {cgd}
 * Miller capacitor and nulling resistor
 cc gate nz {cc}
 rz nz out {rz} noisy=0
+cnull nz out {c_null}
 cz nz 0 {cz}
 
 * pass device and output
