@@ -6,7 +6,7 @@ DRAWN := ldo_ota ldo_comp
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: sim test pytest layout rulecheck signoff crossings pictures pending
+.PHONY: sim test pytest layout rulecheck signoff crossings records pictures pending
 
 # start-up bench at the typical corner
 sim:
@@ -39,6 +39,10 @@ signoff:
 # crossings of the specification's ranges, outside CI
 crossings: layout
 	signoff run crossings/ldo_crossings.toml; $(PYTHON) doc/crossings.py
+
+# loop model against the transistors over load, outside CI
+records: layout
+	signoff run records/ldo_model_sweep.toml; $(PYTHON) doc/model_sweep.py
 
 # layout pictures for the documents
 pictures: layout

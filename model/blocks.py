@@ -11,6 +11,7 @@ from measure.wavefile import MeasureError, read_table, read_values, real_column
 HELD_OUTPUT = 1.2
 LOW_FREQUENCY = 1e3
 OTA_POLE_FREQUENCY = 5e6
+GATE_FREQUENCY = 2e6
 LOAD_CAPACITANCE = 200e-12
 BAND = (10e3, 1e6)
 CURRENT_TOLERANCE = 0.01
@@ -175,10 +176,13 @@ def amplifier(folder, pass_device):
     admittance_in = -complex_column(drive, "i(vdrive)", path) / fb
 
     gm1 = positive("gm1", value_at(frequency, transconductance, LOW_FREQUENCY, "ota").real, "ota")
-    gate = 1 / value_at(frequency, impedance, LOW_FREQUENCY, "ota")
-    omega = 2 * math.pi * LOW_FREQUENCY
-    r1 = positive("r1", 1 / gate.real, "ota")
-    c1 = positive("C1", gate.imag / omega - cc - cgd, "ota")
+    r1 = positive("r1", 1 / (1 / value_at(frequency, impedance, LOW_FREQUENCY, "ota")).real, "ota")
+
+    # C1 near the lowest crossover: the gate clamp's diodes carry so little current at light load
+    # that their capacitance fades above a few hundred kilohertz
+    s = 2j * math.pi * GATE_FREQUENCY
+    gate = 1 / value_at(frequency, impedance, GATE_FREQUENCY, "ota") - miller_branch(pass_device, s)
+    c1 = positive("C1", gate.imag / GATE_FREQUENCY / (2 * math.pi) - cgd, "ota")
 
     # One pole standing for the mirror and load nodes, from the phase at a typical crossover
     phase = np.angle(value_at(frequency, transconductance, OTA_POLE_FREQUENCY, "ota"))
@@ -194,6 +198,12 @@ def amplifier(folder, pass_device):
     return {"gm1": gm1, "r1": r1, "c1": c1, "p_ota": p_ota, "c_in": c_in,
             "vref": op["vref"], "offset": balance["vfb"] - balance["vref"],
             "gate_balance": balance["vgate"], "fb_load": op["vfb"], "gate_ota": op["vgate"]}, noise
+
+
+def miller_branch(pass_device, s):
+    """Return the admittance of Cc and Mz seen from the gate with VOUT held."""
+    null = s * (pass_device["cz"] + pass_device["c_null"]) + 1 / pass_device["rz"]
+    return s * pass_device["cc"] * null / (s * pass_device["cc"] + null)
 
 
 def mirror_balance(path, gate_load):

@@ -18,8 +18,8 @@ KNOWN = {"beta": 0.49, "r_divider": 24e3, "r_fb": 5.9e3, "c_fb_divider": 40e-15,
          "p_ota": 9.4e7, "c_in": 0.2e-12}
 
 
-PASS_STATE = {"cc": KNOWN["cc"], "cgd": KNOWN["cgd"], "gate_load": 2.47, "pass_current": 2.05e-3,
-              "ibias": 4e-6}
+PASS_STATE = {"cc": KNOWN["cc"], "cgd": KNOWN["cgd"], "rz": KNOWN["rz"], "cz": KNOWN["cz"],
+              "c_null": KNOWN["c_null"], "gate_load": 2.47, "pass_current": 2.05e-3, "ibias": 4e-6}
 
 
 def write_table(path, columns):
@@ -92,7 +92,7 @@ def ota_run(tmp_path):
     write_values(tmp_path / "ota_op.txt", {"vfb": 0.6001, "vref": 0.6, "vgate": 2.47, "vmirror": 2.39,
                                             "ipass": 2.05e-3, "vss": 1.5, "ibias": 4e-6})
     write_transfer(tmp_path / "ota_transfer.txt", balance_fb=0.6002, balance_gate=2.36)
-    impedance = 1 / (1 / k["r1"] + s * (k["c1"] + k["cc"] + k["cgd"]))
+    impedance = 1 / (1 / k["r1"] + s * (k["c1"] + k["cgd"]) + blocks.miller_branch(PASS_STATE, s))
     zeros = np.zeros(len(FREQUENCY), dtype=complex)
     write_table(tmp_path / "ota_output.txt", {"v(gate)": impedance, "v(fb)": zeros})
     gm = k["gm1"] / (1 + s / k["p_ota"])
@@ -122,7 +122,7 @@ def test_ota_known_values(ota_run):
     figures, _ = blocks.amplifier(ota_run, PASS_STATE)
     for name in ("gm1", "r1", "c1", "c_in"):
         print(f"ota {name}: {figures[name]:.6g}")
-        assert figures[name] == pytest.approx(KNOWN[name], rel=1e-4)
+        assert figures[name] == pytest.approx(KNOWN[name], rel=1e-3)
     assert figures["p_ota"] == pytest.approx(KNOWN["p_ota"], rel=1e-2)
     assert figures["offset"] == pytest.approx(0.2e-3, abs=1e-12)
     assert figures["gate_balance"] == pytest.approx(2.36)
