@@ -1,0 +1,41 @@
+Loop model at light load
+========================
+
+Symptom
+-------
+The first form of the model agreed with the transistors within 0.5 deg of phase
+margin at 2 mA at every corner, but fell 3.7 to 4.5 deg short of them at 50 uA
+(``signoff sim records/ldo_model_sweep.toml model_sweep`` at each corner, extracted
+core). At ss_3v0_105 it gave 66.8 deg against 71.1 deg.
+
+Its balance run also failed at ss_3v0_m40. After ``alterparam`` and ``reset`` the
+operating point converged, without a warning, to a state with the pass gate at
+0.32 V and fb several volts below ground.
+
+Cause
+-----
+The model took C1 at 1 kHz. At light load the pass gate sits high, and the
+three clamp diodes of ``ldo_pass`` carry far less than a microampere. Their
+capacitance reaches the gate only through their own small conductance, so it
+fades above a few hundred kilohertz. At 50 uA the gate capacitance of the OTA's
+block run fell from 1.93 pF at 300 kHz to 1.63 pF at 2 MHz (ff_3v6_105). The
+model therefore placed the non-dominant poles too low near a 2 MHz crossover.
+
+The balance run closed a servo on fb through an inductor, with a target that
+moved with the mirror's own node, and started from the node guesses alone.
+
+Fix
+---
+C1 is now read at 2 MHz, near the lowest crossover of the loop, after taking off
+the Miller branch of Cc and Mz as the pass run measured it. r1 and the DC gain
+are still read at 1 kHz. The remaining difference is at most 2.5 deg, at 50 uA,
+and it always lies on the low side. The model leaves out the adaptive tail's
+path through the mirror, which adds conductance at the gate above 1 MHz.
+
+The mirror's balance now comes from a DC sweep of the servo's gate target from
+the load point, 0.6 V either side in 2 mV steps, so each point starts from the
+last. The script takes the one crossing of the gate and the mirror's node and
+refuses a sweep with none or several. Every block state is also checked against
+the pass run (gate voltage, pass current, bias current, ss above VREF).
+
+The record in ``doc/model_sweep.rst`` shows the result at every corner and load.
