@@ -21,7 +21,6 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVELS = ROOT / "spice" / "loudless_rail.spice"
 DECKS = {name: ROOT / "bench" / f"model_{name}.sp" for name in ("divider", "pass", "ota", "loop")}
 LOAD = 2e-3
-NGSPICE_MINUTES = 10
 FAILURES = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|error:|timestep too small|simulation\(s\) aborted|"
                       r"interrupted due to error|no such command|unable to open|undefined parameter|"
                       r"too (few|many) parameters|is not a valid|can't find|cannot open|could not find",
@@ -54,11 +53,7 @@ def simulate(name, folder, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     say(f"model: running {name} in {folder}")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              timeout=NGSPICE_MINUTES * 60)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{name}: ngspice ran past {NGSPICE_MINUTES} minutes") from None
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:

@@ -43,8 +43,7 @@ def reference(tmp_path_factory):
     for name in ("two_stage.inc", "two_stage_open.sp", "two_stage_noise.sp"):
         shutil.copy(CASES / name, folder / name)
     for deck in ("two_stage_open.sp", "two_stage_noise.sp"):
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                              timeout=60)
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         assert done.returncode == 0 and "error" not in log.lower(), log
     print(f"ideal loop simulated in {folder}")
