@@ -24,7 +24,8 @@ cload vout 0 200p
 set wr_singlescale
 set wr_vecnames
 save v(vout) i(vload)
-tran 20n 54u 0 50n
+* Limit the step to 20 ns, since one mismatch sample in 300 stopped at the bias start with 50 ns.
+tran 20n 54u 0 20n
 wrdata regulation.txt v(vout) i(vload)
 echo "load_ua = 50" > steps.txt
 echo "t_end_us = 30" >> steps.txt
