@@ -5,15 +5,21 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := ldo_ota ldo_comp
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+RUN ?= build/signoff/ldo
+MISMATCH_RUN := build/signoff/ldo.mismatch
+MISMATCH_SAMPLES := 300
 
-.PHONY: sim test pytest layout rulecheck signoff crossings pictures pending
+.PHONY: sim deps test pytest layout rulecheck signoff crossings pictures plots mismatch pending
 
 # start-up bench at the typical corner
 sim:
 	signoff sim $(CONFIG) startup --corner tt
 
-# layouts, measurement tests, own rule checks, then every sign-off configuration
-test: layout pytest rulecheck signoff
+# Python packages, layouts, measurement tests, own rule checks, then every sign-off configuration
+test: deps layout pytest rulecheck signoff
+
+deps:
+	PIP_ROOT_USER_ACTION=ignore PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --quiet -r requirements.txt
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -43,6 +49,17 @@ crossings: layout
 # layout pictures for the documents
 pictures: layout
 	for cell in $(DRAWN); do $(KLAYOUT) -r doc/plot_layout.py -rd cell=$$cell || exit 1; done
+
+# datasheet plots from an existing run of signoff/ldo.toml
+plots:
+	$(PYTHON) doc/plot_datasheet.py $(RUN)
+
+# regulation bench with long mismatch at the typical corner, outside CI
+# The table is written even after a failed sample, since doc/mismatch.py lists failures.
+mismatch: layout
+	signoff sim $(CONFIG) regulation --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_RUN) \
+	  || echo "mismatch: signoff sim reported a failure"
+	$(PYTHON) doc/mismatch.py $(MISMATCH_RUN) --samples $(MISMATCH_SAMPLES)
 
 pending:
 	@cat signoff/pending
