@@ -59,6 +59,8 @@ Every figure below comes from the run `signoff run signoff/ldo.toml` of this rev
 | Phase margin at soft-start states, VOUT 0.1 to 1.15 V | at least 45 deg | 67.7 deg | ff_3v6_m40, 600 ohm, VOUT 0.1 V |
 | Model phase margin against transistors, 2 mA | at most 5 deg | not built | |
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures with their minimum, typical and maximum over the corners, the plots and the limits of use.
+
 The last four output rows and their limits are the project's own. In the same run the crossover runs from 1.97 MHz (50 uA, ss_3v0_105) to 4.29 MHz (2 mA, ff_3v6_m40), and the undervoltage lock-out releases at 2.23 to 2.48 V and trips at 1.98 to 2.16 V of VIN over the five corners. The largest gate-source voltage is 3.60 V at ff_3v6_105 and ff_3v6_m40, on the enable logic, which swings from rail to rail by design.
 
 The drawn blocks have configurations of their own (tt, ss_3v0_m40 and ff_3v6_105), whose runs `signoff run signoff/ldo_ota.toml` and `signoff run signoff/ldo_comp.toml` of this revision gave:
@@ -86,7 +88,7 @@ Draw the two blocks, run the measurement tests and the project's own rule check,
 
     make test
 
-`make test` needs Python 3 with numpy, pytest and the klayout module (`pip install -r requirements.txt`). A whole run takes about six minutes on eight cores.
+`make test` first installs the Python packages of `requirements.txt` (numpy, pytest, the klayout module and matplotlib) with pip (`make deps`), so it needs Python 3 with pip. A whole run takes about six minutes on eight cores.
 
 The drawn blocks go to `build/gds/` (`make layout`). The project's own rule check measures two of the kit's layout rules, the substrate tie distance (LU.b) and the wide-metal spacing rules, on both blocks (`make rulecheck`):
 
@@ -99,6 +101,14 @@ Run the corner crossings and write `doc/crossings.rst`, or render the layout pic
     make crossings
     make pictures
 
+Draw the datasheet plots (`doc/datasheet_*.png`) from an existing run. You must first run `make signoff` or `signoff run signoff/ldo.toml`, since the target runs no simulation. The script also reads the folders of one-bench runs (`signoff sim signoff/ldo.toml BENCH --corner CORNER`), and `make plots RUN=FOLDER` points it at another run:
+
+    make plots
+
+Run the regulation bench at the typical corner with 300 mismatch samples, two at a time, and write `doc/mismatch.rst` with the statistics and every sample that gave no figure (about 13 minutes, outside CI):
+
+    make mismatch
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -110,4 +120,4 @@ Run the corner crossings and write `doc/crossings.rst`, or render the layout pic
 | `crossings/` | the corner-crossing configuration, which CI does not run |
 | `tests/` | tests of the measurement scripts and of the top level, with their ngspice cases in `tests/cases/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | the design review table, a note for each design failure met on the way, the crossing table and the layout pictures |
+| `doc/` | the datasheet with its plots and the scripts that draw them, the design review table, a note for each design failure met on the way, the crossing and mismatch tables and the layout pictures |
