@@ -6,18 +6,20 @@ loudless-rail VIN ramps, dips and EN pulse
 * 4 to 7: up in 1 us, 10 us dips to 1.0, 1.5, 2.0 and 2.5 V at 50 us
 * 8: up in 1 us, EN low for 1 us at 50 us; 9: triangle, 0 to VIN in 300 us and down to 1.0 V
 * in 300 us
-* Cases 4 to 7 start from 3.3 V at every corner, the level named for these dips. Cases 1 to 3, 8
-* and 9 use the corner's own VIN.
+* 10 to 14: up in 1 us, 10 us dips to 2.5, 2.0, 1.5, 1.0 and 0 V at 50 us with 100 ns edges
+* Cases 4 to 7 and 10 to 14 start from 3.3 V at every corner, the level named for these dips.
+* Cases 1 to 3, 8 and 9 use the corner's own VIN.
 .param case=1
-.param dip={case >= 4 && case <= 7}
+.param fast={case >= 10}
+.param dip={case >= 4 && case <= 7 || fast}
 .param vtop={dip ? 3.3 : vdd}
-.param vlow={case == 4 ? 1.0 : (case == 5 ? 1.5 : (case == 6 ? 2.0 : (case == 7 ? 2.5 : (case == 9 ? 1.0 : 0))))}
+.param vlow={case == 4 || case == 13 ? 1.0 : (case == 5 || case == 12 ? 1.5 : (case == 6 || case == 11 ? 2.0 : (case == 7 || case == 10 ? 2.5 : (case == 9 ? 1.0 : 0))))}
 .param trise={case == 2 ? 1000u : (case == 1 ? 20u : (case == 9 ? 300u : 1u))}
-.param tfall={case == 9 ? 300u : 1u}
+.param tfall={case == 9 ? 300u : (fast ? 100n : 1u)}
 .param tdip={case == 3 || dip ? 50u : (case == 9 ? 2u + trise : 5)}
 .param thold={case == 9 ? 1u : 10u}
 vsupply vin_src 0 pwl(0 0 1u 0 {1u+trise} {vtop} {tdip} {vtop} {tdip+tfall} {vlow}
-+ {tdip+tfall+thold} {vlow} {tdip+tfall+thold+1u} {vtop})
++ {tdip+tfall+thold} {vlow} {tdip+2*tfall+thold} {vtop})
 rsupply vin_src vin 0.2
 
 * enable
@@ -97,6 +99,42 @@ tran 20n 115u 0 50n
 wrdata vin_ramp_dip2v5.txt v(vin) v(vout) v(x1.xloop.ok)
 let t3v0 = 61 + (3.0 - 2.5) / (3.3 - 2.5)
 echo "t_us = $&t3v0" > t3v0_dip2v5.txt
+
+* dips from 3.3 V with 100 ns edges, back through 3.0 V at 60.1 us plus the share of the edge below it
+alterparam case=10
+reset
+tran 20n 115u 0 50n
+wrdata vin_ramp_fast2v5.txt v(vin) v(vout) v(x1.xloop.ok)
+let t3v0 = 60.1 + 0.1 * (3.0 - 2.5) / (3.3 - 2.5)
+echo "t_us = $&t3v0" > t3v0_fast2v5.txt
+
+alterparam case=11
+reset
+tran 20n 115u 0 50n
+wrdata vin_ramp_fast2v0.txt v(vin) v(vout) v(x1.xloop.ok)
+let t3v0 = 60.1 + 0.1 * (3.0 - 2.0) / (3.3 - 2.0)
+echo "t_us = $&t3v0" > t3v0_fast2v0.txt
+
+alterparam case=12
+reset
+tran 20n 115u 0 50n
+wrdata vin_ramp_fast1v5.txt v(vin) v(vout) v(x1.xloop.ok)
+let t3v0 = 60.1 + 0.1 * (3.0 - 1.5) / (3.3 - 1.5)
+echo "t_us = $&t3v0" > t3v0_fast1v5.txt
+
+alterparam case=13
+reset
+tran 20n 115u 0 50n
+wrdata vin_ramp_fast1v0.txt v(vin) v(vout) v(x1.xloop.ok)
+let t3v0 = 60.1 + 0.1 * (3.0 - 1.0) / (3.3 - 1.0)
+echo "t_us = $&t3v0" > t3v0_fast1v0.txt
+
+alterparam case=14
+reset
+tran 20n 115u 0 50n
+wrdata vin_ramp_fast0.txt v(vin) v(vout) v(x1.xloop.ok)
+let t3v0 = 60.1 + 0.1 * 3.0 / 3.3
+echo "t_us = $&t3v0" > t3v0_fast0.txt
 
 * EN low for 1 us, settling counted from the middle of the rising edge
 alterparam case=8

@@ -190,10 +190,12 @@ hold.
      - The same dip with 100 ns edges: the pass gate lags VIN while ``run_h``
        is low, and VOUT reaches 0.46 V before the lock-out releases.
      - Medium, fast edges only
-     - ``xmoff`` widened from 2 to 16 um; the bump falls to 94 mV
+     - ``xmoff`` widened from 2 to 16 um; the bump falls to 94 mV, and
+       ``ldo_feedforward`` lifts the gate further on the rising edge
        (``failure-fast-vin-edges``).
-     - Not a row. The residual bump on edges faster than the 1 us of the
-       ``vin_ramp`` cases is listed in ``signoff/pending``
+     - ``vin_ramp`` dips from 3.3 V to 0, 1.0, 1.5 and 2.0 V with 100 ns
+       edges at every corner, under ``vin_ramp_peak`` and
+       ``vin_ramp_settle``
    * - RR3
      - EN tied to VIN, VIN ramped in 20 us at ss_3v0_105: the bypass closes
        before the bias runs and VOUT rises to 65 mV and falls back.
@@ -224,8 +226,11 @@ hold.
      - A 10 us dip from 3.3 V to 2.5 V, which keeps ``ok`` high, peaks above
        1.32 V with edges of 300 ns or faster (1.59 V at 100 ns, ss_3v0_m40).
        The same happens without the repairs, so it comes from the loop's
-       supply rejection above 1 MHz.
-     - Medium, not in any row
-     - None. The rows give no VIN edge rate and the bench uses 1 us edges. The
-       datasheet must state the limit.
-     - Listed in ``signoff/pending``
+       supply rejection above 1 MHz. At ff_3v6_m40 the dip to 2.0 V also
+       keeps ``ok`` high and peaked at 1.79 V.
+     - Medium
+     - ``ldo_feedforward`` lifts the pass gate by about Cc dVIN/dt while VIN
+       rises, from a sense diode on a 3 pF capacitor copied seven times, with
+       its rest current cancelled at the gate (``failure-fast-vin-edges``).
+     - ``vin_ramp`` dips from 3.3 V to 2.5 and 2.0 V with 100 ns edges at
+       every corner, under ``vin_ramp_peak`` and ``vin_ramp_settle``

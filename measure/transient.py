@@ -18,7 +18,8 @@ RAMP_FRACTION = 0.98
 BIAS_FRACTION = 0.9
 ENABLE_SWING = 1.0
 GROUND_NODES = ("0", "gnd")
-VIN_RAMP_CASES = ("ramp20u", "ramp1m", "dip", "dip1v0", "dip1v5", "dip2v0", "dip2v5")
+VIN_RAMP_CASES = ("ramp20u", "ramp1m", "dip", "dip1v0", "dip1v5", "dip2v0", "dip2v5",
+                  "fast2v5", "fast2v0", "fast1v5", "fast1v0", "fast0")
 VIN_RAMP_LEVEL = 3.0
 VIN_RAMP_PULSE = "enpulse"
 VIN_RAMP_PULSE_LOW = 1e-6

@@ -175,7 +175,8 @@ def bias_folder(folder, final=10e-6, tau=0.5e-6):
 
 
 VIN_RAMP_PEAKS = {"ramp20u": 1.25, "ramp1m": 1.21, "dip": 1.3, "dip1v0": 1.22, "dip1v5": 1.26,
-                  "dip2v0": 1.28, "dip2v5": 1.24, "enpulse": 1.27}
+                  "dip2v0": 1.28, "dip2v5": 1.24, "fast2v5": 1.31, "fast2v0": 1.29,
+                  "fast1v5": 1.23, "fast1v0": 1.27, "fast0": 1.215, "enpulse": 1.27}
 TRIANGLE_TOP = 3.3
 TRIANGLE_BOTTOM = 1.0
 TRIANGLE_HALF = 300e-6

@@ -83,7 +83,8 @@ def test_vin_ramp_figures(tmp_path, script):
 
 
 @pytest.mark.parametrize("name", ["vin_ramp_triangle.txt", "vin_ramp_enpulse.txt",
-                                  "ten_enpulse.txt", "vin_ramp_dip2v5.txt", "t3v0_dip1v0.txt"])
+                                  "ten_enpulse.txt", "vin_ramp_dip2v5.txt", "t3v0_dip1v0.txt",
+                                  "vin_ramp_fast0.txt", "t3v0_fast2v5.txt"])
 def test_missing_case_gives_no_figure(tmp_path, script, name):
     vin_ramp_folder(tmp_path)
     (tmp_path / name).unlink()
