@@ -6,6 +6,7 @@ DRAWN := ldo_ota ldo_comp
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 RUN ?= build/signoff/ldo
+MODEL_RUN ?= build/signoff/ldo_model_sweep
 MISMATCH_RUN := build/signoff/ldo.mismatch
 MISMATCH_SAMPLES := 300
 
@@ -54,9 +55,9 @@ records: layout
 pictures: layout
 	for cell in $(DRAWN); do $(KLAYOUT) -r doc/plot_layout.py -rd cell=$$cell || exit 1; done
 
-# datasheet plots from an existing run of signoff/ldo.toml
+# datasheet plots from existing runs of signoff/ldo.toml and of the model sweep
 plots:
-	$(PYTHON) doc/plot_datasheet.py $(RUN)
+	$(PYTHON) doc/plot_datasheet.py $(RUN) --model $(MODEL_RUN)
 
 # regulation bench with long mismatch at the typical corner, outside CI
 # The table is written even after a failed sample, since doc/mismatch.py lists failures.

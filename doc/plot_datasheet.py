@@ -216,6 +216,28 @@ def plot_loop_gain(stability, path):
     save(fig, path)
 
 
+def read_model_sweep(root):
+    """Return the model's loads and margins at each corner of a `make records` run."""
+    import csv
+    curves = {}
+    for corner in CORNERS:
+        path = Path(root) / "spec" / "model_sweep" / corner / "sweep.csv"
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing, so run `make records` first")
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+        try:
+            loads = [float(row["load_a"]) for row in rows]
+            margins = [float(row["pm_model_deg"]) for row in rows]
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"{path} is not a table of load_a and pm_model_deg") from None
+        if not rows:
+            raise MeasureError(f"{path} holds no load")
+        curves[corner] = (loads, margins)
+        say(f"read {path}")
+    return curves
+
+
 def margin_curve(axes, loads, margins, label, **style):
     """Draw phase margin against load current (A) on the axes of the phase-margin plot."""
     loads, margins = np.asarray(loads, dtype=float), np.asarray(margins, dtype=float)
@@ -317,6 +339,8 @@ def main(argv):
     parser.add_argument("root", nargs="?", default="build/signoff/ldo",
                         help="run folder of signoff/ldo.toml (default build/signoff/ldo)")
     parser.add_argument("--out", default="doc", help="folder for the PNG files (default doc)")
+    parser.add_argument("--model", help="run folder of records/ldo_model_sweep.toml, whose model "
+                        "margins are drawn on the phase-margin plot")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
 
@@ -329,13 +353,17 @@ def main(argv):
         psrr = read_psrr(arguments.root)
         startup = read_startup(arguments.root)
         load_step = read_load_step(arguments.root)
+        model = read_model_sweep(arguments.model) if arguments.model else {}
     except MeasureError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr, flush=True)
         return 1
 
     # Draw each plot
     plot_loop_gain(stability, out / "datasheet_loop_gain.png")
-    plot_phase_margin(stability, out / "datasheet_phase_margin.png")
+    extra = [(f"{corner}, model", loads, margins,
+              {"linestyle": "--", "linewidth": 0.8, "color": COLOURS.get(corner)})
+             for corner, (loads, margins) in model.items()]
+    plot_phase_margin(stability, out / "datasheet_phase_margin.png", extra)
     plot_noise(noise, out / "datasheet_noise.png")
     plot_psrr(psrr, out / "datasheet_psrr.png")
     plot_startup(startup, out / "datasheet_startup.png")

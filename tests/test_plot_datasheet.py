@@ -244,3 +244,28 @@ def test_refused_operating_point_fails(run_root, capsys):
     write_values(root / "spec" / "stability" / "tt" / "op_50u.txt", {**GOOD_OP, "vout": 1.10})
     assert plot_datasheet.main([str(root), "--out", str(out)]) == 1
     assert "not the regulating state" in capsys.readouterr().err
+
+
+def write_model_sweep(root, corners=plot_datasheet.CORNERS, text=None):
+    for corner in corners:
+        folder = root / "spec" / "model_sweep" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "sweep.csv").write_text(text or "load_a,pm_model_deg\n5e-05,60.5\n0.002,72.0\n")
+
+
+def test_model_sweep_read(tmp_path):
+    write_model_sweep(tmp_path)
+    curves = plot_datasheet.read_model_sweep(tmp_path)
+    assert curves["tt"] == ([5e-05, 0.002], [60.5, 72.0])
+
+
+def test_model_sweep_missing_corner_fails(tmp_path):
+    write_model_sweep(tmp_path, corners=plot_datasheet.CORNERS[:-1])
+    with pytest.raises(MeasureError, match="make records"):
+        plot_datasheet.read_model_sweep(tmp_path)
+
+
+def test_model_sweep_garbled_fails(tmp_path):
+    write_model_sweep(tmp_path, text="load_a,pm_model_deg\n5e-05,sixty\n")
+    with pytest.raises(MeasureError, match="not a table"):
+        plot_datasheet.read_model_sweep(tmp_path)
