@@ -107,6 +107,10 @@ Draw the datasheet plots (`doc/datasheet_*.png`) from an existing run. You must 
 
     make plots
 
+Run the loop model against the transistors at nine loads from 50 uA to 2 mA at every corner, and write `doc/model_sweep.rst` (about one minute on eight cores, outside CI):
+
+    make records
+
 Run the regulation bench at the typical corner with 300 mismatch samples, two at a time, and write `doc/mismatch.rst` with the statistics and every sample that gave no figure (about 13 minutes, outside CI):
 
     make mismatch
@@ -118,8 +122,10 @@ Run the regulation bench at the typical corner with 300 mismatch samples, two at
 | `spice/` | one hand-written subcircuit per leaf block, and `loudless_rail.spice` with `ldo_loop` and the IP top |
 | `bench/` | ngspice testbenches, one per figure group |
 | `measure/` | Python measurement scripts run after each bench |
+| `model/` | the loop model, the command of the `model` bench that runs its block simulations, and the sweep over load |
 | `layout/` | KLayout scripts that draw `ldo_ota` and `ldo_comp` from the kit's PCells, and the project's own rule check |
 | `crossings/` | the corner-crossing configuration, which CI does not run |
+| `records/` | the configuration of the model sweep over load, which CI does not run |
 | `tests/` | tests of the measurement scripts and of the top level, with their ngspice cases in `tests/cases/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | the datasheet with its plots and the scripts that draw them, the design review table, a note for each design failure met on the way, the crossing and mismatch tables and the layout pictures |
