@@ -33,6 +33,7 @@ The loop is a two-stage Miller amplifier. A PMOS-input current-mirror OTA drives
 | `ldo_pass` | PMOS pass device with a three-diode clamp on its gate-source voltage |
 | `ldo_comp` | Miller capacitor, tracking nulling PMOS with its replica, and the bypass used during the soft-start ramp (drawn) |
 | `ldo_divider` | rppd feedback divider of ratio two |
+| `ldo_feedforward` | Supply-edge feedforward: a PMOS diode on a capacitor senses dVIN/dt, and seven times its current lifts the pass gate |
 
 ## Pins
 
@@ -183,14 +184,24 @@ Below the falling threshold the pass device is switched off, and above the risin
 
 ## Loop model
 
-> **Placeholder, the loop model is not built yet.** This section will give the figures of the Python model of the loop's poles, zero, DC error and noise, whose parameters come from block simulations at each corner, against the transistors.
+The Python model in `model/` predicts the loop gain, the phase margin, the output noise and the DC output from a handful of small-signal figures. You can use it to see how the loop moves with load and corner without running the transistors, and `make records` runs it over load at every corner.
 
-| Corner | Model phase margin at 2 mA (deg) | Error against the transistors (deg) | Noise error (%) | DC error (mV) |
-|---|---|---|---|---|
-| tt | | | | |
-| ss_3v0_m40 | | | | |
-| ss_3v0_105 | | | | |
-| ff_3v6_105 | | | | |
-| ff_3v6_m40 | | | | |
+The model is a nodal description of the two-stage loop with four nodes: the pass gate, the nulling node between Cc and Mz, VOUT and the divider tap.
 
-The model's phase margin against load will be drawn on the axes of the phase-margin plot (the hook is `extra_curves` of `plot_phase_margin` in `doc/plot_datasheet.py`), and its noise against load will be given here.
+| Figure | Meaning | Taken from |
+|---|---|---|
+| gm1, p_ota | OTA transconductance, and one pole for its mirror and load nodes | `.ac` of the OTA into its real load, from the phase at 5 MHz |
+| r1 | resistance at the pass gate | the same run, at 1 kHz |
+| C1 | capacitance from the pass gate to ground | the same run, at 2 MHz, less the Miller branch and Cgd |
+| gm2, Cgd | pass device transconductance and gate-drain capacitance | `.ac` of the pass device with its replica and Mz at the load current |
+| r2, C2 | resistance and capacitance at VOUT, with the divider and the 200 pF load | the same run, with the gate held |
+| Cc, Rz, Cz | Miller capacitor, Mz's resistance, nulling-node capacitance | the same run, with a test current into the nulling node |
+| beta, r_fb, c_fb | divider ratio, its resistance at the tap, tap and OTA input capacitance | `.op` and `.ac` of the divider, and the OTA run |
+
+The loop gain is found by breaking the loop at the OTA input, as the Tian probe does in the transistor benches. The output noise is the OTA's input-referred density, the divider's density at its tap and the pass device's drain current density, each from a `.noise` run of its block, carried to VOUT through the closed loop and integrated from 10 kHz to 1 MHz. The DC output is VREF plus the OTA's systematic offset (read where the gate equals the mirror's own node) plus the gate's move from that point to the load's gate voltage divided by gm1 r1, all divided by the divider ratio.
+
+The `model` bench runs the block simulations at each corner through signoff, with the drawn core extracted, and compares the model at 2 mA with a whole-loop run of its own.
+
+MODEL_TABLE_PLACEHOLDER
+
+Over load, the model gives a phase margin up to 2.5 deg below the transistors' at 50 uA, because it leaves out the adaptive tail's return path through the OTA's mirror (see `doc/model_sweep.rst` and `doc/failure-model-light-load.rst`). It is therefore slightly pessimistic where the margin is smallest.
