@@ -210,14 +210,19 @@ def mirror_balance(path, gate_load):
     """Return fb, vref and the gate where a gate sweep crosses the mirror's own voltage.
 
     The sweep moves the servo's gate target by v-sweep from the pass
-    device's voltage, and the gate must follow it near the crossing.
+    device's voltage. A point where the gate misses its target, such as a
+    first point that did not converge, is left out.
     """
     table = read_table(path, "v-sweep", ["v(gate)", "v(fb)", "v(xota.nmir)", "v(vref)"])
     columns = {name: real_column(table, name, path)
                for name in ("v-sweep", "v(gate)", "v(fb)", "v(xota.nmir)", "v(vref)")}
+    # Keep the points where the servo holds the gate on its target
+    tracking = np.abs(columns["v(gate)"] - gate_load - columns["v-sweep"]) <= GATE_TOLERANCE
+    if not np.any(tracking):
+        raise MeasureError(f"{path}: the gate follows the servo's target at no point of the sweep")
     difference = columns["v(gate)"] - columns["v(xota.nmir)"]
-    exact = np.flatnonzero(difference == 0)
-    changes = np.flatnonzero(difference[:-1] * difference[1:] < 0)
+    exact = np.flatnonzero((difference == 0) & tracking)
+    changes = np.flatnonzero((difference[:-1] * difference[1:] < 0) & tracking[:-1] & tracking[1:])
     if len(exact) + len(changes) != 1:
         raise MeasureError(f"{path}: the gate crosses the mirror's voltage "
                            f"{len(exact) + len(changes)} times in the sweep, not once")
@@ -230,10 +235,6 @@ def mirror_balance(path, gate_load):
     state = {name: float(columns[column][k] + fraction * (columns[column][k + 1] - columns[column][k]))
              for name, column in (("vfb", "v(fb)"), ("vref", "v(vref)"), ("vgate", "v(gate)"),
                                   ("target", "v-sweep"))}
-    if abs(state["vgate"] - gate_load - state["target"]) > GATE_TOLERANCE:
-        raise MeasureError(f"{path}: the gate misses the servo's target by "
-                           f"{(state['vgate'] - gate_load - state['target']) * 1e3:.1f} mV at the "
-                           "mirror's balance")
     return state
 
 

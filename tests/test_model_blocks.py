@@ -164,7 +164,7 @@ def test_no_balance_in_sweep_fails(ota_run):
         blocks.amplifier(ota_run, PASS_STATE)
 
 
-def test_gate_off_target_at_balance_fails(ota_run):
+def test_gate_off_target_everywhere_fails(ota_run):
     path = ota_run / "ota_transfer.txt"
     lines = path.read_text().splitlines()
     rows = []
@@ -174,8 +174,19 @@ def test_gate_off_target_at_balance_fails(ota_run):
         fields[3] = f"{float(fields[3]) + 0.01:.12e}"
         rows.append(" ".join(fields))
     path.write_text("\n".join([lines[0]] + rows) + "\n")
-    with pytest.raises(MeasureError, match="misses"):
+    with pytest.raises(MeasureError, match="no point"):
         blocks.amplifier(ota_run, PASS_STATE)
+
+
+def test_unconverged_points_left_out(ota_run):
+    path = ota_run / "ota_transfer.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[1].split()
+    fields[1], fields[2], fields[3] = "3.25", "262.6", "2.37"
+    lines[1] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    figures, _ = blocks.amplifier(ota_run, PASS_STATE)
+    assert figures["gate_balance"] == pytest.approx(2.36, abs=1e-9)
 
 
 @pytest.mark.parametrize("name,value,words", [("vgate", 2.40, "gate sits"), ("ipass", 1.0e-3, "carries"),
