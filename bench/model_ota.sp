@@ -14,12 +14,11 @@ xbias vin en_h en_l pbias ok 0 ldo_bias
 xsoftstart vin pbias run_l ss 0 ldo_softstart
 xota vin pbias run_h vref ss fb gate 0 ldo_ota
 
-* real load on gate: pass device, compensation block and supply feedforward, output held
+* real load on gate: pass device and compensation block into a held output
 xpass vin gate vpass ldo_pass
 vmeas vpass vout 0
 vhold vout 0 1.2
 xcomp vin pbias gate vout 0 ldo_comp
-xfeedforward vin pbias gate 0 ldo_feedforward
 
 * wire loads of ldo_loop
 cwgate gate 0 {cw_gate}
@@ -48,7 +47,6 @@ itest 0 gate dc 0 ac 0
 + v(xcomp.nrep)=0.9 v(xcomp.nz)=1.2 v(xpass.n1)={vdd-0.25} v(xpass.n2)={vdd-0.6}
 + v(xbias.uvb)=0.02 v(xbias.uvs)={vdd-1.0} v(xbias.uvsup)={vdd} v(xbias.uven)={vdd}
 + v(xcomp.nhold)=0.7 v(xcomp.nrep3)={vdd-0.02} v(xcomp.nbyp)=1.2 v(xcomp.ctl)=1.05 v(xcomp.byp)=0.1
-+ v(xfeedforward.nff)=0.7 v(xfeedforward.sense)={vdd-0.9}
 
 .control
 set wr_singlescale

@@ -191,11 +191,10 @@ hold.
      - The same dip with 100 ns edges: the pass gate lags VIN while ``run_h``
        is low, and VOUT reaches 0.46 V before the lock-out releases.
      - Medium, fast edges only
-     - ``xmoff`` widened from 2 to 16 um; the bump falls to 94 mV, and
-       ``ldo_feedforward`` lifts the gate further on the rising edge
+     - ``xmoff`` widened from 2 to 16 um; the bump falls to 94 mV
        (``failure-fast-vin-edges``).
      - ``vin_ramp`` dips from 3.3 V to 0, 1.0, 1.5 and 2.0 V with 100 ns
-       edges at every corner, under ``vin_ramp_peak`` and
+       edges at every corner, under ``vin_fast_edge_peak`` and
        ``vin_ramp_settle``
    * - RR3
      - EN tied to VIN, VIN ramped in 20 us at ss_3v0_105: the bypass closes
@@ -230,8 +229,73 @@ hold.
        supply rejection above 1 MHz. At ff_3v6_m40 the dip to 2.0 V also
        keeps ``ok`` high and peaked at 1.79 V.
      - Medium
-     - ``ldo_feedforward`` lifts the pass gate by about Cc dVIN/dt while VIN
-       rises, from a sense diode on a 3 pF capacitor copied seven times, with
-       its rest current cancelled at the gate (``failure-fast-vin-edges``).
-     - ``vin_ramp`` dips from 3.3 V to 2.5 and 2.0 V with 100 ns edges at
-       every corner, under ``vin_ramp_peak`` and ``vin_ramp_settle``
+     - None. Three attempts with a supply-edge feedforward to the pass gate
+       missed (FF1 to FF6 below), so the row is out of reach and the datasheet
+       limits VIN edges to 1 us (``failure-fast-vin-edges``).
+     - ``vin_ramp`` dips from 3.3 V to 2.5, 2.0, 1.5, 1.0 and 0 V with 100 ns
+       edges at every corner, under ``vin_fast_edge_peak`` (unmet, recorded as
+       out of reach) and ``vin_ramp_settle``
+
+
+Review of the supply-edge feedforward
+-------------------------------------
+
+The third attempt at RR7 added a block, ``ldo_feedforward``, which senses
+dVIN/dt with a PMOS diode on a 3 pF capacitor and copies seven times its current
+into the pass gate. Since it changed the architecture, it was read by a
+reviewer who had only the specification, the architecture, a description of the
+change and the netlists, and who ran scratch simulations of the schematic at the
+five corners. The faults below led to the block being withdrawn. The reviewer
+found no fault in the ground current, the leakage with EN low, the headroom and
+gate stress of the new devices, the start-up, the EN pulse, deep dips, 1 us
+edges, the supply rejection, the phase margin and the load step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FF1
+     - 50 uA load, VIN dip from 3.3 V to 2.5 V with a 100 ns falling edge:
+       VOUT peaks at 1.339 V (ff_3v6_105), against 1.201 V without the block.
+       The sinks keep pulling 28 to 37 uA from the gate for 0.5 us after the
+       edge while the sense node slews down.
+     - Serious
+     - Block withdrawn
+     - None needed
+   * - FF2
+     - 2 mA load, VIN rising from 2.5 V to 3.3 V in 100 ns: VOUT falls to
+       1.057 V (ss_3v0_105), since the copy gives about twice the charge that
+       the gate needs.
+     - Moderate
+     - Block withdrawn
+     - None needed
+   * - FF3
+     - Falling edges of 100 ns at 2 mA still drop VOUT to 0.81 V (ss_3v0_m40),
+       and the change claimed only rising edges.
+     - Wording
+     - Stated in the datasheet's limits on VIN edges
+     - None
+   * - FF4
+     - The drive and sink add 2.4 uS at the gate, so the DC loop gain at 50 uA
+       falls by 8 dB and the load regulation at ff_3v6_105 grows from 1.62 to
+       3.75 mV.
+     - Margin
+     - Block withdrawn
+     - None needed
+   * - FF5
+     - Mismatch between drive and sink (0.43 to 0.54 uA sigma) adds 2.4 mV of
+       sigma at 50 uA, and the output error budget grows to about 33 mV.
+     - Margin
+     - Block withdrawn
+     - None needed
+   * - FF6
+     - The block adds about 38 uVrms in quadrature at 2 mA (63.7 against
+       51.2 uVrms at ss_3v0_105).
+     - Wording
+     - Block withdrawn
+     - None needed

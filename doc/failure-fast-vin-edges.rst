@@ -42,18 +42,13 @@ Fix
 ``xmoff`` is now 16 um in two fingers, and ``xmuvclr`` holds uvb at ground from
 ``en_l``.
 
-For the shallow dips a new block, ``ldo_feedforward``, lifts the pass gate by
-about Cc dVIN/dt while VIN rises. A PMOS diode (``xmsense``) on a 3 pF
-capacitor to ground carries the capacitor's current when VIN moves, and
-``xmdrive`` copies it seven times into the pass gate, about the charge that Cc
-and the pass device's gate-drain capacitance ask for. ``xmcancel`` takes the
-drive's rest current, so the OTA sees no DC offset. The block is outside the
-loop (it sees VIN only), so it leaves the phase margin alone, and it supplies
-most of the Cc current at 100 kHz as well.
-
-The rest current of the sense diode sets how soon it follows an edge. The
-attempts below were scratch runs on the extracted core, 10 us dip from 3.3 V
-to 2.5 V with 100 ns edges, 600 ohm load.
+For the shallow dips, three attempts fed the supply's edge forward to the pass
+gate. A PMOS diode on a capacitor to ground carries the capacitor's current when
+VIN moves, and a larger copy of it lifts the pass gate by about Cc dVIN/dt,
+with an NMOS sink taking the copy's rest current. The rest current of the sense
+diode sets how soon it follows an edge. The first two attempts were scratch runs
+on the extracted core, 10 us dip from 3.3 V to 2.5 V with 100 ns edges, 600 ohm
+load. Each attempt has its own record in ``doc/attempts``.
 
 .. list-table::
    :header-rows: 1
@@ -70,18 +65,40 @@ to 2.5 V with 100 ns edges, 600 ohm load.
    * - 1
      - 0.25 uA, 5, 10 and 20, 3 pF, 1.5 pF and 3 pF
      - 1.513, 1.461, 1.421 V
-     - Fails. At 0.25 uA the diode needs about 0.13 V of VIN before it carries
+     - Missed. At 0.25 uA the diode needs about 0.13 V of VIN before it carries
        the capacitor's current, and a larger ratio only adds an undershoot to
        0.75 V after the edge.
    * - 2
-     - 1 uA, 5 and 10; 4 uA, 5 and 7, 3 pF
-     - 1.358, 1.325; 1.282, 1.261 V
-     - Holds at 4 uA and a ratio of 7, which is the design.
+     - 1 uA, 5 and 10, 3 pF
+     - 1.358, 1.325 V
+     - Missed.
+   * - 3
+     - 4 uA, 7, 3 pF (``ldo_feedforward``)
+     - 1.261 V, and 1.307 V at worst over the five corners at 2 mA
+     - Missed at 50 uA (1.339 V on the falling edge), and withdrawn (below).
 
-With the design the scratch runs with 100 ns edges gave at most 1.307 V over
-the five corners and all five dip depths (ff_3v6_105, dip to 2.5 V), and the
-peak now follows the falling edge rather than the rising one. The block draws
-about 36 uA from VIN.
+The third attempt held the dips at 2 mA, and the peak then followed the falling
+edge rather than the rising one. The block drew about 36 uA from VIN.
+
+Withdrawal
+----------
+Since the block changed the architecture, it was reviewed once more (FF1 to FF6
+in ``design_review.rst``). At 50 uA a falling edge of 100 ns lifted VOUT to
+1.339 V, because once VIN falls faster than the sense diode's rest current can
+discharge its capacitor, the diode and the copy cut off while the sinks keep
+pulling 28 to 37 uA from the gate. At 2 mA a rising edge drove VOUT down to
+1.057 V, since the copy gave about twice the charge that the gate needed. The
+block also cost 12.6 uVrms of the main figure, about 34 uA of ground current and
+8 dB of DC loop gain at 50 uA. Halving the copy ratio fixes the falling edge but
+brings the rising-edge peak back to 1.334 to 1.355 V.
+
+Holding VOUT within 0.12 V needs the pass gate to follow a 100 ns edge within
+10 to 20 mV, in both directions and from 50 uA to 2 mA, with a drive whose rest
+current does not add to the noise at the gate. The three attempts show that a
+sensed feedforward cannot meet all of these together here, so the block was
+removed and the dips with 100 ns edges stay in the ``vin_ramp`` bench under the
+project row ``vin_fast_edge_peak``, unmet and recorded as out of reach. The
+datasheet limits VIN edges to 1 us.
 
 Results
 -------
@@ -91,8 +108,8 @@ and -0.13 V (ff_3v6_105) during the EN pulse. With EN low every PMOS mirror of
 pbias still sees up to VIN from gate to drain, since pbias is held at VIN and
 the drains rest near ground.
 
-The ``vin_ramp`` bench now holds five dips from 3.3 V with 100 ns edges under
-``vin_ramp_peak`` and ``vin_ramp_settle``. The runs of the changed design
+The ``vin_ramp`` bench holds five dips from 3.3 V with 100 ns edges under
+``vin_fast_edge_peak`` and ``vin_ramp_settle``. The runs of the third attempt
 (``signoff sim signoff/ldo.toml BENCH --corner C``, extracted core) gave:
 
 .. list-table::
@@ -100,7 +117,7 @@ The ``vin_ramp`` bench now holds five dips from 3.3 V with 100 ns edges under
 
    * - Figure
      - Before
-     - With ``ldo_feedforward``
+     - With ``ldo_feedforward`` (withdrawn)
    * - Peak of ``vin_ramp``, every case, tt / ss_3v0_m40 / ss_3v0_105 / ff_3v6_105 / ff_3v6_m40
      - 1.239 / 1.242 / 1.250 / 1.235 / 1.248 V (1 us edges only)
      - 1.283 / 1.261 / 1.302 / 1.307 / 1.267 V (with the 100 ns dips)

@@ -21,6 +21,7 @@ GROUND_NODES = ("0", "gnd")
 VIN_RAMP_CASES = ("ramp20u", "ramp1m", "dip", "dip1v0", "dip1v5", "dip2v0", "dip2v5",
                   "fast2v5", "fast2v0", "fast1v5", "fast1v0", "fast0")
 VIN_RAMP_LEVEL = 3.0
+VIN_RAMP_FAST = "fast"
 VIN_RAMP_PULSE = "enpulse"
 VIN_RAMP_PULSE_LOW = 1e-6
 UNDERVOLTAGE_FLOOR = 1.0
@@ -438,8 +439,8 @@ def vin_ramp(folder):
         failed.append("triangle")
     if failed:
         raise MeasureError(f"no figures, since vin_ramp case {', '.join(failed)} failed")
-    for peak, settle in results:
-        emit("vout_peak_v", peak)
+    for (tag, _), (peak, settle) in zip(cases, results):
+        emit("fast_peak_v" if tag.startswith(VIN_RAMP_FAST) else "vout_peak_v", peak)
         emit("settle_us", settle / MICRO)
     rise, fall, vout_there = thresholds
     emit("uvlo_rise_v", rise)

@@ -9,7 +9,6 @@ xota vin pbias run_h vref ss fb gate vss ldo_ota
 xpass vin gate vout ldo_pass
 xcomp vin pbias gate vout vss ldo_comp
 xdivider vout fb_div vss ldo_divider
-xfeedforward vin pbias gate vss ldo_feedforward
 
 * wire loads, estimates
 * gate runs across the pass array to the OTA, the replicas and Cc

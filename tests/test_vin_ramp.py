@@ -72,7 +72,12 @@ def test_vin_ramp_figures(tmp_path, script):
     result = script(transient, "vin_ramp", vin_ramp_folder(tmp_path, rise=2.35, fall=2.05))
     assert result.code == 0, result.err
     assert result.values("vout_peak_v") == [pytest.approx(peak, abs=1e-4)
-                                            for peak in VIN_RAMP_PEAKS.values()]
+                                            for tag, peak in VIN_RAMP_PEAKS.items()
+                                            if not tag.startswith("fast")]
+    assert result.values("fast_peak_v") == [pytest.approx(peak, abs=1e-4)
+                                            for tag, peak in VIN_RAMP_PEAKS.items()
+                                            if tag.startswith("fast")]
+    assert len(result.values("settle_us")) == len(VIN_RAMP_PEAKS)
     assert result.values("uvlo_rise_v") == [pytest.approx(2.35, abs=1e-4)]
     assert result.values("uvlo_fall_v") == [pytest.approx(2.05, abs=1e-4)]
 

@@ -6,8 +6,6 @@ The loop is a two-stage Miller amplifier. A PMOS-input current-mirror OTA drives
 
 While VOUT is too low for M10 to give Mz its gate drive (during the soft-start ramp and after an overload), a switched rppd bypass ties Cc to VOUT, and it opens once a copy of M10 carries most of its current. An undervoltage lock-out keeps the pass gate at VIN and the soft-start capacitor empty until VIN is high enough for the loop to regulate, so every start is soft, whether EN or VIN rises last.
 
-A fast rise of VIN would otherwise reach the pass device as extra VSG, because Cc holds the pass gate to VOUT. A supply-edge feedforward (`ldo_feedforward`) senses dVIN/dt on a small capacitor and lifts the pass gate by about Cc dVIN/dt, so VIN steps with 100 ns edges are held. It sees VIN only and stays outside the loop.
-
 ## Block diagram
 
 ```

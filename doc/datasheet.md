@@ -33,7 +33,6 @@ The loop is a two-stage Miller amplifier. A PMOS-input current-mirror OTA drives
 | `ldo_pass` | PMOS pass device with a three-diode clamp on its gate-source voltage |
 | `ldo_comp` | Miller capacitor, tracking nulling PMOS with its replica, and the bypass used during the soft-start ramp (drawn) |
 | `ldo_divider` | rppd feedback divider of ratio two |
-| `ldo_feedforward` | Supply-edge feedforward: a PMOS diode on a capacitor senses dVIN/dt, and seven times its current lifts the pass gate |
 
 ## Pins
 
