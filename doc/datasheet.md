@@ -179,7 +179,11 @@ Below the falling threshold the pass device is switched off, and above the risin
 
 ### Edge rate of VIN
 
-> **Placeholder, not yet characterised.** This paragraph will give the fastest VIN edge that the IP tolerates. The vin_ramp run covers VIN ramps and dips with edges of 1 us. Faster edges are being simulated and are not covered by any figure in this datasheet. Until this paragraph is filled in, keep VIN edges at 1 us or slower.
+The output is held for VIN edges of 1 us or slower. The vin_ramp run dips VIN for 10 us from 3.3 V to 1.0, 1.5, 2.0 and 2.5 V with 1 us edges, and the output then peaks at most at FAST_SLOW_PEAK. With 100 ns edges the same run gives FAST_PEAK_RANGE, above the 1.32 V of the project's row. The highest value comes from the dip to 2.0 V at ff_3v6_m40, where the lock-out keeps the loop running. This row is unmet and recorded as out of reach after three attempts.
+
+The cause lies in the loop itself. Cc holds the pass gate to VOUT, and only the pass device's own gate capacitance ties the gate to VIN. On a fast rise of VIN the pass device therefore sees the edge as extra gate-source voltage until the OTA lifts the gate, and on a fast fall it sees less. Scratch runs at ss_3v0_m40, made while the lock-out repairs were reviewed, gave 1.28 V with 500 ns edges and 1.34 V with 300 ns edges for the dip to 2.5 V. A scratch run of the schematic in the review of the feedforward pulled VOUT down to 0.66 V on a falling edge of 100 ns at 2 mA (ss_3v0_m40). A feedforward of the supply's edge to the pass gate held the rising edge at 2 mA, but it failed at 50 uA and cost about 13 uVrms of output noise, so it is not part of the IP.
+
+If your VIN can step faster than about 1 V/us, filter it ahead of the IP. For example, 10 ohm and 100 nF give a time constant of 1 us and drop 20 mV at 2 mA. This filter has not been simulated with the IP.
 
 ## Loop model
 
