@@ -28,9 +28,9 @@ Fix
 ---
 C1 is now read at 2 MHz, near the lowest crossover of the loop, after taking off
 the Miller branch of Cc and Mz as the pass run measured it. r1 and the DC gain
-are still read at 1 kHz. The remaining difference is at most 2.7 deg, at 50 uA,
+are still read at 1 kHz. The remaining difference is at most 2.5 deg, at 50 uA,
 and the model gives the lower margin at every corner and load but one, where it
-lies 0.10 deg above (ff_3v6_m40). These figures come from the run of the design with the supply-edge feedforward. The model leaves out the adaptive tail's
+lies 0.09 deg above (ff_3v6_m40). The model leaves out the adaptive tail's
 path through the mirror, which adds conductance at the gate above 1 MHz.
 
 The mirror's balance now comes from a DC sweep of the servo's gate target from

@@ -207,4 +207,4 @@ The `model` bench runs the block simulations at each corner through signoff, wit
 
 MODEL_TABLE_PLACEHOLDER
 
-Over load, the model gives a phase margin up to 2.7 deg below the transistors' at 50 uA, because it leaves out the adaptive tail's return path through the OTA's mirror (see `doc/model_sweep.rst` and `doc/failure-model-light-load.rst`). It is therefore slightly pessimistic where the margin is smallest.
+Over load, the model gives a phase margin up to 2.5 deg below the transistors' at 50 uA, because it leaves out the adaptive tail's return path through the OTA's mirror (see `doc/model_sweep.rst` and `doc/failure-model-light-load.rst`). It is therefore slightly pessimistic where the margin is smallest.
