@@ -57,11 +57,14 @@ Every figure below comes from the run `signoff run signoff/ldo.toml` of this rev
 | Settling after VIN reaches 3.0 V or EN rises again | at most 50 us | 11.5 us | ss_3v0_m40 |
 | Largest fall of VOUT before it first reaches 98% | at most 10 mV | 1.13 mV | ss_3v0_m40 |
 | Phase margin at soft-start states, VOUT 0.1 to 1.15 V | at least 45 deg | 67.7 deg | ff_3v6_m40, 600 ohm, VOUT 0.1 V |
-| Model phase margin against transistors, 2 mA | at most 5 deg | not built | |
+| Peak output, EN tied to VIN: dips with 100 ns edges | at most 1.32 V | 1.790 V, unmet and out of reach | ff_3v6_m40, dip to 2.0 V |
+| Model phase margin against transistors, 2 mA | at most 5 deg | 0.40 deg | ss_3v0_105 |
+| Model output noise against the transistors, 2 mA | at most 10% | 0.09% | ss_3v0_105 |
+| Model VOUT against the transistors, 2 mA | at most 2 mV | 0.35 mV | ff_3v6_105 |
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures with their minimum, typical and maximum over the corners, the plots and the limits of use.
 
-The last four output rows and their limits are the project's own. In the same run the crossover runs from 1.97 MHz (50 uA, ss_3v0_105) to 4.29 MHz (2 mA, ff_3v6_m40), and the undervoltage lock-out releases at 2.23 to 2.48 V and trips at 1.98 to 2.16 V of VIN over the five corners. The largest gate-source voltage is 3.60 V at ff_3v6_105 and ff_3v6_m40, on the enable logic, which swings from rail to rail by design.
+The rows on VIN ramps and dips, the fall of VOUT, the soft-start margin and the model's noise and VOUT are the project's own, with their limits. The peak with 100 ns VIN edges is unmet: three attempts, recorded in `doc/attempts/`, did not hold it, and the datasheet limits VIN edges to 1 us (see `doc/failure-fast-vin-edges.rst`). In the same run the crossover runs from 1.97 MHz (50 uA, ss_3v0_105) to 4.29 MHz (2 mA, ff_3v6_m40), and the undervoltage lock-out releases at 2.23 to 2.48 V and trips at 1.98 to 2.16 V of VIN over the five corners. The largest gate-source voltage is 3.60 V at ff_3v6_105 and ff_3v6_m40, on the enable logic, which swings from rail to rail by design.
 
 The drawn blocks have configurations of their own (tt, ss_3v0_m40 and ff_3v6_105), whose runs `signoff run signoff/ldo_ota.toml` and `signoff run signoff/ldo_comp.toml` of this revision gave:
 
@@ -74,9 +77,21 @@ The whole IP is estimated at about 0.03 mm2. This estimate adds to the two drawn
 
 The corner crossings (fast MOS at 3.0 V and 105 C, the skewed processes, and slow MOS against fast passives and the reverse) are run by `make crossings` outside CI, and their table is in `doc/crossings.rst`.
 
+## Loop model and planted faults
+
+A Python model of the loop (`model/`) takes its figures from block simulations at each corner (the OTA into its real load, the pass device with its replica and Mz, the divider, and their `.noise`) and gives the phase margin, the output noise and the DC output. The `model` bench compares it at 2 mA with a whole-loop run of its own, under the rows above. The datasheet describes the model, and `doc/model_sweep.rst` compares it with the transistors at nine loads (`make records`).
+
+Each planted fault is a patch applied by signoff to a copy of the project, and each must turn a passing item into a failing one:
+
+| Fault | Configuration | Slip | Caught by |
+|---|---|---|---|
+| `divider_tap_short` | `signoff/ldo.toml` | the lower end of the divider's bottom unit wired to fb | function_typical |
+| `miller_cap_short_side` | `signoff/ldo.toml` | the two Cc cells drawn 50 um wide instead of 70 um, so Cc is about 7.4 pF | phase_margin (39.7 deg at ff_3v6_m40) |
+| `ota_nfb_via_missing` | `signoff/ldo_ota.toml` | a missing via on nfb in the OTA layout | LVS |
+
 ## Sign-off
 
-You need the command `signoff`, the project's sign-off tool, on your PATH, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. For each configuration in `signoff/` it runs the benches at every corner, holds each figure to the limits, checks the drawn blocks with DRC, LVS and extraction, plants the listed faults, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists every part of the specification that is not built yet. In this revision `signoff/ldo.toml` ends SIGNOFF OPEN, with the model's agreement as its only open row, and `signoff/ldo_ota.toml` and `signoff/ldo_comp.toml` end SIGNOFF PASS.
+You need the command `signoff`, the project's sign-off tool, on your PATH, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. For each configuration in `signoff/` it runs the benches at every corner, holds each figure to the limits, checks the drawn blocks with DRC, LVS and extraction, plants the listed faults, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists every part of the specification that is not built yet. In this revision `signoff/ldo.toml` ends SIGNOFF OPEN, with the peak under 100 ns VIN edges as its only open row, which is recorded as out of reach. `signoff/ldo_ota.toml` and `signoff/ldo_comp.toml` end SIGNOFF PASS.
 
 ## Commands
 

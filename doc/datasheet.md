@@ -60,9 +60,9 @@ The five corners of the characterisation are tt (3.3 V, 27 C), ss_3v0_m40 and ss
 
 ## Electrical characteristics
 
-Every figure in this table comes from transistors, with `ldo_ota` and `ldo_comp` simulated from their extracted layouts (wiring capacitance only) and the other blocks from their schematics with estimated wire loads. signoff labels these figures "schematic", since not every block is drawn. No figure comes from the loop model, which is not built yet.
+Every figure in this table comes from transistors, with `ldo_ota` and `ldo_comp` simulated from their extracted layouts (wiring capacitance only) and the other blocks from their schematics with estimated wire loads. signoff labels these figures "schematic", since not every block is drawn. The loop model's own figures are in the section on the model.
 
-The figures are from `signoff sim` runs of this revision, not from the sign-off run. Each bench named in the last column was run once at the five corners by `signoff sim signoff/ldo.toml BENCH --corner tt,ss_3v0_m40,ss_3v0_105,ff_3v6_105,ff_3v6_m40 -j 2 --samples 0`, which writes `build/signoff/ldo.sim.BENCH/`. The mismatch rows name their own runs below the table. Typical is the tt corner, and minimum and maximum are taken over the five corners. The limits are the specification's, except those marked as the project's own.
+The figures come from the sign-off run `signoff run signoff/ldo.toml` of this revision, whose bench folders are under `build/signoff/ldo/spec/`. The last column names the bench. The sign-off run measures the ground current at tt alone, so its minimum and maximum come from `signoff sim signoff/ldo.toml quiescent` at the five corners. The mismatch rows name their runs below the table. Typical is the tt corner, and minimum and maximum are taken over the five corners. The limits are the specification's, except those marked as the project's own.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
@@ -76,6 +76,7 @@ The figures are from `signoff sim` runs of this revision, not from the sign-off 
 | Output after enable | 600 ohm load | 1.2001 | 1.2003 | 1.2003 | V | 1.17 to 1.23 | startup |
 | Phase margin | 50 uA | 62.4 | 68.1 | 73.3 | deg | at least 50 (stretch 60) | stability |
 | Phase margin | 2 mA | 72.6 | 77.0 | 80.1 | deg | at least 50 (stretch 60) | stability |
+| Phase margin at soft-start states | VOUT 0.1 to 1.15 V, 600 ohm and 2 mA | 67.7 | 71.5 | | deg | at least 45 (project) | stability_ramp |
 | Loop crossover | 50 uA | 1.97 | 2.44 | 3.04 | MHz | | stability |
 | Loop crossover | 2 mA | 2.55 | 3.29 | 4.29 | MHz | | stability |
 | Integrated output noise, 10 kHz to 1 MHz | 2 mA, VREF noiseless | 34.3 | 42.2 | 51.1 | uVrms | at most 150 (stretch 80) | noise |
@@ -87,29 +88,30 @@ The figures are from `signoff sim` runs of this revision, not from the sign-off 
 | Start-up time, EN to within 2% | 600 ohm load | 5.93 | 8.26 | 11.5 | us | at most 20 | startup |
 | Largest fall of VOUT before it first reaches 98% | 600 ohm load | 0.25 | 0.25 | 1.13 | mV | at most 10 (project) | startup |
 | Bias start-up, EN to 90% of bias current | | 0.25 | 0.44 | 0.72 | us | at most 5 | bias |
-| Ground current | 50 uA load | 103.0 | 124.6 | 154.9 | uA | at most 400 at tt | quiescent |
+| Ground current | 50 uA load | 103.0 | 124.6 | 154.9 | uA | at most 400 at tt | quiescent, five corners by signoff sim |
 | Largest gate-source voltage | start-up, 600 ohm load | 3.01 | 3.31 | 3.60 | V | | startup |
 | Undervoltage lock-out, rising VIN | 2 mA | 2.23 | 2.34 | 2.48 | V | | vin_ramp |
 | Undervoltage lock-out, falling VIN | 2 mA | 1.98 | 2.06 | 2.16 | V | | vin_ramp |
 | Peak output, EN tied to VIN, VIN ramps and dips with 1 us edges | 2 mA | 1.235 | 1.239 | 1.250 | V | at most 1.32 (project) | vin_ramp |
-| Settling after VIN reaches 3.0 V or EN rises again | 2 mA | 5.93 | 8.25 | 11.5 | us | at most 50 (project) | vin_ramp |
+| Peak output, EN tied to VIN, VIN dips with 100 ns edges | 2 mA | 1.523 | 1.556 | 1.790 | V | at most 1.32 (project), unmet | vin_ramp |
+| Settling after VIN reaches 3.0 V or EN rises again | 2 mA, every case above | 5.93 | 8.25 | 11.5 | us | at most 50 (project) | vin_ramp |
 | Area of `ldo_ota` | drawn layout | | 3,278 | | um2 | | make layout |
 | Area of `ldo_comp` | drawn layout | | 12,859 | | um2 | | make layout |
 | Area of the whole IP | estimate | | 0.03 | | mm2 | | estimate |
 
-The mismatch rows come from two runs of the regulation bench. The 30-sample rows are `signoff sim signoff/ldo.toml regulation --corner tt,ss_3v0_m40,ss_3v0_105,ff_3v6_105,ff_3v6_m40 --samples 30 -j 2 --out build/signoff/ldo.mismatch30`, with the seeds that CI uses, and their minimum and maximum are the lowest mean less 3 sigma and the highest mean plus 3 sigma over the corners. The 300-sample rows are `make mismatch` at tt alone, whose full table, with the samples that gave no figure, is in [mismatch.rst](mismatch.rst). In the mismatch rows the typical column gives the mean at tt.
+The mismatch rows come from two runs of the regulation bench. The 30-sample rows are `signoff sim signoff/ldo.toml regulation --corner tt,ss_3v0_m40,ss_3v0_105,ff_3v6_105,ff_3v6_m40 --samples 30 -j 2 --out build/signoff/ldo.mismatch30`, with the seeds that CI uses, and their minimum and maximum are the lowest mean less 3 sigma and the highest mean plus 3 sigma over the corners. The 300-sample rows are `make mismatch` at tt alone, whose full table, with the samples that gave no figure, is in [mismatch.rst](mismatch.rst). In the mismatch rows the typical column gives the mean at tt. The 300-sample run was made on the same circuit as the sign-off run. For the soft-start states the minimum is the lowest of the 44 states at any corner, and the typical value the lowest at tt.
 
 The areas are the bounding boxes that `make layout` prints for the drawn blocks (34.38 x 95.35 um and 142.40 x 90.30 um). The whole-IP figure is an estimate, not a drawn figure. It adds to the two drawn blocks the pass device with its clamp, the divider, the soft-start capacitor, the bias, the enable logic and about 30% for wiring between blocks.
 
 ## Typical curves
 
-Every plot is drawn by `doc/plot_datasheet.py` (`make plots`) from the `signoff sim` runs named above, with the drawn core extracted. The layout pictures are drawn by `doc/plot_layout.py` (`make pictures`).
+Every plot is drawn by `doc/plot_datasheet.py` (`make plots`) from the sign-off run named above and the model sweep of `make records`, with the drawn core extracted. The layout pictures are drawn by `doc/plot_layout.py` (`make pictures`).
 
 Loop gain and phase at 50 uA and 2 mA, at tt and at the corner with the lowest phase margin (stability run):
 
 ![Loop gain](datasheet_loop_gain.png)
 
-Phase margin against load at every corner (stability run). The margin is lowest at the lightest load and at the fast corners.
+Phase margin against load at every corner (stability run, solid), with the loop model's margin at nine loads (`make records`, dashed). The margin is lowest at the lightest load and at the fast corners, and the model stays within 2.5 deg below the transistors.
 
 ![Phase margin against load](datasheet_phase_margin.png)
 
@@ -179,7 +181,7 @@ Below the falling threshold the pass device is switched off, and above the risin
 
 ### Edge rate of VIN
 
-The output is held for VIN edges of 1 us or slower. The vin_ramp run dips VIN for 10 us from 3.3 V to 1.0, 1.5, 2.0 and 2.5 V with 1 us edges, and the output then peaks at most at FAST_SLOW_PEAK. With 100 ns edges the same run gives FAST_PEAK_RANGE, above the 1.32 V of the project's row. The highest value comes from the dip to 2.0 V at ff_3v6_m40, where the lock-out keeps the loop running. This row is unmet and recorded as out of reach after three attempts.
+The output is held for VIN edges of 1 us or slower. The vin_ramp run dips VIN for 10 us from 3.3 V to 1.0, 1.5, 2.0 and 2.5 V with 1 us edges, and the output then peaks at most at 1.250 V (ss_3v0_105). With 100 ns edges the same run gives 1.52 to 1.79 V, above the 1.32 V of the project's row. The highest value comes from the dip to 2.0 V at ff_3v6_m40, where the lock-out keeps the loop running. This row is unmet and recorded as out of reach after three attempts.
 
 The cause lies in the loop itself. Cc holds the pass gate to VOUT, and only the pass device's own gate capacitance ties the gate to VIN. On a fast rise of VIN the pass device therefore sees the edge as extra gate-source voltage until the OTA lifts the gate, and on a fast fall it sees less. Scratch runs at ss_3v0_m40, made while the lock-out repairs were reviewed, gave 1.28 V with 500 ns edges and 1.34 V with 300 ns edges for the dip to 2.5 V. A scratch run of the schematic in the review of the feedforward pulled VOUT down to 0.66 V on a falling edge of 100 ns at 2 mA (ss_3v0_m40). A feedforward of the supply's edge to the pass gate held the rising edge at 2 mA, but it failed at 50 uA and cost about 13 uVrms of output noise, so it is not part of the IP.
 
@@ -205,6 +207,16 @@ The loop gain is found by breaking the loop at the OTA input, as the Tian probe 
 
 The `model` bench runs the block simulations at each corner through signoff, with the drawn core extracted, and compares the model at 2 mA with a whole-loop run of its own.
 
-MODEL_TABLE_PLACEHOLDER
+The same sign-off run gave, at 2 mA:
+
+| Corner | Phase margin, model (deg) | Phase margin, transistors (deg) | Difference (deg) | Noise, model (uVrms) | Noise difference (%) | VOUT, model (V) | VOUT difference (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 76.78 | 77.03 | 0.25 | 42.27 | 0.06 | 1.20027 | 0.008 |
+| ss_3v0_m40 | 79.59 | 79.80 | 0.20 | 37.26 | 0.04 | 1.20012 | 0.003 |
+| ss_3v0_105 | 79.70 | 80.10 | 0.40 | 51.13 | 0.09 | 1.20011 | 0.041 |
+| ff_3v6_105 | 72.46 | 72.84 | 0.38 | 47.01 | 0.07 | 1.19990 | 0.345 |
+| ff_3v6_m40 | 72.65 | 72.56 | 0.09 | 34.31 | 0.04 | 1.20034 | 0.005 |
+
+The specification holds the phase-margin difference to at most 5 deg at every corner, and the project holds the noise difference to 10% and the VOUT difference to 2 mV.
 
 Over load, the model gives a phase margin up to 2.5 deg below the transistors' at 50 uA, because it leaves out the adaptive tail's return path through the OTA's mirror (see `doc/model_sweep.rst` and `doc/failure-model-light-load.rst`). It is therefore slightly pessimistic where the margin is smallest.
