@@ -5,7 +5,9 @@ import math
 import numpy as np
 import pytest
 
+import synthetic
 from conftest import ROOT
+from synthetic import write_values
 from measure.wavefile import MeasureError
 from model import bench, blocks
 
@@ -23,22 +25,10 @@ PASS_STATE = {"cc": KNOWN["cc"], "cgd": KNOWN["cgd"], "rz": KNOWN["rz"], "cz": K
 
 
 def write_table(path, columns):
-    """Write a wrdata file: frequency, then each column, complex as a repeated name."""
-    header = ["frequency"]
-    data = [FREQUENCY if len(next(iter(columns.values()))) == len(FREQUENCY) else NOISE_FREQUENCY]
-    for name, values in columns.items():
-        if np.iscomplexobj(values):
-            header += [name, name]
-            data += [values.real, values.imag]
-        else:
-            header.append(name)
-            data.append(values)
-    rows = [" ".join(f"{value:.12e}" for value in row) for row in np.column_stack(data)]
-    path.write_text(" ".join(header) + "\n" + "\n".join(rows) + "\n")
-
-
-def write_values(path, values):
-    path.write_text("".join(f"{name} = {value:.12e}\n" for name, value in values.items()))
+    """Write a wrdata file on the AC grid, or on the noise grid for a noise density."""
+    length = len(next(iter(columns.values())))
+    grid = FREQUENCY if length == len(FREQUENCY) else NOISE_FREQUENCY
+    synthetic.write_table(path, "frequency", {"frequency": grid, **columns})
 
 
 def write_transfer(path, balance_fb, balance_gate, gain=500.0, gate_load=2.47):
@@ -129,10 +119,12 @@ def test_ota_known_values(ota_run):
 
 
 def test_swapped_pass_currents_fail(pass_run):
-    text = (pass_run / "pass_gate.txt").read_text().splitlines()
-    header = text[0].replace("i(vmeas) i(vmeas) i(vhold) i(vhold)", "i(vhold) i(vhold) i(vmeas) i(vmeas)")
-    (pass_run / "pass_gate.txt").write_text("\n".join([header] + text[1:]) + "\n")
-    with pytest.raises(MeasureError):
+    k = KNOWN
+    s = 2j * math.pi * FREQUENCY
+    drain = -k["gm2"] + s * k["cgd"]
+    write_table(pass_run / "pass_gate.txt", {"i(vmeas)": drain + s * k["cc"], "i(vhold)": drain,
+                                              "v(gate)": np.ones(len(FREQUENCY), dtype=complex)})
+    with pytest.raises(MeasureError, match="Cc"):
         blocks.pass_device(pass_run, 2.05e-3)
 
 
@@ -145,7 +137,7 @@ def test_reversed_ota_drive_fails(ota_run):
         fields[1], fields[2] = (f"{-float(fields[1]):.12e}", f"{-float(fields[2]):.12e}")
         rows.append(" ".join(fields))
     path.write_text("\n".join([lines[0]] + rows) + "\n")
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="gm1"):
         blocks.amplifier(ota_run, PASS_STATE)
 
 
