@@ -254,7 +254,11 @@ def test_vin_ramp(tmp_path, script):
     result = script(transient, "vin_ramp", vin_ramp_folder(tmp_path))
     assert result.code == 0, result.err
     assert result.values("vout_peak_v") == [pytest.approx(peak, abs=1e-4)
-                                            for peak in VIN_RAMP_PEAKS.values()]
+                                            for tag, peak in VIN_RAMP_PEAKS.items()
+                                            if not tag.startswith("fast")]
+    assert result.values("fast_peak_v") == [pytest.approx(peak, abs=1e-4)
+                                            for tag, peak in VIN_RAMP_PEAKS.items()
+                                            if tag.startswith("fast")]
     bump_end = [20e-6 + 0.5e-6 * math.sqrt(math.log((peak - 1.2) / 0.024)) - 10e-6
                 if peak - 1.2 > 0.024 else TAU * math.log(50)
                 for peak in VIN_RAMP_PEAKS.values()]
