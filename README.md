@@ -103,7 +103,7 @@ Draw the two blocks, run the measurement tests and the project's own rule check,
 
     make test
 
-`make test` first installs the Python packages of `requirements.txt` (numpy, pytest, the klayout module and matplotlib) with pip (`make deps`), so it needs Python 3 with pip. A whole run takes about six minutes on eight cores.
+`make test` first installs the Python packages of `requirements.txt` (numpy, pytest, the klayout module and matplotlib) with pip (`make deps`), so it needs Python 3 with pip. A whole run takes about seven and a half minutes on eight cores, about 30 CPU-minutes.
 
 The drawn blocks go to `build/gds/` (`make layout`). The project's own rule check measures two of the kit's layout rules, the substrate tie distance (LU.b) and the wide-metal spacing rules, on both blocks (`make rulecheck`):
 
