@@ -69,10 +69,10 @@ The figures come from the sign-off run `signoff run signoff/ldo.toml` of this re
 | Output voltage | 50 uA | 1.2006 | 1.2009 | 1.2019 | V | 1.17 to 1.23 | regulation |
 | Output voltage | 2 mA | 1.2001 | 1.2003 | 1.2003 | V | 1.17 to 1.23 | regulation |
 | Output change, 50 uA to 2 mA | | -1.63 | -0.63 | -0.43 | mV | | regulation |
-| Output voltage, mismatch mean less and plus 3 sigma | 50 uA, 30 samples a corner | 1.1916 | 1.2009 | 1.2112 | V | 1.17 to 1.23 | mismatch30 |
-| Output voltage, mismatch mean less and plus 3 sigma | 2 mA, 30 samples a corner | 1.1911 | 1.2003 | 1.2094 | V | 1.17 to 1.23 | mismatch30 |
-| Output voltage, mismatch mean less and plus 3 sigma | 50 uA, 300 samples, tt only | 1.1926 | 1.2009 | 1.2092 | V | 1.17 to 1.23 | mismatch300 |
-| Output voltage, mismatch mean less and plus 3 sigma | 2 mA, 300 samples, tt only | 1.1922 | 1.2003 | 1.2084 | V | 1.17 to 1.23 | mismatch300 |
+| Output voltage, mismatch mean less and plus 3 sigma | 50 uA, 30 samples a corner | 1.1916 | 1.2009 | 1.2112 | V | 1.17 to 1.23 | regulation, 30 samples |
+| Output voltage, mismatch mean less and plus 3 sigma | 2 mA, 30 samples a corner | 1.1911 | 1.2003 | 1.2094 | V | 1.17 to 1.23 | regulation, 30 samples |
+| Output voltage, mismatch mean less and plus 3 sigma | 50 uA, 300 samples, tt only | 1.1926 | 1.2009 | 1.2092 | V | 1.17 to 1.23 | make mismatch |
+| Output voltage, mismatch mean less and plus 3 sigma | 2 mA, 300 samples, tt only | 1.1922 | 1.2003 | 1.2084 | V | 1.17 to 1.23 | make mismatch |
 | Output after enable | 600 ohm load | 1.2001 | 1.2003 | 1.2003 | V | 1.17 to 1.23 | startup |
 | Phase margin | 50 uA | 62.4 | 68.1 | 73.3 | deg | at least 50 (stretch 60) | stability |
 | Phase margin | 2 mA | 72.6 | 77.0 | 80.1 | deg | at least 50 (stretch 60) | stability |
@@ -99,7 +99,7 @@ The figures come from the sign-off run `signoff run signoff/ldo.toml` of this re
 | Area of `ldo_comp` | drawn layout | | 12,859 | | um2 | | make layout |
 | Area of the whole IP | estimate | | 0.03 | | mm2 | | estimate |
 
-The mismatch rows come from two runs of the regulation bench. The 30-sample rows are `signoff sim signoff/ldo.toml regulation --corner tt,ss_3v0_m40,ss_3v0_105,ff_3v6_105,ff_3v6_m40 --samples 30 -j 2 --out build/signoff/ldo.mismatch30`, with the seeds that CI uses, and their minimum and maximum are the lowest mean less 3 sigma and the highest mean plus 3 sigma over the corners. The 300-sample rows are `make mismatch` at tt alone, whose full table, with the samples that gave no figure, is in [mismatch.rst](mismatch.rst). In the mismatch rows the typical column gives the mean at tt. The 300-sample run was made on the same circuit as the sign-off run. For the soft-start states the minimum is the lowest of the 44 states at any corner, and the typical value the lowest at tt.
+The mismatch rows come from two runs of the regulation bench. The 30-sample rows come from the sign-off run itself, which draws 30 fixed-seed samples at each corner, and their minimum and maximum are the lowest mean less 3 sigma and the highest mean plus 3 sigma over the corners. The 300-sample rows are `make mismatch` at tt alone, whose full table, with the samples that gave no figure, is in [mismatch.rst](mismatch.rst). In the mismatch rows the typical column gives the mean at tt. The 300-sample run was made on the same circuit as the sign-off run. For the soft-start states the minimum is the lowest of the 44 states at any corner, and the typical value the lowest at tt.
 
 The areas are the bounding boxes that `make layout` prints for the drawn blocks (34.38 x 95.35 um and 142.40 x 90.30 um). The whole-IP figure is an estimate, not a drawn figure. It adds to the two drawn blocks the pass device with its clamp, the divider, the soft-start capacitor, the bias, the enable logic and about 30% for wiring between blocks.
 
@@ -163,7 +163,7 @@ The undervoltage lock-out keeps the pass gate at VIN and the soft-start capacito
 
 ### Gate stress at VIN of 3.6 V
 
-The sg13_hv devices are rated for a gate-source voltage of at most 3.3 V at 27 C by the process specification. The enable logic and the switches of the IP swing from rail to rail by design, so up to the full VIN sits across their gates, and the startup run gives 3.60 V at ff_3v6_105 and ff_3v6_m40 (on `xmrunhn` in `ldo_enable`). This follows the kit's own hv I/O cells, which are characterised at 3.6 V. These devices use L of at least 0.5 um (PMOS) and 0.6 um (NMOS). The other gates are kept below 3.3 V by the clamps on the soft-start node and on the pass gate. The startup run reports only the largest value at each corner, so it does not show this device by device. Take this into account in your own reliability assessment if VIN stays near 3.6 V for long periods.
+The sg13_hv devices are rated for a gate-source voltage of at most 3.3 V at 27 C by the process specification. The enable logic and the switches of the IP swing from rail to rail by design, so up to the full VIN sits across their gates, and the startup run gives 3.60 V at ff_3v6_105 and ff_3v6_m40 (on `xmrunhn` in `ldo_enable`). This follows the kit's own hv I/O cells, which are characterised at 3.6 V. These devices use L of at least 0.5 um (PMOS) and 0.6 um (NMOS). The other gates are kept below 3.3 V by the clamps on the soft-start node and on the pass gate. The startup run names only the device with the largest value at each corner, so the other devices that see nearly the full VIN are not listed. Take this into account in your own reliability assessment if VIN stays near 3.6 V for long periods.
 
 ### Undervoltage lock-out
 
