@@ -15,7 +15,7 @@ from measure.report import emit, eng, run, say
 from measure.stability import COLUMNS, loop_gain as tian_gain, margin
 from measure.wavefile import MeasureError, read_table
 from model import blocks
-from model.loop import Loop, dc_output, integrated_noise, phase_margin
+from model.loop import Loop, dc_output, integrated_noise, phase_margin, poles_and_zero
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVELS = ROOT / "spice" / "loudless_rail.spice"
@@ -139,6 +139,12 @@ class Corner:
         loop = build_loop(self.divider, pass_device, amplifier, wires)
         for name, value in vars(loop).items():
             say(f"model {tag}: {name} {value:.5g}")
+        estimates = poles_and_zero(loop)
+        say(f"model {tag}: loop gain {20 * math.log10(estimates['dc_gain']):.1f} dB, poles at "
+            + ", ".join(f"{name.replace('_', ' ')} {eng(estimates[name] / (2 * math.pi), 'Hz')}"
+                        for name in ("dominant_pole", "output_pole", "nulling_pole"))
+            + f", zero at {eng(estimates['zero'] / (2 * math.pi), 'Hz')}, gm1/Cc crossover "
+            f"{eng(estimates['crossover'] / (2 * math.pi), 'Hz')}")
         crossover, pm = phase_margin(loop)
         frequency, densities = common_grid(ota_noise, self.divider_noise, pass_noise)
         noise = integrated_noise(loop, frequency, *densities)

@@ -76,6 +76,25 @@ def admittance(loop, s):
     return y
 
 
+def poles_and_zero(loop):
+    """Return the textbook estimates of the loop's gain, poles and zero, in rad/s.
+
+    They assume that Cc splits the poles, so they serve as a reading of the
+    figures. The loop gain and margin come from the nodal solution.
+    """
+    c_series = loop.c1 * loop.cc / (loop.c1 + loop.cc)
+    miller = loop.cc + loop.cgd
+    return {
+        "dc_gain": loop.beta * loop.gm1 * loop.r1 * loop.gm2 * loop.r2,
+        "dominant_pole": 1 / (loop.r1 * (loop.c1 + miller * (1 + loop.gm2 * loop.r2))
+                              + loop.r2 * (loop.c2 + miller)),
+        "crossover": loop.beta * loop.gm1 / miller,
+        "output_pole": loop.gm2 * miller / (loop.c1 * loop.c2 + miller * (loop.c1 + loop.c2)),
+        "zero": 1 / (loop.cc * (loop.rz - 1 / loop.gm2)),
+        "nulling_pole": 1 / (loop.rz * c_series),
+    }
+
+
 def ota_gm(loop, s):
     return loop.gm1 / (1 + s / loop.p_ota)
 

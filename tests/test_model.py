@@ -170,3 +170,22 @@ def test_dc_output_gate_move_sign():
 def test_parameter_must_be_positive(value):
     with pytest.raises(MeasureError):
         dataclasses.replace(case_loop(), gm2=value)
+
+
+def test_estimates_read_the_loop():
+    loop = case_loop()
+    estimates = model.poles_and_zero(loop)
+    frequency = np.array([estimates["dominant_pole"] / (2 * math.pi)])
+    corner = abs(model.loop_gain(loop, frequency)[0]) / abs(model.loop_gain(loop, np.array([1e-3]))[0])
+    crossover, _ = model.phase_margin(loop)
+    print(f"estimates: dominant pole gain ratio {corner:.3f}, crossover {crossover:.4g} Hz against "
+          f"{estimates['crossover'] / (2 * math.pi):.4g} Hz")
+    assert corner == pytest.approx(1 / math.sqrt(2), rel=0.02)
+    assert estimates["dc_gain"] == pytest.approx(abs(model.loop_gain(loop, np.array([1e-3]))[0]), rel=1e-3)
+    assert crossover / (estimates["crossover"] / (2 * math.pi)) == pytest.approx(1, abs=0.1)
+
+
+def test_zero_moves_to_the_left_half_plane():
+    loop = case_loop()
+    assert model.poles_and_zero(dataclasses.replace(loop, rz=0.5 / loop.gm2))["zero"] < 0
+    assert model.poles_and_zero(loop)["zero"] > 0

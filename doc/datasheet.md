@@ -205,7 +205,7 @@ The model is a nodal description of the two-stage loop with four nodes: the pass
 
 The loop gain is found by breaking the loop at the OTA input, as the Tian probe does in the transistor benches. The output noise is the OTA's input-referred density, the divider's density at its tap and the pass device's drain current density, each from a `.noise` run of its block, carried to VOUT through the closed loop and integrated from 10 kHz to 1 MHz. The DC output is VREF plus the OTA's systematic offset (read where the gate equals the mirror's own node) plus the gate's move from that point to the load's gate voltage divided by gm1 r1, all divided by the divider ratio.
 
-The `model` bench runs the block simulations at each corner through signoff, with the drawn core extracted, and compares the model at 2 mA with a whole-loop run of its own.
+The `model` bench runs the block simulations at each corner through signoff, with the drawn core extracted, and compares the model at 2 mA with a whole-loop run of its own. Its log also gives the textbook estimates of the poles and the zero. At tt and 2 mA they put the output pole at 11.3 MHz and the zero of Cc and Mz at 10.6 MHz, so the zero cancels the output pole, with the crossover near beta gm1/Cc at 3.3 MHz and the pole left by Mz at 81 MHz (`signoff sim signoff/ldo.toml model --corner tt`).
 
 The same sign-off run gave, at 2 mA:
 
