@@ -303,19 +303,24 @@ def plot_psrr(psrr, path):
     save(fig, path)
 
 
+def finish_waves(fig, output, lower, lower_label, path):
+    """Label a VOUT panel over a stimulus panel against time, and save the figure."""
+    output.set_ylabel("VOUT (V)")
+    lower.set_ylabel(lower_label)
+    lower.set_xlabel("time (us)")
+    output.legend(fontsize=7)
+    for axes in (output, lower):
+        axes.grid(True, linewidth=0.3)
+    save(fig, path)
+
+
 def plot_startup(startup, path):
     fig, (output, enable) = figure(2)
     for corner, (time, (vout, en)) in startup.items():
         colour = COLOURS.get(corner)
         output.plot(time * 1e6, vout, color=colour, linewidth=1, label=corner)
         enable.plot(time * 1e6, en, color=colour, linewidth=1)
-    output.set_ylabel("VOUT (V)")
-    enable.set_ylabel("EN (V)")
-    enable.set_xlabel("time (us)")
-    output.legend(fontsize=7)
-    for axes in (output, enable):
-        axes.grid(True, linewidth=0.3)
-    save(fig, path)
+    finish_waves(fig, output, enable, "EN (V)", path)
 
 
 def plot_load_step(load_step, path):
@@ -325,13 +330,7 @@ def plot_load_step(load_step, path):
         shown = (time >= rise - STEP_BEFORE) & (time <= fall + STEP_AFTER)
         output.plot(time[shown] * 1e6, vout[shown], color=colour, linewidth=1, label=corner)
         current.plot(time[shown] * 1e6, load[shown] * 1e3, color=colour, linewidth=1)
-    output.set_ylabel("VOUT (V)")
-    current.set_ylabel("added load (mA)")
-    current.set_xlabel("time (us)")
-    output.legend(fontsize=7)
-    for axes in (output, current):
-        axes.grid(True, linewidth=0.3)
-    save(fig, path)
+    finish_waves(fig, output, current, "added load (mA)", path)
 
 
 def main(argv):

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.netlist import read_subcircuits
 from measure.wavefile import MeasureError, read_table, read_values, real_column
 
 HELD_OUTPUT = 1.2
@@ -240,20 +241,15 @@ def mirror_balance(path, gate_load):
 
 def wire_loads(path):
     """Return the estimated wire capacitors of ldo_loop, by instance name, in farads."""
+    _, subcircuits = read_subcircuits([path])
+    if "ldo_loop" not in subcircuits:
+        raise MeasureError(f"{path} holds no subcircuit ldo_loop")
     loads = {}
-    inside = False
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "ldo_loop"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0].lower().startswith("cw"):
+    for words in subcircuits["ldo_loop"][1]:
+        if words[0].startswith("cw"):
             if len(words) != 4:
-                raise MeasureError(f"{path}: wire load line '{line.strip()}' is not 'name a b value'")
-            loads[words[0].lower()] = spice_number(words[3], f"{path}: {words[0]}")
+                raise MeasureError(f"{path}: wire load line '{' '.join(words)}' is not 'name a b value'")
+            loads[words[0]] = spice_number(words[3], f"{path}: {words[0]}")
     if not loads:
         raise MeasureError(f"{path} holds no wire loads in ldo_loop")
     return loads
