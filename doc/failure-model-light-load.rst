@@ -1,5 +1,5 @@
-Loop model at light load
-========================
+Loop model at light load, and its block runs
+============================================
 
 Symptom
 -------
@@ -21,6 +21,13 @@ fades above a few hundred kilohertz. At 50 uA the gate capacitance of the OTA's
 block run fell from 1.93 pF at 300 kHz to 1.63 pF at 2 MHz (ff_3v6_105). The
 model therefore placed the non-dominant poles too low near a 2 MHz crossover.
 
+The pass device's block run first fed VIN through the benches' 0.2 ohm source
+resistance. Its gate servo then settled with the gate at -71 V, the clamp
+diodes pulling VIN down to 1.2 V, and the pass device short of its current.
+Later, with the balance taken from a sweep, the first point of the sweep at tt
+and 200 uA did not converge (fb at 263 V), which gave the script a second,
+false crossing of the gate and the mirror's node.
+
 The balance run closed a servo on fb through an inductor, with a target that
 moved with the mirror's own node, and started from the node guesses alone.
 
@@ -33,10 +40,14 @@ and the model gives the lower margin at every corner and load but one, where it
 lies 0.09 deg above (ff_3v6_m40). The model leaves out the adaptive tail's
 path through the mirror, which adds conductance at the gate above 1 MHz.
 
-The mirror's balance now comes from a DC sweep of the servo's gate target from
-the load point, 0.6 V either side in 2 mV steps, so each point starts from the
-last. The script takes the one crossing of the gate and the mirror's node and
-refuses a sweep with none or several. Every block state is also checked against
+The pass and OTA block runs take VIN straight from the source, since the model
+holds no source resistance either.
+
+The mirror's balance now comes from a DC sweep of the servo's gate target over
+0.6 V either side of the load point in 2 mV steps, in which each point starts
+from the last. The script leaves out the points where the gate misses the servo's
+target, takes the one crossing of the gate and the mirror's node, and refuses
+a sweep with none or several. Every block state is also checked against
 the pass run (gate voltage, pass current, bias current, ss above VREF).
 
 The record in ``doc/model_sweep.rst`` shows the result at every corner and load.
