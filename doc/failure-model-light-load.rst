@@ -31,16 +31,21 @@ false crossing of the gate and the mirror's node.
 The balance run closed a servo on fb through an inductor, with a target that
 moved with the mirror's own node, and started from the node guesses alone.
 
+The model also added the gate's estimated wire capacitor (150 fF) to C1,
+although the OTA's block run already carries it on the gate, so it was
+counted twice.
+
 Fix
 ---
 C1 is now read at 2 MHz, near the lowest crossover of the loop, after taking off
 the Miller branch of Cc and Mz as the pass run measured it. r1 and the DC gain
-are still read at 1 kHz. The remaining difference is at most 2.5 deg, at 50 uA,
-and the model gives the lower margin at every corner and load but one, where it
-lies 0.09 deg above (ff_3v6_m40). The model leaves out the adaptive tail's
+are still read at 1 kHz. The remaining difference is at most 1.6 deg below the
+transistors, at 50 uA, and the model lies above them only at ff_3v6_m40 from
+1 to 2 mA, by at most 0.28 deg. The model leaves out the adaptive tail's
 path through the mirror, which adds conductance at the gate above 1 MHz.
 
-The pass and OTA block runs take VIN straight from the source, since the model
+C1 now comes from the OTA's run alone, with its wire load. The pass and OTA
+block runs take VIN straight from the source, since the model
 holds no source resistance either.
 
 The mirror's balance now comes from a DC sweep of the servo's gate target over

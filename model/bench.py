@@ -79,8 +79,12 @@ def transistor_figures(folder, label):
 
 
 def build_loop(divider, pass_device, amplifier, wires):
-    """Assemble the model's parameters from the block figures."""
-    return Loop(gm1=amplifier["gm1"], r1=amplifier["r1"], c1=amplifier["c1"] + wires["cwgate"],
+    """Assemble the model's parameters from the block figures.
+
+    The OTA's run already carries the gate's and fb's wire loads, and the
+    divider's run the tap's, so only VOUT's is added here.
+    """
+    return Loop(gm1=amplifier["gm1"], r1=amplifier["r1"], c1=amplifier["c1"],
                 p_ota=amplifier["p_ota"], gm2=pass_device["gm2"],
                 r2=1 / (pass_device["g_out"] + 1 / divider["r_divider"]),
                 c2=blocks.LOAD_CAPACITANCE + wires["cwvout"] + pass_device["c_out"],

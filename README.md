@@ -58,8 +58,8 @@ Every figure below comes from the run `signoff run signoff/ldo.toml` of this rev
 | Largest fall of VOUT before it first reaches 98% | at most 10 mV | 1.13 mV | ss_3v0_m40 |
 | Phase margin at soft-start states, VOUT 0.1 to 1.15 V | at least 45 deg | 67.7 deg | ff_3v6_m40, 600 ohm, VOUT 0.1 V |
 | Peak output, EN tied to VIN: dips with 100 ns edges | at most 1.32 V | 1.790 V, unmet and out of reach | ff_3v6_m40, dip to 2.0 V |
-| Model phase margin against transistors, 2 mA | at most 5 deg | 0.40 deg | ss_3v0_105 |
-| Model output noise against the transistors, 2 mA | at most 10% | 0.09% | ss_3v0_105 |
+| Model phase margin against transistors, 2 mA | at most 5 deg | 0.28 deg | ff_3v6_m40 |
+| Model output noise against the transistors, 2 mA | at most 10% | 0.08% | ss_3v0_105 |
 | Model VOUT against the transistors, 2 mA | at most 2 mV | 0.35 mV | ff_3v6_105 |
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures with their minimum, typical and maximum over the corners, the plots and the limits of use.

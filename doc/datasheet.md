@@ -111,7 +111,7 @@ Loop gain and phase at 50 uA and 2 mA, at tt and at the corner with the lowest p
 
 ![Loop gain](datasheet_loop_gain.png)
 
-Phase margin against load at every corner (stability run, solid), with the loop model's margin at nine loads (`make records`, dashed). The margin is lowest at the lightest load and at the fast corners, and the model stays within 2.5 deg below the transistors.
+Phase margin against load at every corner (stability run, solid), with the loop model's margin at nine loads (`make records`, dashed). The margin is lowest at the lightest load and at the fast corners, and the model stays within 1.6 deg below and 0.3 deg above the transistors.
 
 ![Phase margin against load](datasheet_phase_margin.png)
 
@@ -211,12 +211,12 @@ The same sign-off run gave, at 2 mA:
 
 | Corner | Phase margin, model (deg) | Phase margin, transistors (deg) | Difference (deg) | Noise, model (uVrms) | Noise difference (%) | VOUT, model (V) | VOUT difference (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 76.78 | 77.03 | 0.25 | 42.27 | 0.06 | 1.20027 | 0.008 |
-| ss_3v0_m40 | 79.59 | 79.80 | 0.20 | 37.26 | 0.04 | 1.20012 | 0.003 |
-| ss_3v0_105 | 79.70 | 80.10 | 0.40 | 51.13 | 0.09 | 1.20011 | 0.041 |
-| ff_3v6_105 | 72.46 | 72.84 | 0.38 | 47.01 | 0.07 | 1.19990 | 0.345 |
-| ff_3v6_m40 | 72.65 | 72.56 | 0.09 | 34.31 | 0.04 | 1.20034 | 0.005 |
+| tt | 76.94 | 77.03 | 0.09 | 42.27 | 0.05 | 1.20027 | 0.008 |
+| ss_3v0_m40 | 79.72 | 79.80 | 0.08 | 37.26 | 0.04 | 1.20012 | 0.003 |
+| ss_3v0_105 | 79.83 | 80.10 | 0.27 | 51.13 | 0.08 | 1.20011 | 0.041 |
+| ff_3v6_105 | 72.66 | 72.84 | 0.18 | 47.00 | 0.06 | 1.19990 | 0.345 |
+| ff_3v6_m40 | 72.84 | 72.56 | 0.28 | 34.31 | 0.04 | 1.20034 | 0.005 |
 
 The specification holds the phase-margin difference to at most 5 deg at every corner, and the project holds the noise difference to 10% and the VOUT difference to 2 mV.
 
-Over load, the model gives a phase margin up to 2.5 deg below the transistors' at 50 uA, because it leaves out the adaptive tail's return path through the OTA's mirror (see `doc/model_sweep.rst` and `doc/failure-model-light-load.rst`). It is therefore slightly pessimistic where the margin is smallest.
+Over load, the model gives a phase margin up to 1.6 deg below the transistors' at 50 uA, because it leaves out the adaptive tail's return path through the OTA's mirror (see `doc/model_sweep.rst` and `doc/failure-model-light-load.rst`). It is therefore slightly pessimistic where the margin is smallest.
