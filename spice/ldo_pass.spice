@@ -1,18 +1,33 @@
-* ldo_pass: pass device and gate clamp
-.subckt ldo_pass vin gate vout
+* ldo_pass: pass device on a quiet source rail
+.subckt ldo_pass vin gate vout vq vss
 
 * pass device
-xmpass vout gate vin vin sg13_hv_pmos w=1250u l=0.5u ng=100 ; W/L 2500, VSG 0.93 V at 2 mA at ss, 3.0 V, -40 C
+xmpass vout gate vq vq sg13_hv_pmos w=1250u l=0.5u ng=100 ; W/L 2500, VSG 0.93 V at 2 mA at ss, 3.0 V, -40 C
 
 * VSG clamp, three diodes
-* Each diode sits in its own well with body at source, since a shared well at VIN raises the
+* Each diode sits in its own well with body at source, since a shared well raises the
 * lower thresholds and the stack then lets a saturated OTA pull VSG past 3.3 V.
-xmclamp1 n1 n1 vin vin sg13_hv_pmos w=80u l=0.5u ng=8 ; VSG under 3.0 V with 200 uA at ss, 3.0 V, -40 C
+xmclamp1 n1 n1 vq vq sg13_hv_pmos w=80u l=0.5u ng=8 ; VSG under 3.0 V with 200 uA at ss, 3.0 V, -40 C
 xmclamp2 n2 n2 n1 n1 sg13_hv_pmos w=80u l=0.5u ng=8 ; same as xmclamp1
-xmclamp3 gate gate n2 n2 sg13_hv_pmos w=80u l=0.5u ng=8 ; same as xmclamp1, 0.14 uA at VSG 0.7 V, fast and hot
+xmclamp3 gate gate n2 n2 sg13_hv_pmos w=80u l=0.5u ng=8 ; same as xmclamp1
+
+* source follower
+* Above the loop's crossover the pass device follows its source, so vq is held off VIN instead.
+xmfollow vin vf vq vss sg13_hv_nmos w=500u l=0.6u ng=25 ; vq at 1.75 V at ss, 3.0 V, -40 C and 2 mA, Cgd small against the filter
+
+* gate filter
+* 5 us holds vq through a 10 us dip to 2.5 V and still lets it follow a 20 us VIN ramp.
+xrfilter vin vf vss rppd w=0.5u l=960u b=0 ; about 500 kohm
+xcfilter1 vf vss cap_cmim w=57u l=57u ; 5 pF
+xcfilter2 vf vss cap_cmim w=57u l=57u ; 5 pF, with xcfilter1 a Cgd floor near 33 dB
+
+* brown-out clamp
+* The diode sits at 0 V in regulation, so it draws nothing through the filter resistor.
+xmdump vf vf vin vss sg13_hv_nmos w=2u l=0.6u ; empties the filter into VIN when VIN collapses, so Mc's VGD stays near a VT
 
 * wire loads, estimates
-cwn1 n1 vin 10f
-cwn2 n2 vin 10f
+cwn1 n1 vq 10f
+cwn2 n2 vq 10f
+cwvf vf vss 20f
 
 .ends ldo_pass

@@ -5,15 +5,16 @@
 xenable vin en ok en_h en_l run_h run_l vss ldo_enable
 xbias vin en_h en_l pbias ok vss ldo_bias
 xsoftstart vin pbias run_l ss vss ldo_softstart
-xota vin pbias run_h vref ss fb gate vss ldo_ota
-xpass vin gate vout ldo_pass
-xcomp vin pbias gate vout vss ldo_comp
+xota vin vq pbias run_h vref ss fb gate vss ldo_ota
+xpass vin gate vout vq vss ldo_pass
+xcomp vin vq pbias run_l gate vout vss ldo_comp
 xdivider vout fb_div vss ldo_divider
 
 * wire loads, estimates
 * gate runs across the pass array to the OTA, the replicas and Cc
 cwgate gate vss 150f
 cwvout vout vss 200f
+cwvq vq vss 200f
 cwfb fb vss 30f
 cwfbdiv fb_div vss 30f
 cwpbias pbias vss 40f
