@@ -1,4 +1,4 @@
-loudless-rail output noise at 2 mA
+loudless-rail output noise at 2 mA and 50 uA
 .include spice/loudless_rail.spice
 
 * supply, reference, enable
@@ -41,5 +41,23 @@ setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 print all > noise_contrib.txt
+
+* light load
+alter iload dc = 50u
+setplot const
+op
+let vout = v(vout)
+let vref = v(vref)
+let ss = v(x1.xloop.ss)
+let ipass = @n.x1.xloop.xpass.xmpass.nsg13_hv_pmos[ids]
+let iout = i(voutmeas)
+let iload = @iload[dc]
+let ibias = @n.x1.xloop.xbias.xmbias.nsg13_hv_pmos[ids]
+print vout vref ss ipass iout iload ibias > op_noise_light.txt
+noise v(vout) vsupply dec 40 10k 1meg 1
+setplot noise3
+wrdata noise_spectrum_light.txt onoise_spectrum
+setplot noise4
+print all > noise_contrib_light.txt
 .endc
 .end

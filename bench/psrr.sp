@@ -1,4 +1,4 @@
-loudless-rail supply rejection at 2 mA
+loudless-rail supply rejection at 2 mA and 50 uA
 .include spice/loudless_rail.spice
 
 * supply with the ripple source, reference, enable
@@ -26,6 +26,7 @@ set wr_vecnames
 * lengthen ngspice's transient fallback so that a failed operating point lands after start-up
 optran 1 1 1 100n 60u 0
 
+* full load
 op
 let vout = v(vout)
 let vref = v(vref)
@@ -34,8 +35,25 @@ let ipass = @n.x1.xloop.xpass.xmpass.nsg13_hv_pmos[ids]
 let iout = i(voutmeas)
 let iload = @iload[dc]
 let ibias = @n.x1.xloop.xbias.xmbias.nsg13_hv_pmos[ids]
-print vout vref ss ipass iout iload ibias > op_psrr.txt
+let vq = v(x1.xloop.vq)
+print vout vref ss ipass iout iload ibias vq > op_psrr_full.txt
 ac dec 40 1k 100meg
-wrdata psrr.txt v(vout) v(vin)
+wrdata psrr_full.txt v(vout) v(vin) v(x1.xloop.vq)
+
+* light load
+alter iload dc = 50u
+setplot const
+op
+let vout = v(vout)
+let vref = v(vref)
+let ss = v(x1.xloop.ss)
+let ipass = @n.x1.xloop.xpass.xmpass.nsg13_hv_pmos[ids]
+let iout = i(voutmeas)
+let iload = @iload[dc]
+let ibias = @n.x1.xloop.xbias.xmbias.nsg13_hv_pmos[ids]
+let vq = v(x1.xloop.vq)
+print vout vref ss ipass iout iload ibias vq > op_psrr_light.txt
+ac dec 40 1k 100meg
+wrdata psrr_light.txt v(vout) v(vin) v(x1.xloop.vq)
 .endc
 .end

@@ -45,13 +45,13 @@ cload vout 0 200p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout) v(en) v(x1.xloop.ok) v(ncorner)
+save v(vin) v(vout) v(en) v(x1.xloop.ok) v(ncorner) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 
 * ramp in 20 us
 alterparam case=1
 reset
 tran 20n 75u 0 50n
-wrdata vin_ramp_ramp20u.txt v(vin) v(vout)
+wrdata vin_ramp_ramp20u.txt v(vin) v(vout) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 1e6 * (1u + 20u * 3.0 / v(ncorner)[0])
 echo "t_us = $&t3v0" > t3v0_ramp20u.txt
 
@@ -59,7 +59,7 @@ echo "t_us = $&t3v0" > t3v0_ramp20u.txt
 alterparam case=2
 reset
 tran 100n 1055u 0 200n
-wrdata vin_ramp_ramp1m.txt v(vin) v(vout)
+wrdata vin_ramp_ramp1m.txt v(vin) v(vout) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 1e6 * (1u + 1000u * 3.0 / v(ncorner)[0])
 echo "t_us = $&t3v0" > t3v0_ramp1m.txt
 
@@ -67,7 +67,7 @@ echo "t_us = $&t3v0" > t3v0_ramp1m.txt
 alterparam case=3
 reset
 tran 20n 115u 0 50n
-wrdata vin_ramp_dip.txt v(vin) v(vout)
+wrdata vin_ramp_dip.txt v(vin) v(vout) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 1e6 * (61u + 1u * 3.0 / v(ncorner)[0])
 echo "t_us = $&t3v0" > t3v0_dip.txt
 
@@ -75,28 +75,28 @@ echo "t_us = $&t3v0" > t3v0_dip.txt
 alterparam case=4
 reset
 tran 20n 115u 0 50n
-wrdata vin_ramp_dip1v0.txt v(vin) v(vout) v(x1.xloop.ok)
+wrdata vin_ramp_dip1v0.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 61 + (3.0 - 1.0) / (3.3 - 1.0)
 echo "t_us = $&t3v0" > t3v0_dip1v0.txt
 
 alterparam case=5
 reset
 tran 20n 115u 0 50n
-wrdata vin_ramp_dip1v5.txt v(vin) v(vout) v(x1.xloop.ok)
+wrdata vin_ramp_dip1v5.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 61 + (3.0 - 1.5) / (3.3 - 1.5)
 echo "t_us = $&t3v0" > t3v0_dip1v5.txt
 
 alterparam case=6
 reset
 tran 20n 115u 0 50n
-wrdata vin_ramp_dip2v0.txt v(vin) v(vout) v(x1.xloop.ok)
+wrdata vin_ramp_dip2v0.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 61 + (3.0 - 2.0) / (3.3 - 2.0)
 echo "t_us = $&t3v0" > t3v0_dip2v0.txt
 
 alterparam case=7
 reset
 tran 20n 115u 0 50n
-wrdata vin_ramp_dip2v5.txt v(vin) v(vout) v(x1.xloop.ok)
+wrdata vin_ramp_dip2v5.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 61 + (3.0 - 2.5) / (3.3 - 2.5)
 echo "t_us = $&t3v0" > t3v0_dip2v5.txt
 
@@ -104,35 +104,35 @@ echo "t_us = $&t3v0" > t3v0_dip2v5.txt
 alterparam case=10
 reset
 tran 20n 115u 0 50n
-wrdata vin_ramp_fast2v5.txt v(vin) v(vout) v(x1.xloop.ok)
+wrdata vin_ramp_fast2v5.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 60.1 + 0.1 * (3.0 - 2.5) / (3.3 - 2.5)
 echo "t_us = $&t3v0" > t3v0_fast2v5.txt
 
 alterparam case=11
 reset
 tran 20n 115u 0 50n
-wrdata vin_ramp_fast2v0.txt v(vin) v(vout) v(x1.xloop.ok)
+wrdata vin_ramp_fast2v0.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 60.1 + 0.1 * (3.0 - 2.0) / (3.3 - 2.0)
 echo "t_us = $&t3v0" > t3v0_fast2v0.txt
 
 alterparam case=12
 reset
 tran 20n 115u 0 50n
-wrdata vin_ramp_fast1v5.txt v(vin) v(vout) v(x1.xloop.ok)
+wrdata vin_ramp_fast1v5.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 60.1 + 0.1 * (3.0 - 1.5) / (3.3 - 1.5)
 echo "t_us = $&t3v0" > t3v0_fast1v5.txt
 
 alterparam case=13
 reset
 tran 20n 115u 0 50n
-wrdata vin_ramp_fast1v0.txt v(vin) v(vout) v(x1.xloop.ok)
+wrdata vin_ramp_fast1v0.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 60.1 + 0.1 * (3.0 - 1.0) / (3.3 - 1.0)
 echo "t_us = $&t3v0" > t3v0_fast1v0.txt
 
 alterparam case=14
 reset
 tran 20n 115u 0 50n
-wrdata vin_ramp_fast0.txt v(vin) v(vout) v(x1.xloop.ok)
+wrdata vin_ramp_fast0.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 60.1 + 0.1 * 3.0 / 3.3
 echo "t_us = $&t3v0" > t3v0_fast0.txt
 
@@ -140,7 +140,7 @@ echo "t_us = $&t3v0" > t3v0_fast0.txt
 alterparam case=8
 reset
 tran 20n 115u 0 50n
-wrdata vin_ramp_enpulse.txt v(vin) v(vout) v(en) v(x1.xloop.ok)
+wrdata vin_ramp_enpulse.txt v(vin) v(vout) v(en) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 echo "t_us = 51.05" > ten_enpulse.txt
 
 * slow triangle for the undervoltage thresholds
@@ -150,6 +150,6 @@ echo "t_us = 51.05" > ten_enpulse.txt
 alterparam case=9
 reset
 tran 100n 602u 0 50n
-wrdata vin_ramp_triangle.txt v(vin) v(vout) v(x1.xloop.ok)
+wrdata vin_ramp_triangle.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 .endc
 .end

@@ -97,13 +97,15 @@ def noise_sources(path):
     return totals[0], power
 
 
-def main(argv):
-    folder = Path(folder_argument(argv, "python3 -m measure.noise FOLDER"))
-    say(f"noise: reading {folder}")
-    check_op(folder / "op_noise.txt", "noise")
+LOADS = (("", "noise_uvrms", "2 mA"), ("_light", "noise_light_uvrms", "50 uA"))
+
+
+def integrate(folder, suffix, label):
+    """Check one load's operating point and return its band noise and its ranked sources."""
+    check_op(folder / f"op_noise{suffix}.txt", f"noise {label}")
 
     # Integrate the output spectrum
-    path = folder / "noise_spectrum.txt"
+    path = folder / f"noise_spectrum{suffix}.txt"
     spectrum = read_table(path, "frequency", ["onoise_spectrum"])
     frequency, amplitude = spectrum["frequency"], spectrum["onoise_spectrum"]
     if np.iscomplexobj(amplitude) or np.any(amplitude < 0):
@@ -112,19 +114,30 @@ def main(argv):
         total = math.sqrt(band_power(frequency, amplitude ** 2))
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
+    say(f"noise {label}: {eng(total, 'Vrms')} from {eng(BAND_LOW, 'Hz')} to "
+        f"{eng(BAND_HIGH, 'Hz')}, {len(frequency)} points from {eng(frequency[0], 'Hz')} to "
+        f"{eng(frequency[-1], 'Hz')}")
 
     # Rank the sources
-    onoise_total, power = noise_sources(folder / "noise_contrib.txt")
+    onoise_total, power = noise_sources(folder / f"noise_contrib{suffix}.txt")
     ranked = sorted(power.items(), key=lambda item: item[1], reverse=True)
     listed_share = sum(power.values()) / onoise_total ** 2
-    say(f"noise: {eng(total, 'Vrms')} from {eng(BAND_LOW, 'Hz')} to {eng(BAND_HIGH, 'Hz')}, "
-        f"{len(frequency)} points from {eng(frequency[0], 'Hz')} to {eng(frequency[-1], 'Hz')}")
-    emit("noise_uvrms", total * 1e6)
-    say(f"noise: onoise_total of the deck's summary is {eng(onoise_total, 'Vrms')}, and its "
-        f"{len(power)} sources add up to {listed_share:.1%} of its power")
+    say(f"noise {label}: onoise_total of the deck's summary is {eng(onoise_total, 'Vrms')}, "
+        f"and its {len(power)} sources add up to {listed_share:.1%} of its power")
     for rank, (source, value) in enumerate(ranked[:LISTED_SOURCES], start=1):
         say(f"  {rank:2d}. {source}: {eng(math.sqrt(value), 'Vrms')}, "
             f"{value / onoise_total ** 2:.1%} of the total power")
+    return total
+
+
+def main(argv):
+    folder = Path(folder_argument(argv, "python3 -m measure.noise FOLDER"))
+    say(f"noise: reading {folder}")
+
+    # Measure both loads before giving any figure
+    totals = [(name, integrate(folder, suffix, label)) for suffix, name, label in LOADS]
+    for name, total in totals:
+        emit(name, total * 1e6)
     return 0
 
 

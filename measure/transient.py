@@ -24,6 +24,8 @@ VIN_RAMP_LEVEL = 3.0
 VIN_RAMP_FAST = "fast"
 VIN_RAMP_PULSE = "enpulse"
 VIN_RAMP_PULSE_LOW = 1e-6
+VIN_RAMP_SHALLOW = "fast2v5"
+DIP_START_DROP = 0.05
 UNDERVOLTAGE_FLOOR = 1.0
 UNDERVOLTAGE_LEAD = 1e-6
 
@@ -421,10 +423,46 @@ def undervoltage(folder, tag="triangle"):
     return rise, fall, vout_there
 
 
+def dip_minimum(time, vin, vout, drop=DIP_START_DROP):
+    """Lowest vout from the start of the VIN dip, where VIN first falls drop below its peak."""
+    top = int(np.argmax(vin))
+    below = np.flatnonzero(vin[top:] < vin[top] - drop)
+    if len(below) == 0:
+        raise MeasureError(f"v(vin) never falls {drop} V below its peak of {vin[top]:.3f} V")
+    start = top + int(below[0])
+    k = start + int(np.argmin(vout[start:]))
+    return float(vout[k]), float(time[start]), float(time[k])
+
+
+def shallow_dip(folder, tag=VIN_RAMP_SHALLOW):
+    path = folder / f"vin_ramp_{tag}.txt"
+    time, (vin, vout) = read_waves(path, ["v(vin)", "v(vout)"])
+    lowest, start, at = dip_minimum(time, vin, vout)
+    say(f"vin_ramp {tag}: VIN falls from {eng(start, 's')}, lowest vout {lowest:.4f} V "
+        f"at {eng(at, 's')}")
+    return lowest
+
+
+def follower_stress(folder, tag):
+    """Largest |VGS| and |VGD| of the follower xmfollow (gate vf, source vq, drain VIN).
+
+    The brown-out diode xmdump has vf on its gate and drain and VIN on its source, so its
+    VGS is the follower's VGD.
+    """
+    path = folder / f"vin_ramp_{tag}.txt"
+    time, (vin, vf, vq) = read_waves(path, ["v(vin)", "v(x1.xloop.xpass.vf)", "v(x1.xloop.vq)"])
+    vgs, vgd = np.abs(vf - vq), np.abs(vf - vin)
+    k, j = int(np.argmax(vgs)), int(np.argmax(vgd))
+    say(f"vin_ramp {tag}: follower |VGS| at most {vgs[k]:.4f} V at {eng(time[k], 's')}, "
+        f"|VGD| at most {vgd[j]:.4f} V at {eng(time[j], 's')}")
+    return float(vgs[k]), float(vgd[j])
+
+
 def vin_ramp(folder):
     cases = [(tag, vin_ramp_case) for tag in VIN_RAMP_CASES]
     cases.append((VIN_RAMP_PULSE, enable_pulse_case))
     results = []
+    stress = []
     failed = []
     for tag, measure in cases:
         try:
@@ -437,11 +475,26 @@ def vin_ramp(folder):
     except MeasureError as error:
         say(f"vin_ramp triangle: {error}")
         failed.append("triangle")
+    try:
+        lowest = shallow_dip(folder)
+    except MeasureError as error:
+        say(f"vin_ramp {VIN_RAMP_SHALLOW}: {error}")
+        failed.append(f"{VIN_RAMP_SHALLOW} lowest")
+    for tag in [tag for tag, _ in cases] + ["triangle"]:
+        try:
+            stress.append(follower_stress(folder, tag))
+        except MeasureError as error:
+            say(f"vin_ramp {tag}: {error}")
+            failed.append(f"{tag} stress")
     if failed:
         raise MeasureError(f"no figures, since vin_ramp case {', '.join(failed)} failed")
     for (tag, _), (peak, settle) in zip(cases, results):
         emit("fast_peak_v" if tag.startswith(VIN_RAMP_FAST) else "vout_peak_v", peak)
         emit("settle_us", settle / MICRO)
+    emit("fast_dip_min_v", lowest)
+    for vgs, vgd in stress:
+        emit("follower_vgs_max_v", vgs)
+        emit("follower_vgd_max_v", vgd)
     rise, fall, vout_there = thresholds
     emit("uvlo_rise_v", rise)
     emit("uvlo_fall_v", fall)

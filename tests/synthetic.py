@@ -19,7 +19,7 @@ def write_table(path, scale, columns):
         else:
             names.append(name)
             data.append(values)
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines = [" " + "".join(f"{name:<15} " for name in names)]
     for row in np.array(data).T:
         lines.append(" " + "".join(f"{value:15.8e} " for value in row))
     path.write_text("\n".join(lines) + "\n")
@@ -61,15 +61,17 @@ def stability_folder(folder, tags=("2m",), dc_gain=1000.0, pole=1e3, ratio=0.5):
     return folder
 
 
-def noise_folder(folder, density=1e-7):
+def noise_folder(folder, density=1e-7, light_density=2e-7):
     frequency = np.logspace(3, 7, 41)
-    write_table(folder / "noise_spectrum.txt", "frequency",
-                {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, density)})
-    write_values(folder / "noise_contrib.txt", [
-        ("inoise_total", 1e-3), ("onoise_total", 1e-4), ("onoise_total_r1", 8e-5),
-        ("onoise_total_r1_thermal", 8e-5), ("onoise_total_r2", 6e-5),
-        ("onoise_total_r2_thermal", 6e-5)])
-    write_values(folder / "op_noise.txt", GOOD_OP)
+    light_op = {**GOOD_OP, "ipass": 1.04e-4, "iout": 5.0e-5, "iload": 5.0e-5}
+    for suffix, level, op in (("", density, GOOD_OP), ("_light", light_density, light_op)):
+        write_table(folder / f"noise_spectrum{suffix}.txt", "frequency",
+                    {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, level)})
+        write_values(folder / f"noise_contrib{suffix}.txt", [
+            ("inoise_total", 1e-3), ("onoise_total", 1e-4), ("onoise_total_r1", 8e-5),
+            ("onoise_total_r1_thermal", 8e-5), ("onoise_total_r2", 6e-5),
+            ("onoise_total_r2_thermal", 6e-5)])
+        write_values(folder / f"op_noise{suffix}.txt", op)
     return folder
 
 
@@ -182,10 +184,25 @@ TRIANGLE_BOTTOM = 1.0
 TRIANGLE_HALF = 300e-6
 
 
+FOLLOWER_STRESS = {tag: (1.3 + 0.01 * k, 0.2 + 0.02 * k)
+                   for k, tag in enumerate([*VIN_RAMP_PEAKS, "triangle"])}
+FOLLOWER_STRESS["fast0"] = (1.4, -0.9)
+SHALLOW_DIP_LOWEST = 1.14
+
+
+def follower_nodes(time, vin, tag):
+    """vf and vq with a known |VGS| (vf - vq) and VGD (vf - vin) bump of the follower."""
+    vgs, vgd = FOLLOWER_STRESS[tag]
+    vf = vin + dip(time, 15e-6, 0.3e-6, vgd)
+    vq = vf - 1.25 - dip(time, 18e-6, 0.3e-6, vgs - 1.25)
+    return {"v(x1.xloop.xpass.vf)": vf, "v(x1.xloop.vq)": vq}
+
+
 def vin_ramp_folder(folder, tau=1e-6, rise=2.3, fall=2.1):
     """VIN (or EN) reaches its level at 10 us, then vout rises from 0 with a bump of a known peak.
 
-    The triangle case turns ok on at VIN = rise and off at VIN = fall.
+    The triangle case turns ok on at VIN = rise and off at VIN = fall. In the shallow fast
+    dip, VIN falls to 2.5 V from 25 us to 35 us and vout dips to SHALLOW_DIP_LOWEST.
     """
     time = np.linspace(0, 40e-6, 4001)
     for tag, peak in VIN_RAMP_PEAKS.items():
@@ -196,12 +213,17 @@ def vin_ramp_folder(folder, tau=1e-6, rise=2.3, fall=2.1):
                             + np.clip((time - 9.95e-6) / 0.1e-6, 0, 1))
             write_table(folder / f"vin_ramp_{tag}.txt", "time",
                         {"time": time, "v(vin)": vin, "v(vout)": vout, "v(en)": enable,
-                         "v(x1.xloop.ok)": vin})
+                         "v(x1.xloop.ok)": vin, **follower_nodes(time, vin, tag)})
             write_values(folder / f"ten_{tag}.txt", {"t_us": 10.0})
             continue
         vin = np.clip(time / 11e-6 * 3.3, 0, 3.3)
+        if tag == "fast2v5":
+            vin = vin - 0.8 * (np.clip((time - 25e-6) / 0.1e-6, 0, 1)
+                               - np.clip((time - 35e-6) / 0.1e-6, 0, 1))
+            vout = vout + dip(time, 30e-6, 0.5e-6, SHALLOW_DIP_LOWEST - 1.2)
         write_table(folder / f"vin_ramp_{tag}.txt", "time",
-                    {"time": time, "v(vin)": vin, "v(vout)": vout})
+                    {"time": time, "v(vin)": vin, "v(vout)": vout,
+                     **follower_nodes(time, vin, tag)})
         write_values(folder / f"t3v0_{tag}.txt", {"t_us": 10.0})
     write_table(folder / "vin_ramp_triangle.txt", "time", triangle(rise, fall))
     return folder
@@ -226,4 +248,4 @@ def triangle(rise, fall, points=6001, width=0.2e-6):
     on = 0.5 + 0.5 * np.tanh((time - triangle_time(rise)) / width)
     off = 0.5 + 0.5 * np.tanh((time - triangle_time(fall, falling=True)) / width)
     return {"time": time, "v(vin)": vin, "v(vout)": 1.2 - 0.1 * (TRIANGLE_TOP - vin),
-            "v(x1.xloop.ok)": vin * (on - off)}
+            "v(x1.xloop.ok)": vin * (on - off), **follower_nodes(time, vin, "triangle")}

@@ -64,6 +64,8 @@ def test_rc_thermal_noise(simulate, script, deck, tolerance):
     assert result.code == 0, result.err
     expected = rc_noise(10e3, 100e3) * 1e6
     assert result.values("noise_uvrms") == [pytest.approx(expected, rel=tolerance)]
+    light = rc_noise(40e3, 25e3) * 1e6
+    assert result.values("noise_light_uvrms") == [pytest.approx(light, rel=tolerance)]
     assert "1. r1_thermal" in result.out and "100.0% of the total power" in result.out
 
 
@@ -82,10 +84,19 @@ def test_short_spectrum_refused(simulate, script):
     assert "does not cover" in result.err
 
 
+@pytest.mark.parametrize("full, light", [(1e-7, 3e-7), (3e-7, 1e-7)])
+def test_loads_are_not_swapped(tmp_path, script, full, light):
+    result = script(noise, noise_folder(tmp_path, full, light))
+    band = math.sqrt(990e3) * 1e6
+    assert result.values("noise_uvrms") == [pytest.approx(full * band, rel=1e-5)]
+    assert result.values("noise_light_uvrms") == [pytest.approx(light * band, rel=1e-5)]
+
+
 def test_white_noise_folder(tmp_path, script):
     result = script(noise, noise_folder(tmp_path))
     assert result.code == 0, result.err
     assert result.values("noise_uvrms") == [pytest.approx(0.1 * math.sqrt(990e3), rel=1e-5)]
+    assert result.values("noise_light_uvrms") == [pytest.approx(0.2 * math.sqrt(990e3), rel=1e-5)]
     assert result.out.index("r1_thermal: 80 uVrms, 64.0%") < result.out.index("r2_thermal")
 
 
@@ -99,7 +110,7 @@ def test_sources_ranked_in_either_order(tmp_path, script, order):
     result = script(noise, tmp_path)
     assert result.code == 0, result.err
     listed = re.findall(r"^ +\d+\. (\S+):", result.out, re.MULTILINE)
-    assert listed == [f"m{k}" for k in range(12, 2, -1)]
+    assert listed[:10] == [f"m{k}" for k in range(12, 2, -1)]
 
 
 def test_osdi_summary(tmp_path):
@@ -134,9 +145,10 @@ def test_summary_faults(tmp_path, pairs, message):
         noise_sources(path)
 
 
-def test_failed_op_refused(tmp_path, script):
+@pytest.mark.parametrize("suffix", ["", "_light"])
+def test_failed_op_refused(tmp_path, script, suffix):
     noise_folder(tmp_path)
-    (tmp_path / "op_noise.txt").write_text((tmp_path / "op_noise.txt").read_text()
-                                           .replace("1.520000e+00", "7.000000e-01"))
+    path = tmp_path / f"op_noise{suffix}.txt"
+    path.write_text(path.read_text().replace("1.520000e+00", "7.000000e-01"))
     result = script(noise, tmp_path)
     assert result.code != 0 and result.figures == []

@@ -10,7 +10,8 @@ from measure.transient import (crossing_time, enable_edge, final_value, largest_
                                overshoot_mv, settling_time, time_to_fraction, undershoot_mv,
                                window_mean)
 from measure.wavefile import MeasureError
-from synthetic import (REGULATION_LOADS, REGULATION_RESISTANCE, VIN_RAMP_PEAKS, bias_folder, dip,
+from synthetic import (REGULATION_LOADS, REGULATION_RESISTANCE, SHALLOW_DIP_LOWEST,
+                       VIN_RAMP_PEAKS, bias_folder, dip,
                        load_step_folder, quiescent_folder, rc_rise, regulation_folder,
                        startup_folder, vin_ramp_folder, write_values)
 
@@ -262,6 +263,11 @@ def test_vin_ramp(tmp_path, script):
     bump_end = [20e-6 + 0.5e-6 * math.sqrt(math.log((peak - 1.2) / 0.024)) - 10e-6
                 if peak - 1.2 > 0.024 else TAU * math.log(50)
                 for peak in VIN_RAMP_PEAKS.values()]
+
+    # The shallow fast dip settles after its own dip at 30 us
+    depth = 1.2 - SHALLOW_DIP_LOWEST
+    bump_end[list(VIN_RAMP_PEAKS).index("fast2v5")] = \
+        30e-6 + 0.5e-6 * math.sqrt(math.log(depth / 0.024)) - 10e-6
     assert result.values("settle_us") == [pytest.approx(value * 1e6, rel=1e-3)
                                           for value in bump_end]
 

@@ -6,8 +6,9 @@ import pytest
 from measure import transient
 from measure.transient import undervoltage_thresholds
 from measure.wavefile import MeasureError
-from synthetic import (VIN_RAMP_PEAKS, triangle, triangle_time, vin_ramp_folder, write_table,
-                       write_values)
+from measure.transient import dip_minimum
+from synthetic import (FOLLOWER_STRESS, SHALLOW_DIP_LOWEST, VIN_RAMP_PEAKS, follower_nodes,
+                       triangle, triangle_time, vin_ramp_folder, write_table, write_values)
 
 
 def thresholds(columns):
@@ -81,6 +82,13 @@ def test_vin_ramp_figures(tmp_path, script):
     assert result.values("uvlo_rise_v") == [pytest.approx(2.35, abs=1e-4)]
     assert result.values("uvlo_fall_v") == [pytest.approx(2.05, abs=1e-4)]
 
+    assert result.values("fast_dip_min_v") == [pytest.approx(SHALLOW_DIP_LOWEST, abs=1e-4)]
+    cases = [tag for tag in VIN_RAMP_PEAKS if tag != "enpulse"] + ["enpulse", "triangle"]
+    assert result.values("follower_vgs_max_v") == [
+        pytest.approx(FOLLOWER_STRESS[tag][0], abs=1e-4) for tag in cases]
+    assert result.values("follower_vgd_max_v") == [
+        pytest.approx(abs(FOLLOWER_STRESS[tag][1]), abs=1e-4) for tag in cases]
+
     # vout falls by 0.1 V for each volt of VIN below 3.3 V, taken 1 us before the fall
     before = 2.05 + 2.3 / 300
     assert result.values("uvlo_fall_vout_v") == [pytest.approx(1.2 - 0.1 * (3.3 - before),
@@ -136,9 +144,46 @@ def test_pulse_settling_from_edge(tmp_path, script):
     enable = 3.3 * (1 - np.clip((time - 8.95e-6) / 0.1e-6, 0, 1)
                     + np.clip((time - 9.95e-6) / 0.1e-6, 0, 1))
     vout = 1.2 * (1 - np.exp(-np.maximum(time - 10e-6, 0) / 1e-6))
-    write_table(path, "time", {"time": time, "v(vin)": np.full_like(time, 3.3), "v(vout)": vout,
-                               "v(en)": enable})
+    vin = np.full_like(time, 3.3)
+    write_table(path, "time", {"time": time, "v(vin)": vin, "v(vout)": vout, "v(en)": enable,
+                               **follower_nodes(time, vin, "enpulse")})
     result = script(transient, "vin_ramp", tmp_path)
     assert result.code == 0, result.err
     assert result.values("settle_us")[-1] == pytest.approx(np.log(50), rel=1e-3)
     assert result.values("vout_peak_v")[-1] == pytest.approx(1.2, abs=1e-4)
+
+
+# Lowest output in the shallow dip
+
+@pytest.mark.parametrize("before, during", [(1.10, 1.15), (1.15, 1.10)],
+                         ids=["lower before", "lower during"])
+def test_dip_minimum_counts_from_the_dip(before, during):
+    time = np.linspace(0, 40e-6, 4001)
+    vin = 3.3 - 0.8 * ((time >= 20e-6) & (time < 30e-6))
+    vout = 1.2 - (1.2 - before) * (np.abs(time - 5e-6) < 0.1e-6) \
+        - (1.2 - during) * (np.abs(time - 25e-6) < 0.1e-6)
+    lowest, start, at = dip_minimum(time, vin, vout)
+    assert lowest == pytest.approx(during)
+    assert start == pytest.approx(20e-6, abs=1e-8)
+    assert at == pytest.approx(25e-6, abs=0.2e-6)
+
+
+def test_dip_minimum_needs_a_dip():
+    time = np.linspace(0, 40e-6, 401)
+    with pytest.raises(MeasureError, match="never falls"):
+        dip_minimum(time, np.full_like(time, 3.3), np.full_like(time, 1.2))
+
+
+@pytest.mark.parametrize("column", ["v(x1.xloop.xpass.vf)", "v(x1.xloop.vq)"])
+def test_missing_follower_node_gives_no_figure(tmp_path, script, column):
+    vin_ramp_folder(tmp_path)
+    path = tmp_path / "vin_ramp_dip2v0.txt"
+    time = np.linspace(0, 40e-6, 401)
+    columns = {"time": time, "v(vin)": np.full_like(time, 3.3), "v(vout)": np.full_like(time, 1.2),
+               "v(x1.xloop.xpass.vf)": np.full_like(time, 3.3),
+               "v(x1.xloop.vq)": np.full_like(time, 2.0)}
+    del columns[column]
+    write_table(path, "time", columns)
+    result = script(transient, "vin_ramp", tmp_path)
+    assert result.code != 0 and result.figures == []
+    assert f"no column {column}" in result.out

@@ -16,5 +16,21 @@ setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 print all > noise_contrib.txt
+
+* light load: r1 four times larger, pole at 25 kHz
+alter r1 40k
+setplot const
+op
+let ss = 1.5
+let ipass = 1.04e-4
+let iout = 5e-5
+let iload = 5e-5
+let ibias = 1e-5
+print vout vref ss ipass iout iload ibias > op_noise_light.txt
+noise v(out) vin dec 10 1k 10meg 1
+setplot noise3
+wrdata noise_spectrum_light.txt onoise_spectrum
+setplot noise4
+print all > noise_contrib_light.txt
 .endc
 .end
