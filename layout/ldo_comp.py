@@ -141,20 +141,24 @@ def row(kinds, x0, y0, gap):
 
 
 # Device sizes
-NULLING = ("pmosHV", 48, 0.5, 8)
+NULLING = ("pmosHV", 32, 0.5, 8)
 REPLICA = ("pmosHV", 5, 0.5, 1)
 HOLD_SOURCE = ("pmosHV", 1, 8, 1)
+CAP_DIODE = ("pmosHV", 1, 2, 1)
 PULL_CAP = ("pmosHV", 4, 2, 1)
 MIRROR = ("nmosHV", 1, 2, 1)
 INVERTER = ("nmosHV", 2, 1, 1)
 HOLD_SINK = ("nmosHV", 1, 4, 1)
+CAP_SINK = ("nmosHV", 4, 4, 1)
+RUN_HOLD = ("nmosHV", 1, 0.6, 1)
 SWITCH = ("nmosHV", 5, 0.6, 1)
 
 # Rows and channel, bottom to top
 Y_RAIL = 0.0
 Y_DEV = 1.7
 Y_CHANNEL = 9.0
-NETS = ("vout", "zg", "nrep", "ctl", "byp", "nhold", "nrep3", "nbyp", "pbias", "nz", "gate")
+NETS = ("vout", "zg", "nrep", "ctl", "byp", "nhold", "pcap", "nrep3", "nbyp", "run_l", "pbias", "nz", "gate")
+PORTS = ("gate", "pbias", "run_l", "vout")
 strap_y = {net: Y_CHANNEL + k * CHANNEL_PITCH for k, net in enumerate(NETS)}
 taps = {net: [] for net in NETS}
 
@@ -179,12 +183,16 @@ mz = Unit(*NULLING, x_mz, Y_DEV)
 vout_units = row([REPLICA] * 4, mz.x0 + mz.width + 0.6, Y_DEV, 0.5)
 vout_well = (mz.x0 - 0.62, vout_units[-1].x0 + vout_units[-1].width + 0.62)
 
-# Matched group at VIN: dummy, xmr, xmr3, xmr3, dummy, then the hold-off source and the pull-up cap
-x_vin = vout_well[1] + 1.8 + 0.62
-vin_units = row([REPLICA] * 5, x_vin, Y_DEV, 0.5)
-hold_source = Unit(*HOLD_SOURCE, vin_units[-1].x0 + vin_units[-1].width + 0.6, Y_DEV)
-pull_cap = Unit(*PULL_CAP, hold_source.x0 + hold_source.width + 0.6, Y_DEV)
-vin_well = (x_vin - 0.62, pull_cap.x0 + pull_cap.width + 0.62)
+# Matched group at vq: dummy, xmr, xmr3, xmr3, dummy, then the pull-up cap and its diode
+x_vq = vout_well[1] + 1.8 + 0.62
+vq_units = row([REPLICA] * 5, x_vq, Y_DEV, 0.5)
+pull_cap, cap_diode = row([PULL_CAP, CAP_DIODE], vq_units[-1].x0 + vq_units[-1].width + 0.6, Y_DEV, 0.6)
+vq_well = (x_vq - 0.62, cap_diode.x0 + cap_diode.width + 0.62)
+
+# Hold-off source, alone at VIN
+x_vin = vq_well[1] + 1.8 + 0.62
+hold_source = Unit(*HOLD_SOURCE, x_vin, Y_DEV)
+vin_well = (x_vin - 0.62, hold_source.x0 + hold_source.width + 0.62)
 
 # NMOS mirror in common centroid: dummy, then A B C B A C A B C B A, then dummy,
 # with A = xmn1, B = xmn2 and C = xmn3
@@ -195,8 +203,9 @@ mirror = row([MIRROR] * len(MIRROR_ORDER), x_nmos, Y_DEV, 0.32)
 # Bypass drive and switch
 x_next = mirror[-1].x0 + mirror[-1].width + 0.6
 inverter = Unit(*INVERTER, x_next, Y_DEV)
-hold = row([HOLD_SINK] * 3, inverter.x0 + inverter.width + 0.6, Y_DEV, 0.32)
-switch = row([SWITCH] * 2, hold[-1].x0 + hold[-1].width + 0.6, Y_DEV, 0.5)
+hold = row([HOLD_SINK] * 3 + [CAP_SINK], inverter.x0 + inverter.width + 0.6, Y_DEV, 0.32)
+run_hold = row([RUN_HOLD] * 2, hold[-1].x0 + hold[-1].width + 0.6, Y_DEV, 0.5)
+switch = row([SWITCH] * 2, run_hold[-1].x0 + run_hold[-1].width + 0.6, Y_DEV, 0.5)
 x_nmos_end = switch[-1].x0 + switch[-1].width
 
 # Bypass resistor, turned to lie along the row
@@ -208,16 +217,18 @@ res_left = x_res + 0.15
 res_right = x_res + res_length + 0.71
 
 # Wells, implants and thick oxide
-y_top = Y_DEV + mz.height
-for left, right in (vout_well, vin_well):
+wells = (vout_well, vq_well, vin_well)
+pmos_groups = ([mz] + vout_units, vq_units + [pull_cap, cap_diode], [hold_source])
+y_top = Y_DEV + max(unit.height for units in pmos_groups for unit in units)
+for left, right in wells:
     rect("NWell", left, Y_RAIL - 0.62, right, y_top + 0.62)
-for units in ([mz] + vout_units, vin_units + [hold_source, pull_cap]):
+for units in pmos_groups:
     rect("pSD", units[0].x0 - 0.18, Y_DEV - 0.4, units[-1].x0 + units[-1].width + 0.18,
          Y_DEV + max(u.height for u in units) + 0.4)
 rect("ThickGateOx", vout_well[0] - 0.5, Y_RAIL - 0.8, x_nmos_end + 0.8, y_top + 1.3)
 
 # Well and substrate ties along the bottom
-for left, right in (vout_well, vin_well):
+for left, right in wells:
     place(pcell("ntap1", w=f"{snap(right - left - 1.24):g}u", l="1u"), left + 0.62, Y_RAIL)
 ptap_left = vin_well[1] + 0.62
 ptap_width = snap(x_res + res_length + 1.2 - ptap_left)
@@ -247,8 +258,8 @@ for unit, name in zip(vout_units, ("dummy", "m11", "m10", "dummy")):
     riser_to(drain, unit.column_out(1, strap_y[drain] + 0.1))
 riser_to("vout", vout_units[-1].gate_to(strap_y["vout"]))
 
-# VIN group
-for unit, name in zip(vin_units, ("dummy", "mr", "mr3", "mr3", "dummy")):
+# vq group
+for unit, name in zip(vq_units, ("dummy", "mr", "mr3", "mr3", "dummy")):
     if name == "mr3":
         riser_to("nrep3", unit.column_out(0, strap_y["nrep3"] + 0.1))
     else:
@@ -259,12 +270,17 @@ for unit, name in zip(vin_units, ("dummy", "mr", "mr3", "mr3", "dummy")):
     riser_to("gate", unit.gate_to(strap_y["gate"]))
     drain = "nrep" if name == "mr" else "byp"
     riser_to(drain, unit.column_out(1, strap_y[drain] + 0.1))
+pull_cap.column_out(0, y_rail)
+riser_to("nrep3", pull_cap.column_out(1, strap_y["nrep3"] + 0.1))
+riser_to("pcap", pull_cap.gate_to(strap_y["pcap"]))
+cap_diode.column_out(0, y_rail)
+cap_diode.diode()
+riser_to("pcap", cap_diode.column_out(1, strap_y["pcap"] + 0.1))
+
+# VIN group
 hold_source.column_out(0, y_rail)
 riser_to("nhold", hold_source.column_out(1, strap_y["nhold"] + 0.1))
 riser_to("pbias", hold_source.gate_to(strap_y["pbias"]))
-pull_cap.column_out(0, y_rail)
-riser_to("nrep3", pull_cap.column_out(1, strap_y["nrep3"] + 0.1))
-riser_to("pbias", pull_cap.gate_to(strap_y["pbias"]))
 
 # NMOS mirror
 mirror_nets = {"A": ("nrep", "nrep"), "B": ("zg", "nrep"), "C": ("ctl", "nrep")}
@@ -277,14 +293,20 @@ for unit, name in zip(mirror, MIRROR_ORDER):
     riser_to(drain, unit.column_out(1, strap_y[drain] + 0.1))
     riser_to(gate, unit.gate_to(strap_y[gate]))
 
-# Bypass drive: inverter, then sink, hold-off diode, sink
+# Bypass drive: inverter, then sink, hold-off diode, sink and the cap's sink
 inverter.column_out(0, y_rail)
 riser_to("byp", inverter.column_out(1, strap_y["byp"] + 0.1))
 riser_to("ctl", inverter.gate_to(strap_y["ctl"]))
-for unit, drain in zip(hold, ("byp", "nhold", "byp")):
+for unit, drain in zip(hold, ("byp", "nhold", "byp", "pcap")):
     unit.column_out(0, y_rail)
     riser_to(drain, unit.column_out(1, strap_y[drain] + 0.1))
     riser_to("nhold", unit.gate_to(strap_y["nhold"]))
+
+# Holds on run_l for nz and byp
+for unit, drain in zip(run_hold, ("nz", "byp")):
+    unit.column_out(0, y_rail)
+    riser_to(drain, unit.column_out(1, strap_y[drain] + 0.1))
+    riser_to("run_l", unit.gate_to(strap_y["run_l"]))
 
 # Bypass switch and resistor
 for unit in switch:
@@ -314,14 +336,15 @@ rect("TopMetal1", x_seam - 2.0, strap_y["gate"] - 0.82, x_seam + 2.0, Y_CAP + 2.
 # Channel straps
 x_left = X_TRUNK - 0.3
 for net, xs in taps.items():
-    start = x_left if net in ("gate", "pbias", "vout") else min(xs) - 0.3
+    start = x_left if net in PORTS else min(xs) - 0.3
     rect("Metal2", start, strap_y[net] - CHANNEL_STRAP / 2, max(xs) + 0.3, strap_y[net] + CHANNEL_STRAP / 2)
 
 # Ports
-for net in ("gate", "pbias", "vout"):
+for net in PORTS:
     y = strap_y[net]
     label(net, "Metal2", x_left, y - 0.2, x_left + 0.4, y + 0.2)
-label("vin", "Metal1", vin_well[0] + 1.0, Y_RAIL + 0.2, vin_well[0] + 1.8, Y_RAIL + 0.8)
+for net, well in (("vq", vq_well), ("vin", vin_well)):
+    label(net, "Metal1", well[0] + 1.0, Y_RAIL + 0.2, well[0] + 1.8, Y_RAIL + 0.8)
 label("vss", "Metal1", ptap_left + 0.5, Y_RAIL + 0.2, ptap_left + 1.3, Y_RAIL + 0.8)
 
 # Write the layout
