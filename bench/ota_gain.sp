@@ -17,10 +17,10 @@ venl en_l 0 0
 
 * bias block and amplifier
 xbias vin en_h en_l pbias ok 0 ldo_bias
-xota vin pbias run_h vref ss fb gate 0 ldo_ota
+xota vin vq pbias run_h vref ss fb gate 0 ldo_ota
 
 * load on gate: pass device and Cc, both to an output held at AC by chold
-xpass vin gate vpass ldo_pass
+xpass vin gate vpass vq 0 ldo_pass
 voutmeas vpass vout 0
 cc gate vout 15p
 iload vout 0 2m
@@ -34,9 +34,10 @@ cdrive drive fb 1
 vdrive drive 0 dc 0 ac 1
 
 * starting guesses for the operating point
-.nodeset v(vout)=1.2 v(fb)=0.6 v(half)=0.6 v(gate)={vdd-0.8} v(pbias)={vdd-1.0}
+* The gate sits a pass VSG below vq, itself a follower VGS below VIN.
+.nodeset v(vout)=1.2 v(fb)=0.6 v(half)=0.6 v(gate)={vdd-2.1} v(vq)={vdd-1.25} v(pbias)={vdd-1.0}
 + v(xbias.nbias)=0.7 v(xbias.det)={vdd-0.1} v(xbias.pdet)={vdd-0.85} v(xbias.okb)=0
-+ v(xbias.kick)=0.02 v(xpass.n1)={vdd-0.25} v(xpass.n2)={vdd-0.6}
++ v(xbias.kick)=0.02 v(xpass.vf)={vdd} v(xpass.n1)={vdd-1.5} v(xpass.n2)={vdd-1.85}
 
 .control
 set wr_singlescale
@@ -53,7 +54,8 @@ let ibias = @n.xbias.xmbias.nsg13_hv_pmos[ids]
 let vgate = v(gate)
 let vin = v(vin)
 print vout vref ss ipass iout iload ibias > op_ota.txt
-print vgate vin
+let vq = v(vq)
+print vgate vq vin
 ac dec 40 1 1g
 wrdata ota_gain.txt v(gate) v(fb)
 .endc

@@ -168,44 +168,55 @@ PAIR = ("pmosHV", 20, 1, 2)
 MIRROR = ("pmosHV", 40, 2, 4)
 MIRROR_END = ("pmosHV", 10, 2, 1)
 SOURCE = ("pmosHV", 10, 2, 1)
-REPLICA = ("pmosHV", 8, 0.5, 1)
+FOLD = ("pmosHV", 2, 2, 1)
+SENSE = ("nmosHV", 2, 2, 1)
 OFF = ("pmosHV", 16, 0.5, 2)
+REPLICA = ("pmosHV", 12, 0.5, 2)
 LOAD = ("nmosHV", 12, 3, 1)
 ROW_GAP = 0.5
+SMALL_GAP = 0.32
 
 # Rows, bottom to top, each gap sized for the gate bars and straps it holds
+# The vq well runs from the band to mirror row B and the VIN well from the fold row up. Y_F
+# leaves 1.9 um of p-well between them, where wells on different nets need 1.8 um.
 Y_PTAP_LOW = 0.0
 Y_N0 = 2.0
 Y_N1 = 18.4
 Y_PTAP_HIGH = 31.4
-Y_M = 35.7
-Y_MA = 46.5
-Y_MB = 58.4
-Y_A = 69.2
-Y_B = 82.8
+Y_BAND = 34.0
+Y_MA = 44.6
+Y_MB = 56.5
+Y_F = 70.0
+Y_T = 74.0
+Y_A = 84.8
+Y_B = 98.4
 X_ROW = 2.0
 
 # Row width, set by the wider of the pair and mirror rows at the least gap
 PAIR_ROW = [PAIR] * 8
 MIRROR_ROW = [MIRROR_END, MIRROR, MIRROR, MIRROR_END]
-TAIL_ROW = [SOURCE, SOURCE, REPLICA, SOURCE, REPLICA, SOURCE, SOURCE]
+TAIL_ROW = [SOURCE] * 5
+SMALL_ROW = [FOLD] * 6
 width = max(row_width(PAIR_ROW, ROW_GAP), row_width(MIRROR_ROW, ROW_GAP))
 x_right = snap(X_ROW + width)
 width = x_right - X_ROW
 x_mid = snap(X_ROW + width / 2)
 
-# Tail row, centred on the trunks
-# The tail sources sit symmetric about xmtail, and the replica units between them.
-tail_width = row_width(TAIL_ROW, ROW_GAP)
-tail_x = snap(x_mid - tail_width / 2)
-tail_units = row(TAIL_ROW, tail_x, Y_M, "down", ROW_GAP)
-off_x = tail_units[-1].x0 + tail_units[-1].width + 0.6
-off_unit = Unit(*OFF, off_x, Y_M, "down")
+# Band: sense pair on the substrate at the left, pull-up and replica in the vq well at the right
+sense_units = row([SENSE] * 6, X_ROW, Y_BAND, "up", SMALL_GAP)
+replica_unit = Unit(*REPLICA, x_right - row_width([REPLICA], 0), Y_BAND, "up")
+off_unit = Unit(*OFF, replica_unit.x0 - ROW_GAP - row_width([OFF], 0), Y_BAND, "up")
 
-# Mirror rows and input pair rows, spread over the same width
+# Mirror rows, spread over the row width
 mirror_gap = (width - row_width(MIRROR_ROW, 0)) / 3
 mirror_a = row(MIRROR_ROW, X_ROW, Y_MA, "up", mirror_gap)
 mirror_b = row(MIRROR_ROW, X_ROW, Y_MB, "down", mirror_gap)
+
+# Fold row and tail row, centred on the trunks
+fold_units = row(SMALL_ROW, snap(x_mid - row_width(SMALL_ROW, SMALL_GAP) / 2), Y_F, "up", SMALL_GAP)
+tail_units = row(TAIL_ROW, snap(x_mid - row_width(TAIL_ROW, ROW_GAP) / 2), Y_T, "down", ROW_GAP)
+
+# Input pair rows
 pair_gap = (width - row_width(PAIR_ROW, 0)) / 7
 pair_a = row(PAIR_ROW, X_ROW, Y_A, "up", pair_gap)
 pair_b = row(PAIR_ROW, X_ROW, Y_B, "down", pair_gap)
@@ -221,19 +232,25 @@ loads_1 = row(LOAD_ROW, x_load, Y_N1, "turned", 0.32)
 x_tap_left = X_ROW - 2.0
 x_tap_right = x_right + 1.0
 pair_height = PAIR[1] / PAIR[3]
+mirror_height = MIRROR[1] / MIRROR[3]
+y_vq_top = Y_MB + mirror_height + 0.8
 y_well_top = Y_B + pair_height + 0.45
-rect("NWell", x_tap_left - 0.7, Y_M - 1.3, x_tap_right + 1.7, y_well_top + 0.8)
-for units in (tail_units + [off_unit], mirror_a, mirror_b, pair_a, pair_b):
+rect("NWell", x_tap_left - 0.7, Y_MA - 0.8, x_tap_right + 1.7, y_vq_top)
+rect("NWell", off_unit.x0 - 0.8, Y_BAND - 0.7, x_tap_right + 1.7, Y_MA)
+rect("NWell", x_tap_left - 0.7, Y_F - 0.8, x_tap_right + 1.7, y_well_top + 0.8)
+for units in ([off_unit, replica_unit], mirror_a, mirror_b, fold_units, tail_units, pair_a, pair_b):
     y0 = min(u.y0 for u in units)
     y1 = max(u.y0 + u.height for u in units)
     rect("pSD", units[0].x0 - 0.3, y0 - 0.6, units[-1].x0 + units[-1].width + 0.3, y1 + 0.6)
 rect("ThickGateOx", x_tap_left - 1.2, Y_PTAP_LOW - 0.8, x_tap_right + 2.2, y_well_top + 1.3)
 
-# Well ties at both ends of the PMOS rows
-tap_length = Y_B + pair_height - Y_M
+# Well ties at both ends of the PMOS rows, vq below and VIN above
+for x, y0 in ((x_tap_left, Y_MA), (x_tap_right, Y_BAND)):
+    cell = pcell("ntap1", w="1u", l=f"{Y_MB + mirror_height - y0:g}u")
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y0)))
 for x in (x_tap_left, x_tap_right):
-    cell = pcell("ntap1", w="1u", l=f"{tap_length:g}u")
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, Y_M)))
+    cell = pcell("ntap1", w="1u", l=f"{Y_B + pair_height - Y_F:g}u")
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, Y_F)))
 
 # Substrate ties above and below the NMOS rows
 x_ptap = x_load - 1.0
@@ -244,46 +261,12 @@ for y in (Y_PTAP_LOW, Y_PTAP_HIGH):
 for x in (x_ptap - 0.6, x_ptap + ptap_width - 0.5):
     rect("Metal1", x, Y_PTAP_LOW + 0.1, x + 1.1, Y_PTAP_HIGH + 0.9)
 
-# Straps over the tail row
-s_vin, s_gate, s_tail, s_nlim = (Y_M + d for d in (0.6, 1.6, 5.5, 7.0))
-strap("Metal2", x_tap_left, x_tap_right + 1.0, s_vin, STRAP)
-for y in (s_gate, s_tail, s_nlim):
-    strap("Metal2", X_ROW, x_right, y, STRAP)
-for x in (x_tap_left + 0.5, x_tap_right + 0.5):
-    via(x, s_vin)
 
-# Gate straps under the tail row
-bar_low = Y_M - 0.45
-c_pbias, c_gate, c_run = (bar_low - 0.5 - k * CHANNEL_PITCH for k in range(3))
-strap("Metal2", x_tap_left - 1.0, x_right, c_pbias, CHANNEL_STRAP)
-strap("Metal2", x_tap_left - 1.0, x_right, c_run, CHANNEL_STRAP)
-strap("Metal2", X_ROW, x_tap_right + 2.0, c_gate, CHANNEL_STRAP)
-
-# Tail: dummy, xmlim, xmr2, xmtail, xmr2, xmlim, dummy
-roles = ("dummy", "lim", "replica", "tail", "replica", "lim", "dummy")
-for unit, role in zip(tail_units, roles):
-    if role == "dummy":
-        unit.tie()
-        unit.column_to(0, s_vin)
-        unit.column_to(1, s_vin)
-    elif role == "lim":
-        unit.column_to(0, s_vin)
-        unit.column_to(1, s_nlim)
-        unit.gate_to(c_pbias, 0.5)
-    elif role == "tail":
-        unit.column_to(0, s_vin)
-        unit.column_to(1, s_tail)
-        unit.gate_to(c_pbias, 0.5)
-    else:
-        unit.column_to(0, s_nlim)
-        unit.column_to(1, s_tail)
-        unit.gate_to(c_gate, 0.5)
-
-# Gate pull-up
-off_unit.column_to(0, s_vin)
-off_unit.column_to(1, s_gate)
-off_unit.column_to(2, s_vin)
-off_unit.gate_to(c_run, 0.5)
+def well_strap(y):
+    """Run a supply strap across the row and onto both well ties."""
+    strap("Metal2", x_tap_left, x_tap_right + 1.0, y, STRAP)
+    for x in (x_tap_left + 0.5, x_tap_right + 0.5):
+        via(x, y)
 
 
 def bridge(units, y0, height):
@@ -292,22 +275,53 @@ def bridge(units, y0, height):
         rect("Metal1", x_tap, y0, unit.column(0 if x_tap < unit.x0 else unit.ng).x, y0 + height)
 
 
+# Band straps: nsense runs from the sense pair to the replica's drain
+b_nsense, b_nfold = Y_BAND + 0.55, Y_BAND + 1.45
+b_vq, b_gate = Y_BAND + 1.5, Y_BAND + 2.5
+x_sense_end = sense_units[-1].x0 + sense_units[-1].width
+strap("Metal2", X_ROW, replica_unit.column(1).x + 0.3, b_nsense, CHANNEL_STRAP)
+strap("Metal2", X_ROW, x_sense_end, b_nfold, CHANNEL_STRAP)
+strap("Metal2", off_unit.x0, x_tap_right + 1.0, b_vq, STRAP)
+via(x_tap_right + 0.5, b_vq)
+strap("Metal2", x_mid + 5.5, off_unit.column(1).x + 0.3, b_gate, STRAP)
+
+# Gate straps above the band
+bar_band = Y_BAND + OFF[1] / OFF[3] + 0.45
+c_gate, c_run = (bar_band + 0.5 + k * CHANNEL_PITCH for k in range(2))
+strap("Metal2", x_mid + 5.5, x_tap_right + 2.0, c_gate, CHANNEL_STRAP)
+strap("Metal2", x_tap_left - 1.0, off_unit.x0 + 1.5, c_run, CHANNEL_STRAP)
+
+# Sense pair in common centroid: dummy, sensed, sensem, sensem, sensed, dummy
+vss_high = Y_PTAP_HIGH + 0.5
+for unit, name in zip(sense_units, ("dummy", "diode", "out", "out", "diode", "dummy")):
+    unit.column_out(0, vss_high)
+    if name == "dummy":
+        unit.tie()
+        continue
+    unit.column_to(1, b_nsense if name == "diode" else b_nfold)
+    unit.gate_to(b_nsense, 0.5)
+
+# Replica and gate pull-up, sources on vq
+for unit, drain in ((replica_unit, b_nsense), (off_unit, b_gate)):
+    unit.column_to(0, b_vq)
+    unit.column_to(1, drain)
+    unit.column_to(2, b_vq)
+replica_unit.gate_to(c_gate, 0.5)
+off_unit.gate_to(c_run, 0.5)
+
 # Mirror straps, each row over its own units, and the gate strap between the rows
 mirror_straps = {}
 for y0 in (Y_MA, Y_MB):
-    ys = {"vin": y0 + 1.5, "nmir": y0 + 5.0, "gate": y0 + 8.5}
-    strap("Metal2", x_tap_left, x_tap_right + 1.0, ys["vin"], STRAP)
-    for x in (x_tap_left + 0.5, x_tap_right + 0.5):
-        via(x, ys["vin"])
+    ys = {"vq": y0 + 1.5, "nmir": y0 + 5.0, "gate": y0 + 8.5}
+    well_strap(ys["vq"])
     for name in ("nmir", "gate"):
         strap("Metal2", X_ROW, x_right, ys[name], STRAP)
     mirror_straps[y0] = ys
-m_nmir = Y_MA + MIRROR[1] / MIRROR[3] + 0.45 + 0.5
+m_nmir = Y_MA + mirror_height + 0.45 + 0.5
 strap("Metal2", X_ROW, x_right, m_nmir, CHANNEL_STRAP)
 
 # Mirror in common centroid: row A is dummy, xmmir1, xmmir2, dummy, and row B swaps
 # the two devices
-mirror_height = MIRROR[1] / MIRROR[3]
 for units, y0, names in ((mirror_a, Y_MA, ("dummy", "nmir", "gate", "dummy")),
                          (mirror_b, Y_MB, ("dummy", "gate", "nmir", "dummy"))):
     ys = mirror_straps[y0]
@@ -316,9 +330,51 @@ for units, y0, names in ((mirror_a, Y_MA, ("dummy", "nmir", "gate", "dummy")),
             unit.tie()
             continue
         for k in range(unit.ng + 1):
-            unit.column_to(k, ys["vin"] if k % 2 == 0 else ys[name])
+            unit.column_to(k, ys["vq"] if k % 2 == 0 else ys[name])
         unit.gate_to(m_nmir, 0.5)
     bridge(units, y0, mirror_height)
+
+# Fold straps: vin and nfold over the row, nlim and tail below it
+f_vin, f_nfold = Y_F + 0.55, Y_F + 1.45
+f_tail, f_nlim = Y_F - 0.9, Y_F - 1.7
+x_nfold = x_mid - 7.5
+well_strap(f_vin)
+strap("Metal2", x_nfold - 0.5, fold_units[-1].x0 + fold_units[-1].width, f_nfold, CHANNEL_STRAP)
+strap("Metal2", x_mid - 3.0, x_mid + 3.0, f_tail, CHANNEL_STRAP)
+strap("Metal2", x_mid - 3.0, x_mid + 3.0, f_nlim, CHANNEL_STRAP)
+
+# Fold pair in common centroid: dummy, foldd, foldm, foldm, foldd, dummy
+for unit, name in zip(fold_units, ("dummy", "diode", "out", "out", "diode", "dummy")):
+    if name == "dummy":
+        unit.tie()
+        unit.column_to(0, f_vin)
+        unit.column_to(1, f_vin)
+        continue
+    if name == "diode":
+        unit.column_to(0, f_vin)
+        unit.column_to(1, f_nfold)
+    else:
+        for k, y in ((0, f_nlim), (1, f_tail)):
+            via(unit.column_out(k, y - 0.1), y)
+    unit.gate_to(f_nfold, 0.5)
+
+# Straps over the tail row and the bias strap under it
+s_vin, s_tail, s_nlim = (Y_T + d for d in (0.6, 5.5, 7.0))
+well_strap(s_vin)
+for y in (s_tail, s_nlim):
+    strap("Metal2", X_ROW, x_right, y, STRAP)
+c_pbias = Y_T - 0.45 - 0.5
+strap("Metal2", x_tap_left - 1.0, x_right, c_pbias, CHANNEL_STRAP)
+
+# Tail: dummy, xmlim, xmtail, xmlim, dummy
+for unit, role in zip(tail_units, ("dummy", "lim", "tail", "lim", "dummy")):
+    unit.column_to(0, s_vin)
+    if role == "dummy":
+        unit.tie()
+        unit.column_to(1, s_vin)
+        continue
+    unit.column_to(1, s_nlim if role == "lim" else s_tail)
+    unit.gate_to(c_pbias, 0.5)
 
 # Input pair straps, each row over its own units
 pair_straps = {}
@@ -365,7 +421,7 @@ nmos = {"out1": ("nmir", "nref"), "out2": ("gate", "nfb"),
 n_straps = {"nref": n_nref, "nfb": n_nfb, "nmir": n_nmir, "gate": n_gate}
 for units, names, vss_y in (
         (loads_0, ("dummy", "out1", "out2", "load1", "out2", "out1", "dummy"), Y_PTAP_LOW + 0.5),
-        (loads_1, ("dummy", "out2", "out1", "load2", "out1", "out2", "dummy"), Y_PTAP_HIGH + 0.5)):
+        (loads_1, ("dummy", "out2", "out1", "load2", "out1", "out2", "dummy"), vss_high)):
     for unit, name in zip(units, names):
         unit.column_out(0, vss_y)
         if name == "dummy":
@@ -378,22 +434,25 @@ for units, names, vss_y in (
         unit.gate_to(n_straps[gate], 0.15)
 
 # Vertical trunks
+trunk(x_nfold, b_nfold, f_nfold, (b_nfold, f_nfold))
 trunk(x_mid - 6.0, n_nref, pair_straps[Y_B]["nref"],
       (n_nref, pair_straps[Y_A]["nref"], pair_straps[Y_B]["nref"]))
 trunk(x_mid - 3.0, n_nfb, pair_straps[Y_B]["nfb"],
       (n_nfb, pair_straps[Y_A]["nfb"], pair_straps[Y_B]["nfb"]))
-trunk(x_mid, s_tail, pair_straps[Y_B]["tail"],
-      (s_tail, pair_straps[Y_A]["tail"], pair_straps[Y_B]["tail"]))
+trunk(x_mid, f_tail, pair_straps[Y_B]["tail"],
+      (f_tail, s_tail, pair_straps[Y_A]["tail"], pair_straps[Y_B]["tail"]))
+trunk(x_mid + 1.5, f_nlim, s_nlim, (f_nlim, s_nlim))
 trunk(x_mid + 3.0, n_nmir, mirror_straps[Y_MB]["nmir"],
       (n_nmir, mirror_straps[Y_MA]["nmir"], m_nmir, mirror_straps[Y_MB]["nmir"]))
 trunk(x_mid + 6.0, n_gate, mirror_straps[Y_MB]["gate"],
-      (n_gate, c_gate, s_gate, mirror_straps[Y_MA]["gate"], mirror_straps[Y_MB]["gate"]))
+      (n_gate, b_gate, c_gate, mirror_straps[Y_MA]["gate"], mirror_straps[Y_MB]["gate"]))
 
 # Ports
 x_edge = x_tap_left - 1.0
 for name, y in (("pbias", c_pbias), ("run_h", c_run), ("ref", g_ref), ("ss", g_ss), ("fb", g_fb)):
     label(name, "Metal2", x_edge, y - 0.2, x_edge + 0.4, y + 0.2)
 label("gate", "Metal2", x_tap_right + 1.6, c_gate - 0.2, x_tap_right + 2.0, c_gate + 0.2)
+label("vq", "Metal1", x_tap_left + 0.1, Y_MB, x_tap_left + 0.9, Y_MB + 1.0)
 label("vin", "Metal1", x_tap_left + 0.1, Y_B, x_tap_left + 0.9, Y_B + 1.0)
 label("vss", "Metal1", x_ptap + 0.1, Y_PTAP_LOW + 0.1, x_ptap + 1.0, Y_PTAP_LOW + 0.9)
 
