@@ -12,16 +12,17 @@ vrunl run_l 0 0
 * bias, soft-start at its clamp, amplifier
 xbias vin en_h en_l pbias ok 0 ldo_bias
 xsoftstart vin pbias run_l ss 0 ldo_softstart
-xota vin pbias run_h vref ss fb gate 0 ldo_ota
+xota vin vq pbias run_h vref ss fb gate 0 ldo_ota
 
-* real load on gate: pass device and compensation block into a held output
-xpass vin gate vpass ldo_pass
+* real load on gate and vq: pass device on its follower and compensation block into a held output
+xpass vin gate vpass vq 0 ldo_pass
 vmeas vpass vout 0
 vhold vout 0 1.2
-xcomp vin pbias gate vout 0 ldo_comp
+xcomp vin vq pbias run_l gate vout 0 ldo_comp
 
 * wire loads of ldo_loop
 cwgate gate 0 {cw_gate}
+cwvq vq 0 {cw_vq}
 cwfb fb 0 {cw_fb}
 cwpbias pbias 0 {cw_pbias}
 cwss ss 0 {cw_ss}
@@ -40,13 +41,14 @@ vdrive drive 0 dc 0 ac 0
 itest 0 gate dc 0 ac 0
 
 * starting guesses for the operating point
-.nodeset v(fb)=0.6 v(gate)={gate_voltage} v(ss)=1.5 v(pbias)={vdd-1.0}
-+ v(xbias.nbias)=0.7 v(xbias.det)={vdd-0.1} v(xbias.pdet)={vdd-0.85} v(xbias.okb)=0
-+ v(xbias.kick)=0.02 v(xsoftstart.clamp)=0.65 v(xota.tail)=1.85 v(xota.nref)=0.8
-+ v(xota.nfb)=0.8 v(xota.nmir)={vdd-0.9} v(xota.nlim)={vdd-0.07} v(xcomp.zg)=0.37
-+ v(xcomp.nrep)=0.9 v(xcomp.nz)=1.2 v(xpass.n1)={vdd-0.25} v(xpass.n2)={vdd-0.6}
-+ v(xbias.uvb)=0.02 v(xbias.uvs)={vdd-1.0} v(xbias.uvsup)={vdd} v(xbias.uven)={vdd}
-+ v(xcomp.nhold)=0.7 v(xcomp.nrep3)={vdd-0.02} v(xcomp.nbyp)=1.2 v(xcomp.ctl)=1.05 v(xcomp.byp)=0.1
+.nodeset v(fb)=0.6 v(gate)={gate_voltage} v(vq)={vdd-1.25} v(xpass.vf)={vdd} v(ss)=1.5
++ v(pbias)={vdd-1.0} v(xbias.nbias)=0.7 v(xbias.det)={vdd-0.1} v(xbias.pdet)={vdd-0.85}
++ v(xbias.okb)=0 v(xbias.kick)=0.02 v(xsoftstart.clamp)=0.65 v(xota.tail)=1.85 v(xota.nref)=0.8
++ v(xota.nfb)=0.8 v(xota.nmir)={vdd-2.15} v(xota.nlim)={vdd-0.07} v(xota.nsense)=0.7
++ v(xota.nfold)={vdd-0.9} v(xcomp.zg)=0.37 v(xcomp.nrep)=0.9 v(xcomp.nz)=1.2 v(xpass.n1)={vdd-1.5}
++ v(xpass.n2)={vdd-1.85} v(xbias.uvb)=0.02 v(xbias.uvs)={vdd-1.0} v(xbias.uvsup)={vdd}
++ v(xbias.uven)={vdd} v(xcomp.nhold)=0.7 v(xcomp.nrep3)={vdd-1.27} v(xcomp.nbyp)=1.2
++ v(xcomp.ctl)=1.05 v(xcomp.byp)=0.1
 
 .control
 set wr_singlescale
@@ -61,9 +63,10 @@ let vref = v(vref)
 let vgate = v(gate)
 let vmirror = v(xota.nmir)
 let ipass = i(vmeas)
+let vq = v(vq)
 let vss = v(ss)
 let ibias = @n.xbias.xmbias.nsg13_hv_pmos[ids]
-print vfb vref vgate vmirror ipass vss ibias > ota_op.txt
+print vfb vref vgate vmirror vq ipass vss ibias > ota_op.txt
 
 * input drive, gate loaded
 alter vdrive ac = 1
@@ -83,7 +86,8 @@ setplot previous
 wrdata ota_noise.txt inoise_spectrum
 
 * gate swept across the mirror's balance, each point starting from the last
-dc vtarget -0.6 0.6 2m
+* At 50 uA the balance lies 0.65 V below the load's gate, where the pass device carries 5 mA.
+dc vtarget -1.2 0.6 2m
 wrdata ota_transfer.txt v(gate) v(fb) v(xota.nmir) v(vref)
 .endc
 .end

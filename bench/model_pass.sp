@@ -1,19 +1,29 @@
-loudless-rail model block run: pass device with replica and nulling device
+loudless-rail model block run: pass device with its follower, replica and nulling device
 * supply and bias, no source resistance, so the servo cannot settle with VIN pulled down
 vsupply vin 0 {vdd}
 venh en_h 0 {vdd}
 venl en_l 0 0
+vrunh run_h vin 0
+vrunl run_l 0 0
 xbias vin en_h en_l pbias ok 0 ldo_bias
 
-* pass device and compensation block into a held output
-xpass vin gate vpass ldo_pass
+* pass device on its own follower, and compensation block, into a held output
+xpass vin gate vpass vq 0 ldo_pass
 vmeas vpass vout 0
 vhold vout 0 dc 1.2 ac 0
-xcomp vin pbias gate vout 0 ldo_comp
+xcomp vin vq pbias run_l gate vout 0 ldo_comp
+cwvq vq 0 {cw_vq}
+
+* amplifier at balance, for its draw on vq
+* Its mirror and replica take 5% of the follower's current at 2 mA and 30% at 50 uA, so vq and
+* the follower's conductance would sit off the loop's without it. The gate servo sinks its output.
+vrefsrc vref 0 0.6
+xsoftstart vin pbias run_l ss 0 ldo_softstart
+xota vin vq pbias run_h vref ss vref gate 0 ldo_ota
 
 * gate servo, holding the loop's pass current, closed only below about 0.1 Hz
 * The AC drive reaches the gate through cdrive, so the sweeps see the servo open.
-bservo ctl 0 v = {vdd} - 0.9 + 1e6 * (i(vmeas) - {pass_current})
+bservo ctl 0 v = {vdd} - 2.1 + 1e6 * (i(vmeas) - {pass_current})
 lservo ctl gate 1e6
 cdrive drive gate 1
 vdrive drive 0 dc 0 ac 0
@@ -21,13 +31,19 @@ vdrive drive 0 dc 0 ac 0
 * current sense for the noise run
 hsense sense 0 vmeas 1
 
-* test current into the far side of Mz
+* test currents into the far side of Mz and into vq
 inull 0 xcomp.nz dc 0 ac 0
+isource 0 vq dc 0 ac 0
 
 * starting guesses for the operating point
-.nodeset v(gate)={vdd-0.9} v(pbias)={vdd-1.0} v(xbias.nbias)=0.7 v(xbias.det)={vdd-0.1}
-+ v(xbias.pdet)={vdd-0.85} v(xbias.okb)=0 v(xbias.kick)=0.02 v(xcomp.nz)=1.2
-+ v(xcomp.zg)=0.37 v(xcomp.nrep)=0.9 v(xcomp.ctl)=1.05 v(xcomp.byp)=0.1 v(xcomp.nbyp)=1.2
+.nodeset v(gate)={vdd-2.1} v(vq)={vdd-1.25} v(xpass.vf)={vdd} v(xpass.n1)={vdd-1.5}
++ v(xpass.n2)={vdd-1.85} v(pbias)={vdd-1.0} v(xbias.nbias)=0.7 v(xbias.det)={vdd-0.1}
++ v(xbias.pdet)={vdd-0.85} v(xbias.okb)=0 v(xbias.kick)=0.02 v(xbias.uvb)=0.02
++ v(xbias.uvs)={vdd-1.0} v(xbias.uvsup)={vdd} v(xbias.uven)={vdd} v(ss)=1.5
++ v(xsoftstart.clamp)=0.65 v(xota.tail)=1.85 v(xota.nref)=0.8 v(xota.nfb)=0.8
++ v(xota.nmir)={vdd-2.15} v(xota.nlim)={vdd-0.07} v(xota.nsense)=0.7 v(xota.nfold)={vdd-0.9}
++ v(xcomp.nz)=1.2 v(xcomp.zg)=0.37 v(xcomp.nrep)=0.9 v(xcomp.nhold)=0.7 v(xcomp.nrep3)={vdd-1.27}
++ v(xcomp.ctl)=1.05 v(xcomp.byp)=0.1 v(xcomp.nbyp)=1.2
 
 .control
 set wr_singlescale
@@ -40,16 +56,23 @@ op
 let ipass = i(vmeas)
 let vgate = v(gate)
 let vin = v(vin)
+let vq = v(vq)
 let vzg = v(xcomp.zg)
 let vbyp = v(xcomp.byp)
 let ibias = @n.xbias.xmbias.nsg13_hv_pmos[ids]
-print ipass vgate vin vzg vbyp ibias > pass_op.txt
+print ipass vgate vin vq vzg vbyp ibias > pass_op.txt
 
 * gate drive, output held
 alter vdrive ac = 1
 ac dec 10 1k 100meg
-wrdata pass_gate.txt i(vmeas) i(vhold) v(gate)
+wrdata pass_gate.txt i(vmeas) i(vhold) v(gate) v(vq)
 alter vdrive ac = 0
+
+* source drive, gate and output held
+alter isource ac = 1
+ac dec 10 1k 100meg
+wrdata pass_source.txt v(vq) i(vmeas) i(vhold)
+alter isource ac = 0
 
 * output drive, gate held
 alter vhold ac = 1

@@ -15,7 +15,7 @@ from measure.report import emit, eng, run, say
 from measure.stability import COLUMNS, loop_gain as tian_gain, margin
 from measure.wavefile import MeasureError, read_table
 from model import blocks
-from model.loop import Loop, dc_output, integrated_noise, phase_margin, poles_and_zero
+from model.loop import Loop, dc_output, integrated_noise, pass_gm, phase_margin, poles_and_zero
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVELS = ROOT / "spice" / "loudless_rail.spice"
@@ -81,11 +81,13 @@ def transistor_figures(folder, label):
 def build_loop(divider, pass_device, amplifier, wires):
     """Assemble the model's parameters from the block figures.
 
-    The OTA's run already carries the gate's and fb's wire loads, and the
-    divider's run the tap's, so only VOUT's is added here.
+    The OTA's run already carries the gate's and fb's wire loads, the pass
+    device's run vq's and the divider's run the tap's, so only VOUT's is
+    added here.
     """
     return Loop(gm1=amplifier["gm1"], r1=amplifier["r1"], c1=amplifier["c1"],
-                p_ota=amplifier["p_ota"], gm2=pass_device["gm2"],
+                p_ota=amplifier["p_ota"], gm2=pass_device["gm2"], g_q=pass_device["g_q"],
+                c_q=pass_device["c_q"],
                 r2=1 / (pass_device["g_out"] + 1 / divider["r_divider"]),
                 c2=blocks.LOAD_CAPACITANCE + wires["cwvout"] + pass_device["c_out"],
                 cc=pass_device["cc"], rz=pass_device["rz"], c_null=pass_device["c_null"],
@@ -113,7 +115,7 @@ class Corner:
         self.netlist = environment_path("SIGNOFF_NETLIST")
         self.folder = environment_path("SIGNOFF_DIR")
         self.wires = blocks.wire_loads(TOP_LEVELS)
-        for name in ("cwgate", "cwvout", "cwfb", "cwfbdiv", "cwpbias", "cwss", "cwvref"):
+        for name in ("cwgate", "cwvout", "cwvq", "cwfb", "cwfbdiv", "cwpbias", "cwss", "cwvref"):
             if name not in self.wires:
                 raise MeasureError(f"{TOP_LEVELS} has no wire load {name} in ldo_loop")
         say(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}")
@@ -126,15 +128,16 @@ class Corner:
     def model(self, load, tag):
         """Run the pass device and OTA at one load and return the model's figures."""
         pass_current = load + blocks.HELD_OUTPUT / self.divider["r_divider"]
-        deck = compose(DECKS["pass"], self.header, self.netlist, {"pass_current": pass_current})
+        deck = compose(DECKS["pass"], self.header, self.netlist,
+                       {"pass_current": pass_current, "cw_vq": self.wires["cwvq"]})
         pass_device, pass_noise = blocks.pass_device(simulate("pass", self.folder / f"pass_{tag}", deck),
                                                      pass_current)
 
         # OTA into its real load, gate at the pass device's voltage
         wires = self.wires
         parameters = {"gate_voltage": pass_device["gate_load"], "cw_gate": wires["cwgate"],
-                      "cw_fb": wires["cwfb"], "cw_pbias": wires["cwpbias"], "cw_ss": wires["cwss"],
-                      "cw_vref": wires["cwvref"]}
+                      "cw_vq": wires["cwvq"], "cw_fb": wires["cwfb"], "cw_pbias": wires["cwpbias"],
+                      "cw_ss": wires["cwss"], "cw_vref": wires["cwvref"]}
         deck = compose(DECKS["ota"], self.header, self.netlist, parameters)
         amplifier, ota_noise = blocks.amplifier(simulate("ota", self.folder / f"ota_{tag}", deck),
                                                 pass_device)
@@ -143,6 +146,8 @@ class Corner:
         loop = build_loop(self.divider, pass_device, amplifier, wires)
         for name, value in vars(loop).items():
             say(f"model {tag}: {name} {value:.5g}")
+        say(f"model {tag}: vq at {pass_device['vq']:.4f} V, gm2 {eng(loop.gm2, 'S')} degenerated to "
+            f"{eng(pass_gm(loop), 'S')} by {eng(loop.g_q, 'S')} at vq")
         estimates = poles_and_zero(loop)
         say(f"model {tag}: loop gain {20 * math.log10(estimates['dc_gain']):.1f} dB, poles at "
             + ", ".join(f"{name.replace('_', ' ')} {eng(estimates[name] / (2 * math.pi), 'Hz')}"

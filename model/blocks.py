@@ -13,6 +13,9 @@ HELD_OUTPUT = 1.2
 LOW_FREQUENCY = 1e3
 OTA_POLE_FREQUENCY = 5e6
 GATE_FREQUENCY = 2e6
+SOURCE_FREQUENCY = 1e6
+SOURCE_HIGH_FREQUENCY = 100e6
+SHARE_RANGE = (0.02, 0.98)
 LOAD_CAPACITANCE = 200e-12
 BAND = (10e3, 1e6)
 CURRENT_TOLERANCE = 0.01
@@ -80,24 +83,53 @@ def divider(folder):
 
 
 def pass_device(folder, pass_current):
-    """Return gm2, the output resistance and capacitance, Cgd, Cc, Rz and Cz, and the drain noise."""
+    """Return gm2, vq's conductance and capacitance, the output resistance and capacitance, Cgd, Cc,
+    Rz and Cz, and the drain noise."""
     folder = Path(folder)
-    op = read_values(folder / "pass_op.txt", ["ipass", "vgate", "vin", "vzg", "vbyp", "ibias"])
+    op = read_values(folder / "pass_op.txt", ["ipass", "vgate", "vin", "vq", "vzg", "vbyp", "ibias"])
     if abs(op["ipass"] / pass_current - 1) > CURRENT_TOLERANCE:
         raise MeasureError(f"pass: the servo left {op['ipass'] * 1e6:.2f} uA in the pass device "
                            f"against {pass_current * 1e6:.2f} uA")
     positive("the bias current", op["ibias"], "pass")
+    if not 0 < op["vq"] < op["vin"]:
+        raise MeasureError(f"pass: vq sits at {op['vq']:.4f} V, outside 0 to VIN at {op['vin']:.4f} V")
     omega = 2 * math.pi * LOW_FREQUENCY
 
-    # Gate drive with the output held
+    # Source drive with gate and output held: the currents that vq's move brings into VOUT
+    path = folder / "pass_source.txt"
+    table = read_table(path, "frequency", ["v(vq)", "i(vmeas)", "i(vhold)"])
+    source_frequency = table["frequency"]
+    vq = complex_column(table, "v(vq)", path)
+    through = complex_column(table, "i(vmeas)", path) / vq
+    through_held = complex_column(table, "i(vhold)", path) / vq
+
+    # vq's capacitance, read high because the follower's gate filter makes vq look inductive below 30 MHz
+    holding = value_at(source_frequency, 1 / vq - through, SOURCE_HIGH_FREQUENCY, "pass")
+    c_q = positive("the capacitance at vq", holding.imag / (2 * math.pi * SOURCE_HIGH_FREQUENCY), "pass")
+
+    # Gate drive with the output held, less the currents that vq's move brings
+    # Below about 30 kHz vq lags the gate, and the replicas' current would read as -10 pF in Cc.
     path = folder / "pass_gate.txt"
-    table = read_table(path, "frequency", ["i(vmeas)", "i(vhold)", "v(gate)"])
+    table = read_table(path, "frequency", ["i(vmeas)", "i(vhold)", "v(gate)", "v(vq)"])
     frequency = table["frequency"]
-    drain = complex_column(table, "i(vmeas)", path) / complex_column(table, "v(gate)", path)
-    held = complex_column(table, "i(vhold)", path) / table["v(gate)"]
+    if len(frequency) != len(source_frequency) or not np.allclose(frequency, source_frequency):
+        raise MeasureError("pass: the gate and source runs have different frequency points")
+    gate = complex_column(table, "v(gate)", path)
+    follow = complex_column(table, "v(vq)", path) / gate
+    drain = complex_column(table, "i(vmeas)", path) / gate - through * follow
+    held = complex_column(table, "i(vhold)", path) / gate - through_held * follow
     gm2 = positive("gm2", -value_at(frequency, drain, LOW_FREQUENCY, "pass").real, "pass")
     high = 1e6
     cgd = positive("Cgd", value_at(frequency, drain, high, "pass").imag / (2 * math.pi * high), "pass")
+
+    # Conductance holding vq, from how far vq follows the gate above the filter's corner
+    # The replicas on vq draw along with the pass device, so it comes out a little below the
+    # follower's gm + gmb, and the degenerated gm2 matches the block's.
+    share = value_at(frequency, follow, SOURCE_FREQUENCY, "pass")
+    if not SHARE_RANGE[0] < share.real < SHARE_RANGE[1]:
+        raise MeasureError(f"pass: vq follows the gate by {share.real:.4f} at {SOURCE_FREQUENCY:g} Hz, "
+                           "so it is not held by a working follower")
+    g_q = positive("the conductance at vq", (gm2 / share).real - gm2, "pass")
 
     # Miller branch: what reaches the held output from the gate other than the drain current
     branch = value_at(frequency, held - drain, LOW_FREQUENCY, "pass")
@@ -127,9 +159,9 @@ def pass_device(folder, pass_current):
     c_out = output.imag / omega - cc - cz - cgd
 
     noise = noise_spectrum(folder / "pass_noise.txt", "onoise_spectrum")
-    return {"gm2": gm2, "g_out": g_out, "c_out": c_out, "cgd": cgd, "cc": cc, "rz": rz, "cz": cz,
-            "c_null": c_null,
-            "gate_load": op["vgate"], "pass_current": op["ipass"], "ibias": op["ibias"]}, noise
+    return {"gm2": gm2, "g_q": g_q, "c_q": c_q, "g_out": g_out, "c_out": c_out, "cgd": cgd, "cc": cc,
+            "rz": rz, "cz": cz, "c_null": c_null, "gate_load": op["vgate"], "vq": op["vq"],
+            "pass_current": op["ipass"], "ibias": op["ibias"]}, noise
 
 
 def amplifier(folder, pass_device):
@@ -140,12 +172,15 @@ def amplifier(folder, pass_device):
     """
     folder = Path(folder)
     cc, cgd = pass_device["cc"], pass_device["cgd"]
-    op = read_values(folder / "ota_op.txt", ["vfb", "vref", "vgate", "vmirror", "ipass", "vss", "ibias"])
+    op = read_values(folder / "ota_op.txt", ["vfb", "vref", "vgate", "vmirror", "vq", "ipass", "vss",
+                                              "ibias"])
     balance = mirror_balance(folder / "ota_transfer.txt", pass_device["gate_load"])
     faults = []
     if abs(op["vgate"] - pass_device["gate_load"]) > GATE_TOLERANCE:
         faults.append(f"the gate sits at {op['vgate']:.4f} V, not at the pass device's "
                       f"{pass_device['gate_load']:.4f} V")
+    if abs(op["vq"] - pass_device["vq"]) > GATE_TOLERANCE:
+        faults.append(f"vq sits at {op['vq']:.4f} V, not at the pass device's {pass_device['vq']:.4f} V")
     if abs(op["ipass"] / pass_device["pass_current"] - 1) > 2 * CURRENT_TOLERANCE:
         faults.append(f"the pass device carries {op['ipass'] * 1e6:.2f} uA, not "
                       f"{pass_device['pass_current'] * 1e6:.2f} uA")

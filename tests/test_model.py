@@ -54,12 +54,20 @@ def reference(tmp_path_factory):
 
 
 def noise_inputs(loop, frequency):
-    """Densities of the ideal loop's three noisy resistors, as the model takes them."""
+    """Densities of the ideal loop's four noisy resistors, as the model takes them.
+
+    The pass stage's density is the current into a held output with the gate
+    held: r2's own, and rq's share of its noise that reaches the output
+    through the pass device.
+    """
     rn = case_parameters()["rn"]
     points = np.ones(len(frequency))
     ota = points * model.thermal_current(1 / rn, TEMPERATURE_C)
     divider = points * model.thermal_current(1 / loop.r_fb, TEMPERATURE_C)
-    drain = points * model.thermal_current(loop.r2, TEMPERATURE_C)
+    s = 2j * math.pi * np.asarray(frequency)
+    share = loop.gm2 / (loop.g_q + loop.gm2 + s * loop.c_q)
+    drain = np.sqrt(model.thermal_current(loop.r2, TEMPERATURE_C) ** 2
+                    + (model.thermal_current(1 / loop.g_q, TEMPERATURE_C) * np.abs(share)) ** 2)
     return ota, divider, drain
 
 
@@ -123,12 +131,37 @@ def test_reversed_pass_device_misses(reference, monkeypatch):
     def reversed_pass(loop, s):
         y = original(loop, s)
         y[model.OUT, model.GATE] = -loop.gm2 - s * loop.cgd
+        y[model.OUT, model.VQ] = loop.gm2
         return y
     monkeypatch.setattr(model, "admittance", reversed_pass)
     with pytest.raises(MeasureError):
         model.phase_margin(case_loop())
     assert worst_gain_error(case_loop(), reference)[0] > GAIN_TOLERANCE or \
         worst_gain_error(case_loop(), reference)[1] > PHASE_TOLERANCE_DEG
+
+
+def test_reversed_degeneration_misses(reference, monkeypatch):
+    original = model.admittance
+
+    def current_into_source(loop, s):
+        y = original(loop, s)
+        y[model.VQ, model.GATE] = loop.gm2
+        y[model.VQ, model.VQ] = loop.g_q + s * loop.c_q - loop.gm2
+        return y
+    monkeypatch.setattr(model, "admittance", current_into_source)
+    assert misses(case_loop(), reference)
+
+
+def test_stiff_source_misses(reference):
+    assert misses(dataclasses.replace(case_loop(), g_q=1e6), reference)
+
+
+def test_degenerated_transconductance_known_answer():
+    loop = dataclasses.replace(case_loop(), gm2=16e-3, g_q=20e-3)
+    share = loop.gm2 / model.admittance(loop, 0.0)[model.VQ, model.VQ].real
+    print(f"degenerated gm2: {model.pass_gm(loop) * 1e3:.4f} mS, vq follows the gate by {share:.4f}")
+    assert model.pass_gm(loop) == pytest.approx(16e-3 / 1.8, rel=1e-12)
+    assert loop.gm2 * (1 - share) == pytest.approx(model.pass_gm(loop), rel=1e-12)
 
 
 def test_reversed_miller_feedforward_misses(reference, monkeypatch):

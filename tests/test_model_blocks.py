@@ -15,13 +15,22 @@ FREQUENCY = 10 ** (np.arange(60, 181) / 20)      # 1 kHz to 1 GHz, 20 points a d
 NOISE_FREQUENCY = 10 ** (np.arange(160, 241) / 40)  # 10 kHz to 1 MHz
 
 KNOWN = {"beta": 0.49, "r_divider": 24e3, "r_fb": 5.9e3, "c_fb_divider": 40e-15,
-         "gm2": 16e-3, "g_out": 90e-6, "c_out": 3e-12, "cgd": 0.55e-12, "cc": 14.5e-12,
+         "gm2": 16e-3, "g_q": 20e-3, "c_q": 2.5e-12, "g_out": 90e-6, "c_out": 3e-12, "cgd": 0.55e-12,
+         "cc": 14.5e-12,
          "rz": 1.1e3, "cz": 0.4e-12, "c_null": 0.15e-12, "gm1": 0.6e-3, "r1": 1.3e6, "c1": 2.1e-12,
          "p_ota": 9.4e7, "c_in": 0.2e-12}
 
 
 PASS_STATE = {"cc": KNOWN["cc"], "cgd": KNOWN["cgd"], "rz": KNOWN["rz"], "cz": KNOWN["cz"],
-              "c_null": KNOWN["c_null"], "gate_load": 2.47, "pass_current": 2.05e-3, "ibias": 4e-6}
+              "c_null": KNOWN["c_null"], "gate_load": 1.24, "vq": 2.07, "pass_current": 2.05e-3,
+              "ibias": 4e-6}
+
+# Pass stage around vq: the follower holds vq a little harder than the gate drive shows, since
+# the replicas draw along with the pass device; the drain's well couples vq to VOUT, and the
+# replicas' mirror returns a little of vq's current into VOUT.
+FOLLOWER = 21e-3
+DRAIN_WELL = 0.3e-12
+REPLICA_RETURN = 50e-6
 
 
 def write_table(path, columns):
@@ -31,7 +40,7 @@ def write_table(path, columns):
     synthetic.write_table(path, "frequency", {"frequency": grid, **columns})
 
 
-def write_transfer(path, balance_fb, balance_gate, gain=500.0, gate_load=2.47):
+def write_transfer(path, balance_fb, balance_gate, gain=500.0, gate_load=1.24):
     """Write a gate sweep whose gate meets a flat mirror voltage at balance_gate."""
     target = np.arange(-300, 301) * 2e-3
     gate = gate_load + target
@@ -55,16 +64,32 @@ def divider_run(tmp_path):
     return tmp_path
 
 
+def write_pass_gate(path, swapped=False):
+    """Write the gate drive: vq follows the gate as the model's own node does."""
+    k = KNOWN
+    s = 2j * math.pi * FREQUENCY
+    vq = k["gm2"] / (k["g_q"] + k["gm2"] + s * k["c_q"])
+    through = k["gm2"] + s * DRAIN_WELL
+    drain = through * vq - k["gm2"] + s * k["cgd"]
+    held = drain + REPLICA_RETURN * vq + s * k["cc"]
+    if swapped:
+        drain, held = held, drain
+    write_table(path, {"i(vmeas)": drain, "i(vhold)": held,
+                       "v(gate)": np.ones(len(FREQUENCY), dtype=complex), "v(vq)": vq})
+
+
 @pytest.fixture
 def pass_run(tmp_path):
     k = KNOWN
     s = 2j * math.pi * FREQUENCY
     ones = np.ones(len(FREQUENCY), dtype=complex)
-    write_values(tmp_path / "pass_op.txt", {"ipass": 2.05e-3, "vgate": 2.47, "vin": 3.3, "vzg": 0.2,
-                                             "vbyp": 1.19, "ibias": 4e-6})
-    drain = -k["gm2"] + s * k["cgd"]
-    write_table(tmp_path / "pass_gate.txt", {"i(vmeas)": drain, "i(vhold)": drain + s * k["cc"],
-                                              "v(gate)": ones})
+    write_values(tmp_path / "pass_op.txt", {"ipass": 2.05e-3, "vgate": 1.24, "vin": 3.3, "vq": 2.07,
+                                             "vzg": 0.2, "vbyp": 1.19, "ibias": 4e-6})
+    write_pass_gate(tmp_path / "pass_gate.txt")
+    through = k["gm2"] + s * DRAIN_WELL
+    vq = 1 / (FOLLOWER + through + s * k["c_q"])
+    write_table(tmp_path / "pass_source.txt", {"v(vq)": vq, "i(vmeas)": through * vq,
+                                                "i(vhold)": (through + REPLICA_RETURN) * vq})
     pass_out = -(k["g_out"] + s * (k["cgd"] + k["c_out"]))
     write_table(tmp_path / "pass_output.txt",
                 {"i(vmeas)": pass_out, "i(vhold)": pass_out - s * (k["cc"] + k["cz"]), "v(vout)": ones})
@@ -79,9 +104,9 @@ def pass_run(tmp_path):
 def ota_run(tmp_path):
     k = KNOWN
     s = 2j * math.pi * FREQUENCY
-    write_values(tmp_path / "ota_op.txt", {"vfb": 0.6001, "vref": 0.6, "vgate": 2.47, "vmirror": 2.39,
-                                            "ipass": 2.05e-3, "vss": 1.5, "ibias": 4e-6})
-    write_transfer(tmp_path / "ota_transfer.txt", balance_fb=0.6002, balance_gate=2.36)
+    write_values(tmp_path / "ota_op.txt", {"vfb": 0.6001, "vref": 0.6, "vgate": 1.24, "vmirror": 1.14,
+                                            "vq": 2.07, "ipass": 2.05e-3, "vss": 1.5, "ibias": 4e-6})
+    write_transfer(tmp_path / "ota_transfer.txt", balance_fb=0.6002, balance_gate=1.13)
     impedance = 1 / (1 / k["r1"] + s * (k["c1"] + k["cgd"]) + blocks.miller_branch(PASS_STATE, s))
     zeros = np.zeros(len(FREQUENCY), dtype=complex)
     write_table(tmp_path / "ota_output.txt", {"v(gate)": impedance, "v(fb)": zeros})
@@ -102,10 +127,11 @@ def test_divider_known_values(divider_run):
 
 def test_pass_known_values(pass_run):
     figures, _ = blocks.pass_device(pass_run, 2.05e-3)
-    for name in ("gm2", "g_out", "c_out", "cgd", "cc", "rz", "cz", "c_null"):
+    for name in ("gm2", "g_q", "c_q", "g_out", "c_out", "cgd", "cc", "rz", "cz", "c_null"):
         print(f"pass {name}: {figures[name]:.6g}")
         assert figures[name] == pytest.approx(KNOWN[name], rel=1e-4)
-    assert figures["gate_load"] == pytest.approx(2.47)
+    assert figures["gate_load"] == pytest.approx(1.24)
+    assert figures["vq"] == pytest.approx(2.07)
 
 
 def test_ota_known_values(ota_run):
@@ -115,16 +141,30 @@ def test_ota_known_values(ota_run):
         assert figures[name] == pytest.approx(KNOWN[name], rel=1e-3)
     assert figures["p_ota"] == pytest.approx(KNOWN["p_ota"], rel=1e-2)
     assert figures["offset"] == pytest.approx(0.2e-3, abs=1e-12)
-    assert figures["gate_balance"] == pytest.approx(2.36)
+    assert figures["gate_balance"] == pytest.approx(1.13)
 
 
 def test_swapped_pass_currents_fail(pass_run):
-    k = KNOWN
-    s = 2j * math.pi * FREQUENCY
-    drain = -k["gm2"] + s * k["cgd"]
-    write_table(pass_run / "pass_gate.txt", {"i(vmeas)": drain + s * k["cc"], "i(vhold)": drain,
-                                              "v(gate)": np.ones(len(FREQUENCY), dtype=complex)})
+    write_pass_gate(pass_run / "pass_gate.txt", swapped=True)
     with pytest.raises(MeasureError, match="Cc"):
+        blocks.pass_device(pass_run, 2.05e-3)
+
+
+def test_stiff_source_fails(pass_run):
+    """A deck with vq tied to a source leaves vq still, so the follower's conductance is infinite."""
+    path = pass_run / "pass_gate.txt"
+    lines = path.read_text().splitlines()
+    rows = [" ".join(line.split()[:-2] + ["0.0", "0.0"]) for line in lines[1:]]
+    path.write_text("\n".join([lines[0]] + rows) + "\n")
+    with pytest.raises(MeasureError, match="follows the gate"):
+        blocks.pass_device(pass_run, 2.05e-3)
+
+
+@pytest.mark.parametrize("vq", [-0.1, 3.4])
+def test_vq_off_the_rail_fails(pass_run, vq):
+    write_values(pass_run / "pass_op.txt", {"ipass": 2.05e-3, "vgate": 1.24, "vin": 3.3, "vq": vq,
+                                             "vzg": 0.2, "vbyp": 1.19, "ibias": 4e-6})
+    with pytest.raises(MeasureError, match="vq sits"):
         blocks.pass_device(pass_run, 2.05e-3)
 
 
@@ -142,7 +182,7 @@ def test_reversed_ota_drive_fails(ota_run):
 
 
 def test_balance_on_either_side(ota_run):
-    for gate in (2.20, 2.70):
+    for gate in (0.97, 1.47):
         write_transfer(ota_run / "ota_transfer.txt", balance_fb=0.5995, balance_gate=gate)
         figures, _ = blocks.amplifier(ota_run, PASS_STATE)
         print(f"balance at {gate} V: offset {figures['offset'] * 1e3:.4f} mV")
@@ -151,7 +191,7 @@ def test_balance_on_either_side(ota_run):
 
 
 def test_no_balance_in_sweep_fails(ota_run):
-    write_transfer(ota_run / "ota_transfer.txt", balance_fb=0.6002, balance_gate=3.5)
+    write_transfer(ota_run / "ota_transfer.txt", balance_fb=0.6002, balance_gate=2.3)
     with pytest.raises(MeasureError, match="0 times"):
         blocks.amplifier(ota_run, PASS_STATE)
 
@@ -174,19 +214,19 @@ def test_unconverged_points_left_out(ota_run):
     path = ota_run / "ota_transfer.txt"
     lines = path.read_text().splitlines()
     fields = lines[1].split()
-    fields[1], fields[2], fields[3] = "3.25", "262.6", "2.37"
+    fields[1], fields[2], fields[3] = "3.25", "262.6", "1.14"
     lines[1] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     figures, _ = blocks.amplifier(ota_run, PASS_STATE)
-    assert figures["gate_balance"] == pytest.approx(2.36, abs=1e-9)
+    assert figures["gate_balance"] == pytest.approx(1.13, abs=1e-9)
 
 
-@pytest.mark.parametrize("name,value,words", [("vgate", 2.40, "gate sits"), ("ipass", 1.0e-3, "carries"),
-                                              ("vss", 0.7, "ss is"), ("ibias", 2e-6, "bias current"),
-                                              ("vfb", -50.0, "fb lies")])
+@pytest.mark.parametrize("name,value,words", [("vgate", 1.17, "gate sits"), ("vq", 2.06, "vq sits"),
+                                              ("ipass", 1.0e-3, "carries"), ("vss", 0.7, "ss is"),
+                                              ("ibias", 2e-6, "bias current"), ("vfb", -50.0, "fb lies")])
 def test_wrong_ota_state_fails(ota_run, name, value, words):
-    state = {"vfb": 0.6001, "vref": 0.6, "vgate": 2.47, "vmirror": 2.39, "ipass": 2.05e-3, "vss": 1.5,
-             "ibias": 4e-6}
+    state = {"vfb": 0.6001, "vref": 0.6, "vgate": 1.24, "vmirror": 1.14, "vq": 2.07, "ipass": 2.05e-3,
+             "vss": 1.5, "ibias": 4e-6}
     state[name] = value
     write_values(ota_run / "ota_op.txt", state)
     with pytest.raises(MeasureError, match=words):
@@ -200,7 +240,8 @@ def test_pass_servo_miss_fails(pass_run):
 
 BLOCK_FILES = {
     "divider": ["divider_op.txt", "divider_tap.txt", "divider_noise.txt"],
-    "pass": ["pass_op.txt", "pass_gate.txt", "pass_output.txt", "pass_null.txt", "pass_noise.txt"],
+    "pass": ["pass_op.txt", "pass_gate.txt", "pass_source.txt", "pass_output.txt", "pass_null.txt",
+             "pass_noise.txt"],
     "ota": ["ota_op.txt", "ota_transfer.txt", "ota_output.txt", "ota_drive.txt", "ota_noise.txt"],
 }
 

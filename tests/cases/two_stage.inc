@@ -1,7 +1,7 @@
 * two-stage Miller loop of ideal parts, values near the regulator's at 2 mA
 * The parasitic capacitors are larger than the regulator's, so that each one moves the loop gain.
 .param gm1=0.6m r1=1.3meg c1=2p p_ota=94meg
-.param gm2=16m r2=9.2k c2=200p cc=14.5p rz=1.1k c_null=1p cz=1p cgd=0.6p
+.param gm2=16m g_q=20m c_q=10p r2=9.2k c2=200p cc=14.5p rz=1.1k c_null=1p cz=1p cgd=0.6p
 .param beta=0.5 r_fb=5.7k c_fb=1p rn=20k
 
 * OTA: transconductance with its own pole, into the pass gate
@@ -21,10 +21,14 @@ rz nz out {rz} noisy=0
 cnull nz out {c_null}
 cz nz 0 {cz}
 
-* pass device and output
-gpass out 0 gate 0 {gm2}
+* pass device from its source vq into the output
+gpass vq out vq gate {gm2}
 r2 out 0 {r2}
 c2 out 0 {c2}
+
+* follower holding vq
+rq vq 0 {1/g_q}
+cq vq 0 {c_q}
 
 * divider as its Thevenin source
 ediv th 0 out 0 {beta}
