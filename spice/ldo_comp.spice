@@ -26,7 +26,8 @@ xm11 ctl zg vout vout sg13_hv_pmos w=5u l=0.5u ; copy of xm10
 xmn3 ctl nrep vss vss sg13_hv_nmos w=3u l=2u ; 3/4 of xmn2, threshold at 75% of the replica current
 
 * bypass switch drive
-* byp swings from VSS to vq, at least 0.5 V above VOUT, so the switch is on at any ramp state.
+* byp swings from VSS to vq. Near the top of the ramp that leaves the switch only vq less VOUT,
+* about 0.8 V, with its body at VSS, so it adds a few kohm to xrbyp there.
 * The pull-up and its current cap sit on vq with the pass device, so the switch closes as the
 * pass device starts to conduct. The cap is a bias mirror, so the switch stays open while VIN
 * ramps up before the bias, and xminv holds it open at heavy load.
@@ -51,7 +52,7 @@ xmbhold byp run_l vss vss sg13_hv_nmos w=1u l=0.6u ; keeps the switch open
 
 * bypass
 * Ties Cc to VOUT while Mz has no gate drive, during the soft-start ramp and after an overload.
-xmsw nz byp nbyp vss sg13_hv_nmos w=10u l=0.6u ; about 0.3 kohm at 2 V of gate drive
+xmsw nz byp nbyp vss sg13_hv_nmos w=10u l=0.6u ; about 0.3 kohm early in the ramp, a few kohm near its top
 xrbyp nbyp vout vss rppd w=2u l=14u b=0 ; about 1.9 kohm, near 0.8/(2 pi fc Cc) on the ramp
 
 .ends ldo_comp

@@ -11,9 +11,9 @@ xmtail tail pbias vin vin sg13_hv_pmos w=10u l=2u ; 2.5 bias units, 10 uA, cross
 * device fully on.
 xmr2 nsense gate vq vq sg13_hv_pmos w=12u l=0.5u ; Wpass/104, 12 to 14 uA at 2 mA for supply rejection and noise
 xmsensed nsense nsense vss vss sg13_hv_nmos w=4u l=2u ; fold input
-xmsensem nfold nsense vss vss sg13_hv_nmos w=4u l=2u ; 1:1
+xmsensem nfold nsense vss vss sg13_hv_nmos w=4u l=2u ; 1:1, unlimited, so an overload of the pass gate reaches nfold
 xmfoldd nfold nfold vin vin sg13_hv_pmos w=4u l=2u ; return to VIN
-xmfoldm tail nfold nlim vin sg13_hv_pmos w=4u l=2u ; 1:1, in series with the limiter
+xmfoldm tail nfold nlim vin sg13_hv_pmos w=4u l=2u ; returns 12 to 14 uA of 20 uA, since xmlim's drop sits at its source
 xmlim nlim pbias vin vin sg13_hv_pmos w=20u l=2u ; five bias units, 20 uA at most
 
 * input pair, reference side and soft-start device

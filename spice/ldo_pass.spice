@@ -16,10 +16,11 @@ xmclamp3 gate gate n2 n2 sg13_hv_pmos w=80u l=0.5u ng=8 ; same as xmclamp1
 xmfollow vin vf vq vss sg13_hv_nmos w=500u l=0.6u ng=25 ; vq at 1.75 V at ss, 3.0 V, -40 C and 2 mA, Cgd small against the filter
 
 * gate filter
-* 5 us holds vq through a 10 us dip to 2.5 V and still lets it follow a 20 us VIN ramp.
+* 5 us keeps a 100 ns edge off vq and still lets it follow a 20 us VIN ramp. In a 10 us dip to
+* 2.5 V vf sags to about 2.6 V, and the loop follows the slow fall of vq.
 xrfilter vin vf vss rppd w=0.5u l=960u b=0 ; about 500 kohm
 xcfilter1 vf vss cap_cmim w=57u l=57u ; 5 pF
-xcfilter2 vf vss cap_cmim w=57u l=57u ; 5 pF, with xcfilter1 a Cgd floor near 33 dB
+xcfilter2 vf vss cap_cmim w=57u l=57u ; 5 pF, with xcfilter1 27 to 32 dB from VIN to vq at 10 MHz
 
 * brown-out clamp
 * The diode sits at 0 V in regulation, so it draws nothing through the filter resistor.
