@@ -21,7 +21,10 @@ import matplotlib.ticker  # noqa: E402
 
 from measure.noise import BAND_HIGH, BAND_LOW, density_at, segment_areas  # noqa: E402
 from measure.opcheck import check_op  # noqa: E402
+from measure.psrr import BAND_HIGH as PSRR_BAND_HIGH  # noqa: E402
+from measure.psrr import BAND_LOW as PSRR_BAND_LOW  # noqa: E402
 from measure.psrr import FREQUENCY as PSRR_FREQUENCY  # noqa: E402
+from measure.psrr import LOADS as PSRR_LOADS  # noqa: E402
 from measure.stability import COLUMNS, find_tags, load_current, loop_gain, margin  # noqa: E402
 from measure.transient import read_waves  # noqa: E402
 from measure.wavefile import MeasureError, read_table, read_values  # noqa: E402
@@ -32,6 +35,11 @@ LOOP_LOADS = ("50u", "2m")
 MARGIN_LIMIT = 50.0
 MARGIN_STRETCH = 60.0
 PSRR_LIMIT = 25.0
+PSRR_BAND_LIMIT = 30.0
+LOAD_LABELS = {"full": "2 mA", "light": "50 uA"}
+EDGE_CASE = "fast2v5"
+EDGE_BEFORE = 2e-6
+EDGE_AFTER = 18e-6
 STEP_BEFORE = 5e-6
 STEP_AFTER = 10e-6
 SIZE = (6.0, 4.0)
@@ -143,15 +151,42 @@ def read_noise(root):
 
 
 def read_psrr(root):
-    result = {}
+    """Return, for each load of the psrr bench, the rejection in dB of each corner."""
+    result = {load: {} for load in PSRR_LOADS}
     for corner, folder in corner_folders(root, "psrr"):
-        quiet(check_op, folder / "op_psrr.txt", "psrr")
-        path = folder / "psrr.txt"
-        table = read_table(path, "frequency", ("v(vout)", "v(vin)"))
-        if np.any(table["v(vin)"] == 0) or np.any(table["v(vout)"] == 0):
-            raise MeasureError(f"{path} holds a zero v(vin) or v(vout)")
-        result[corner] = (table["frequency"],
-                          20 * np.log10(np.abs(table["v(vin)"] / table["v(vout)"])))
+        for load in PSRR_LOADS:
+            quiet(check_op, folder / f"op_psrr_{load}.txt", f"psrr {load} load")
+            path = folder / f"psrr_{load}.txt"
+            table = read_table(path, "frequency", ("v(vout)", "v(vin)"))
+            if np.any(table["v(vin)"] == 0) or np.any(table["v(vout)"] == 0):
+                raise MeasureError(f"{path} holds a zero v(vin) or v(vout)")
+            result[load][corner] = (table["frequency"],
+                                    20 * np.log10(np.abs(table["v(vin)"] / table["v(vout)"])))
+    return result
+
+
+def falling_edge(time, vin, path):
+    """Return the time at which VIN first falls through the middle of its dip."""
+    middle = (np.max(vin) + np.min(vin[time > time[-1] / 2])) / 2
+    above = vin > middle
+    falls = np.flatnonzero(above[:-1] & ~above[1:])
+    if falls.size == 0:
+        raise MeasureError(f"{path} holds no fall of v(vin)")
+    return float(time[falls[0] + 1])
+
+
+def read_vin_edges(root):
+    """Return VIN and VOUT of the 100 ns dip to 2.5 V around its edges, for each corner."""
+    result = {}
+    for corner, folder in corner_folders(root, "vin_ramp"):
+        path = folder / f"vin_ramp_{EDGE_CASE}.txt"
+        time, (vin, vout) = read_waves(path, ["v(vin)", "v(vout)"])
+        edge = falling_edge(time, vin, path)
+        if not time[0] <= edge - EDGE_BEFORE < edge + EDGE_AFTER <= time[-1]:
+            raise MeasureError(f"{path} does not cover {EDGE_BEFORE * 1e6:g} us before and "
+                               f"{EDGE_AFTER * 1e6:g} us after the falling edge")
+        shown = (time >= edge - EDGE_BEFORE) & (time <= edge + EDGE_AFTER)
+        result[corner] = (time[shown] - edge, vin[shown], vout[shown])
     return result
 
 
@@ -290,24 +325,38 @@ def plot_noise(noise, path):
 
 
 def plot_psrr(psrr, path):
-    fig, (axes,) = figure()
-    for corner, (frequency, rejection) in psrr.items():
-        at = float(np.interp(math.log10(PSRR_FREQUENCY), np.log10(frequency), rejection))
-        axes.semilogx(frequency, rejection, color=COLOURS.get(corner), linewidth=1,
-                      label=f"{corner}, {at:.1f} dB at 100 kHz")
-    axes.plot([PSRR_FREQUENCY], [PSRR_LIMIT], "rv", label=f"limit {PSRR_LIMIT:g} dB at 100 kHz")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("supply rejection (dB)")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7)
+    fig, panels = figure(len(PSRR_LOADS))
+    for load, axes in zip(PSRR_LOADS, panels):
+        for corner, (frequency, rejection) in psrr[load].items():
+            inside = (frequency >= PSRR_BAND_LOW) & (frequency <= PSRR_BAND_HIGH)
+            axes.semilogx(frequency, rejection, color=COLOURS.get(corner), linewidth=1,
+                          label=f"{corner}, {np.min(rejection[inside]):.1f} dB lowest in band")
+        axes.plot([PSRR_BAND_LOW, PSRR_BAND_HIGH], [PSRR_BAND_LIMIT] * 2, "r:",
+                  label=f"limit {PSRR_BAND_LIMIT:g} dB, 100 kHz to 10 MHz")
+        if load == "full":
+            axes.plot([PSRR_FREQUENCY], [PSRR_LIMIT], "rv",
+                      label=f"limit {PSRR_LIMIT:g} dB at 100 kHz")
+        axes.set_ylabel(f"rejection at {LOAD_LABELS[load]} (dB)")
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=6)
+    panels[-1].set_xlabel("frequency (Hz)")
     save(fig, path)
 
 
-def finish_waves(fig, output, lower, lower_label, path):
+def plot_vin_edges(edges, path):
+    fig, (output, supply) = figure(2)
+    for corner, (time, vin, vout) in edges.items():
+        colour = COLOURS.get(corner)
+        output.plot(time * 1e6, vout, color=colour, linewidth=1, label=corner)
+        supply.plot(time * 1e6, vin, color=colour, linewidth=1)
+    finish_waves(fig, output, supply, "VIN (V)", path, "time from the falling edge (us)")
+
+
+def finish_waves(fig, output, lower, lower_label, path, time_label="time (us)"):
     """Label a VOUT panel over a stimulus panel against time, and save the figure."""
     output.set_ylabel("VOUT (V)")
     lower.set_ylabel(lower_label)
-    lower.set_xlabel("time (us)")
+    lower.set_xlabel(time_label)
     output.legend(fontsize=7)
     for axes in (output, lower):
         axes.grid(True, linewidth=0.3)
@@ -352,6 +401,7 @@ def main(argv):
         psrr = read_psrr(arguments.root)
         startup = read_startup(arguments.root)
         load_step = read_load_step(arguments.root)
+        edges = read_vin_edges(arguments.root)
         model = read_model_sweep(arguments.model) if arguments.model else {}
     except MeasureError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr, flush=True)
@@ -367,6 +417,7 @@ def main(argv):
     plot_psrr(psrr, out / "datasheet_psrr.png")
     plot_startup(startup, out / "datasheet_startup.png")
     plot_load_step(load_step, out / "datasheet_load_step.png")
+    plot_vin_edges(edges, out / "datasheet_vin_edges.png")
     return 0
 
 

@@ -16,12 +16,13 @@ sys.path.insert(0, str(ROOT / "doc"))
 import plot_datasheet  # noqa: E402
 
 CORNERS = ("tt", "ff_3v6_105")
-BENCHES = ("stability", "noise", "psrr", "startup", "load_step")
-PLOTS = ("loop_gain", "phase_margin", "noise", "psrr", "startup", "load_step")
+BENCHES = ("stability", "noise", "psrr", "startup", "load_step", "vin_ramp")
+PLOTS = ("loop_gain", "phase_margin", "noise", "psrr", "startup", "load_step", "vin_edges")
 DC_GAIN = 1500.0
 POLES = (1e3, 2e6)
 WHITE = 100e-9
-FLAT_GAIN = 0.01
+FLAT_GAINS = {"full": 0.01, "light": 0.03}
+EDGE_AT = 50e-6
 
 
 def two_pole_gain(frequency, dc_gain):
@@ -61,9 +62,10 @@ def write_noise(folder):
 def write_psrr(folder):
     frequency = np.logspace(3, 8, 101)
     vin = np.ones_like(frequency) + 0j
-    write_table(folder / "psrr.txt", "frequency",
-                {"frequency": frequency, "v(vout)": FLAT_GAIN * vin, "v(vin)": vin})
-    write_values(folder / "op_psrr.txt", GOOD_OP)
+    for load, gain in FLAT_GAINS.items():
+        write_table(folder / f"psrr_{load}.txt", "frequency",
+                    {"frequency": frequency, "v(vout)": gain * vin, "v(vin)": vin})
+        write_values(folder / f"op_psrr_{load}.txt", GOOD_OP)
 
 
 def write_startup(folder):
@@ -82,8 +84,17 @@ def write_load_step(folder):
     write_values(folder / "steps.txt", {"t_rise_us": 30, "t_fall_us": 45})
 
 
+def write_vin_ramp(folder, edge=EDGE_AT):
+    time = np.linspace(0, 75e-6, 1501)
+    vin = np.interp(time, [0, 1e-6, 2e-6, edge, edge + 1e-7, edge + 10.1e-6, edge + 10.2e-6, 75e-6],
+                    [0, 0, 3.3, 3.3, 2.5, 2.5, 3.3, 3.3])
+    vout = 1.2 + 0.01 * (vin - 3.3)
+    write_table(folder / "vin_ramp_fast2v5.txt", "time",
+                {"time": time, "v(vin)": vin, "v(vout)": vout})
+
+
 WRITERS = {"stability": write_stability, "noise": write_noise, "psrr": write_psrr,
-           "startup": write_startup, "load_step": write_load_step}
+           "startup": write_startup, "load_step": write_load_step, "vin_ramp": write_vin_ramp}
 
 
 def whole_run(root):
@@ -150,11 +161,35 @@ def test_narrow_spectrum_refused():
         plot_datasheet.running_noise(frequency, np.full_like(frequency, WHITE))
 
 
-def test_flat_rejection(run_root):
+def test_flat_rejection_at_each_load(run_root):
     root, _ = run_root
     rejection = plot_datasheet.read_psrr(root)
-    for corner in CORNERS:
-        assert np.allclose(rejection[corner][1], -20 * math.log10(FLAT_GAIN))
+    for load, gain in FLAT_GAINS.items():
+        for corner in CORNERS:
+            assert np.allclose(rejection[load][corner][1], -20 * math.log10(gain))
+
+
+@pytest.mark.parametrize("edge", [30e-6, 50e-6])
+def test_edge_window_starts_at_the_fall(tmp_path, edge):
+    folder = tmp_path / "ldo" / "spec" / "vin_ramp" / "tt"
+    folder.mkdir(parents=True)
+    write_vin_ramp(folder, edge)
+    time, vin, vout = plot_datasheet.read_vin_edges(tmp_path / "ldo")["tt"]
+    assert time[0] == pytest.approx(-plot_datasheet.EDGE_BEFORE, abs=0.1e-6)
+    assert time[-1] == pytest.approx(plot_datasheet.EDGE_AFTER, abs=0.1e-6)
+    assert vin[0] == pytest.approx(3.3) and np.min(vin) == pytest.approx(2.5)
+    assert vin[np.searchsorted(time, 1e-6)] == pytest.approx(2.5)
+    assert np.min(vout) == pytest.approx(1.192)
+
+
+def test_edge_without_fall_fails(tmp_path):
+    folder = tmp_path / "ldo" / "spec" / "vin_ramp" / "tt"
+    folder.mkdir(parents=True)
+    time = np.linspace(0, 75e-6, 101)
+    write_table(folder / "vin_ramp_fast2v5.txt", "time",
+                {"time": time, "v(vin)": np.full_like(time, 3.3), "v(vout)": np.full_like(time, 1.2)})
+    with pytest.raises(MeasureError, match="no fall"):
+        plot_datasheet.read_vin_edges(tmp_path / "ldo")
 
 
 def test_whole_run_writes_every_plot(run_root, capsys):
@@ -201,7 +236,9 @@ def test_model_curve_shares_the_axes(run_root):
 
 @pytest.mark.parametrize("bench, name", [("stability", "tian_2m_i.txt"),
                                          ("noise", "noise_spectrum.txt"),
-                                         ("psrr", "op_psrr.txt"),
+                                         ("psrr", "op_psrr_light.txt"),
+                                         ("psrr", "psrr_full.txt"),
+                                         ("vin_ramp", "vin_ramp_fast2v5.txt"),
                                          ("startup", "startup.txt"),
                                          ("load_step", "steps.txt")])
 def test_missing_file_fails(run_root, capsys, bench, name):
