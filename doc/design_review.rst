@@ -229,12 +229,13 @@ hold.
        supply rejection above 1 MHz. At ff_3v6_m40 the dip to 2.0 V also
        keeps ``ok`` high and peaked at 1.79 V.
      - Medium
-     - None. Three attempts with a supply-edge feedforward to the pass gate
-       missed (FF1 to FF6 below), so the row is out of reach and the datasheet
-       limits VIN edges to 1 us (``failure-fast-vin-edges``).
+     - Three attempts with a supply-edge feedforward to the pass gate missed
+       (FF1 to FF6 below). The quiet source rail (below) keeps the edge off
+       the pass device's source, and the 100 ns dips now peak at 1.235 V
+       (ff_3v6_m40) and fall no lower than 1.190 V (ff_3v6_105).
      - ``vin_ramp`` dips from 3.3 V to 2.5, 2.0, 1.5, 1.0 and 0 V with 100 ns
-       edges at every corner, under ``vin_fast_edge_peak`` (unmet, recorded as
-       out of reach) and ``vin_ramp_settle``
+       edges at every corner, under ``vin_fast_edge_peak``,
+       ``vin_fast_dip_low`` and ``vin_ramp_settle``
 
 
 Review of the supply-edge feedforward
@@ -299,3 +300,234 @@ edges, the supply rejection, the phase margin and the load step.
      - Wording
      - Block withdrawn
      - None needed
+
+
+Quiet source rail
+-----------------
+
+Above the loop's crossover Cc holds the pass gate to VOUT, so the pass device
+passes VIN to VOUT as a diode would, up to gm2/C2 (about 30 MHz at 2 mA).
+Before this change the rejection at 2 mA was 8.6 to 12.9 dB at 1 MHz and about
+0 dB between 6 and 9 MHz, and a 100 ns dip of VIN from 3.3 to 2.0 V lifted VOUT
+to 1.79 V. Four ways were weighed against the headroom, the noise and the
+two-stage Miller loop with its replica-driven nulling PMOS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Way
+     - What it gives
+     - Why it was taken or not
+   * - Wider loop
+     - Rejection follows the loop gain, about 20 log(fc/f)
+     - A crossover of 30 MHz is out of reach at 50 uA with 200 pF, and the OTA
+       current it needs raises the noise
+   * - Feedforward of dVIN/dt into the pass gate
+     - Tracks edges, not ripple
+     - Three attempts missed at 50 uA and cost 12.6 uVrms (FF1 to FF6)
+   * - NMOS pass device
+     - Drain on VIN, so high rejection by its nature
+     - Drops the PMOS pass device and with it the replica-driven nulling
+       PMOS, and its gate must sit above VOUT plus an hv VGS with body effect
+   * - NMOS follower from VIN on a filtered gate, pass device on its source vq
+     - VIN reaches vq only through the follower's Cgd against the filter
+       capacitor and its gds against gm + gmb
+     - Taken. It keeps the loop as it is and leaves 0.55 V of the 1.8 V
+       between VIN and VOUT across the pass device at ss, 3.0 V, -40 C
+
+The follower ``xmfollow`` is an sg13_hv NMOS of 500 um and 0.6 um, with its body
+at ground. Its gate ``vf`` sits on a 500 kohm rppd and 10 pF of cap_cmim, a time
+constant of about 5 us, which keeps a 100 ns edge off vq and lets vq follow a
+20 us ramp. In a 10 us dip to 2.5 V the filter sags, and the loop follows
+vq down. The pass device, its three replicas (``xmr`` and ``xmr3`` in ``ldo_comp``,
+``xmr2`` in ``ldo_ota``), the VSG clamp, the OTA's output mirror and its
+pull-up ``xmoff`` all sit on vq, so the gate and every copy of the pass device's
+VSG refer to the same rail. Mz was narrowed from 48 to 32 um for the degenerated
+gm2. ``xmdump``, an NMOS diode from ``vf`` to VIN, empties the filter when VIN
+collapses. No fixed sink loads vq.
+
+The results below come from ``signoff run signoff/ldo.toml`` of this revision,
+with ``ldo_ota`` and ``ldo_comp`` extracted and the other blocks simulated from
+their schematics. The headroom and the rejection to vq are read from the
+operating point and the .ac of the ``psrr`` bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Budget item
+     - Aim
+     - Result
+   * - vq at ss_3v0_m40, 2 mA
+     - at least 1.7 V, 0.5 V across the pass device
+     - 1.746 V, so 0.55 V across the pass device (psrr operating point)
+   * - Rejection from VIN to vq, 10 MHz
+     - at least 30 dB
+     - 30.9 to 32.0 dB at 2 mA and 27.2 to 29.4 dB at 50 uA, short of the aim at light load. VOUT still gets 43 dB or more at 10 MHz, since the pass device divides the rest
+   * - Rejection from VIN to VOUT, 100 kHz to 10 MHz
+     - at least 30 dB
+     - 36.8 dB (50 uA, ss_3v0_m40), and 38.0 dB at 2 mA (ff_3v6_105)
+   * - Output noise at 2 mA, worst corner
+     - no rise above 51.1 uVrms
+     - 49.23 uVrms (ss_3v0_105)
+   * - Ground current at tt, 50 uA
+     - at most 400 uA
+     - 126.8 uA, against 124.6 uA before
+   * - Follower VGS and VGD in every ``vin_ramp`` case
+     - at most 3.3 V
+     - VGS at most 2.20 V (ss_3v0_105) and VGD at most 3.17 V (ff_3v6_105), both in the dip to 0 V with 100 ns edges
+
+The review of the plan found five faults, SP1 to SP5. Each was taken into the
+design, and each has a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SP1
+     - On vq the limiter of the adaptive tail has no headroom, and a replica
+       kept on VIN pins the tail at every load. The tail at 2 mA would fall
+       from 19 to 10 uA and the noise rise to about 62 uVrms.
+     - Blocks the noise row
+     - ``xmr2`` stays on vq and drains into an NMOS diode, and a PMOS mirror on
+       VIN in series with ``xmlim`` returns its copy into the tail.
+     - Scratch operating point of the schematic at 2 mA, five corners:
+       ``xmr2`` senses 19.9 to 20.1 uA, the fold returns 11.8 to 14.3 uA and
+       the whole tail is 19.2 uA (ss_3v0_m40) to 27.9 uA (ff_3v6_105). The
+       ``noise`` row gives 49.23 uVrms (ss_3v0_105) at worst
+   * - SP2
+     - ``xmr3`` on VIN releases the bypass 0.3 to 0.4 V too early, so the gate
+       slews with Cc already on VOUT, about -18 mV into 600 ohm.
+     - Blocks ramp_fall
+     - ``xmr3`` sits on vq, and its cap ``xmbcapd`` is a diode on vq. The
+       quiet rail also stepped VOUT at enable (``failure-quiet-rail-enable-step``),
+       fixed by the holds ``xmnzhold`` and ``xmbhold``.
+     - ``startup``: ramp_fall at most 0.87 mV (ss_3v0_m40)
+   * - SP3
+     - At 50 uA the follower's gm + gmb is close to gm2, so the nulling pole
+       falls towards the crossover, about 52 deg at ff_3v6_105.
+     - Blocks the stretch margin
+     - No sink was added: Mz at 32 um nulls the degenerated gm2, and a sink of
+       200 uA raised the kick at enable. The ground current stays at
+       126.8 uA at tt.
+     - ``stability``: at 50 uA at least 61.45 deg (ff_3v6_105); ``null_tracking`` of ``ldo_comp``
+   * - SP4
+     - The floor of the rejection is Cgd/(Cgd + Cf) of the follower, about
+       20 dB with a 2000 um device and a few pF.
+     - Blocks psrr_band
+     - Follower of 500 um against 10 pF.
+     - ``psrr``: at least 27.2 dB at 10 MHz on vq, at least 36.8 dB from 100 kHz to 10 MHz on VOUT
+   * - SP5
+     - The filter holds its charge while VIN collapses, so the follower sees
+       VGS and VGD of 3.3 to 3.6 V at every brown-out.
+     - Reliability
+     - ``xmdump`` empties the filter into VIN. It sits at 0 V in regulation,
+       so it draws nothing through the filter resistor, unlike a clamp to vq,
+       which would idle at the follower's VGS.
+     - ``vin_ramp`` prints the follower's largest VGS and VGD in every case:
+       VGS at most 2.20 V and VGD at most 3.17 V over the five corners
+
+Against the budget, the follower also degenerates the pass device during a
+load step. The undershoot from 0.2 to 2 mA rose from 29.0 to 43.3 mV at
+ss_3v0_105 and stays under the 90 mV limit.
+
+Review of the quiet source rail
+-------------------------------
+
+The finished change had one more independent reading for faults between its
+parts, made by a separate agent session with the netlists, benches,
+measurement scripts, model, documents and the files of the sign-off run. The
+reading made one run of its own (``vin_ramp`` at tt) and did not run the test
+suite, the model sweep, the crossings, the mismatch run, DRC or LVS. It rated
+none of its findings serious.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - QR1
+     - byp now swings only to vq, so near the top of the ramp the bypass
+       switch has about 0.8 V of gate drive and adds a few kohm to ``xrbyp``.
+       Its size comment still claimed 0.3 kohm at 2 V.
+     - Minor
+     - Comments corrected. The ramp margin was left as it is, since
+       ``ramp_phase_margin`` holds 61.2 deg and ramp_fall 0.87 mV.
+     - ``stability_ramp``, ``startup``
+   * - QR2
+     - ``stability_ramp`` still guessed byp at VIN for the states before the
+       bypass opens.
+     - Minor
+     - The guess is now vq. A run at tt gave the same 69.12 deg as before.
+     - ``stability_ramp``
+   * - QR3
+     - The follower's gate trails a rising VIN through the filter, so its
+       gate-drain voltage on a fast power-up is set by the edge rate, and no
+       clamp limits it. The runs give at most 3.17 V.
+     - Minor
+     - The datasheet's gate-stress section states the value and that edges
+       much faster than 100 ns have not been simulated.
+     - ``vin_ramp`` prints the follower's VGS and VGD in every case
+   * - QR4
+     - The rejection from VIN to vq at 10 MHz is 27.2 to 29.4 dB at 50 uA,
+       short of the 30 dB aim, and a comment claimed 33 dB.
+     - Minor
+     - Comment corrected, and the result is in the budget table above. The
+       VOUT row holds 36.8 dB, because the loop and the pass device add the
+       rest.
+     - ``psrr_band``
+   * - QR5
+     - The review said that the follower costs 0.55 V of headroom, while it
+       leaves 0.55 V across the pass device.
+     - Minor
+     - Wording corrected.
+     - None needed
+   * - QR6
+     - The datasheet and README still described the circuit before the quiet
+       rail (ripple advice, edge-rate limitation, psrr caption, missing rows,
+       area, records not rerun).
+     - Minor
+     - Rewritten from the final runs, and ``make crossings``, ``make
+       records`` and ``make mismatch`` were run again.
+     - None needed
+   * - QR7
+     - ``comp_null`` reads gm2 through a follower that lacks the OTA's draw
+       from vq, so at light load it degenerates gm2 a little more than the
+       loop does and reads a lower Rz gm2.
+     - Minor
+     - Not changed. The row reads 13.85 to 15.92 against 12.3 to 26.3, and
+       the difference makes the bench pessimistic. Its size was not measured.
+     - ``null_tracking``
+   * - QR8
+     - The model keeps the pass device's output conductance to ground, has no
+       gate-to-vq branch and leaves out the OTA's mirror on vq.
+     - Minor
+     - The datasheet says that the model must not be used for supply
+       rejection. The agreement rows hold (0.52 deg, 0.09%, 0.89 mV).
+     - ``model``
+   * - QR9
+     - The tail's sense replica ``xmr2`` and its fold have no current limit,
+       so a pass gate driven to its floor by an overload pulls ``nfold`` low,
+       and the fold mirror returns 12 to 14 uA, not 1:1 as commented.
+     - Minor
+     - Comments corrected. A short at VOUT is not yet a bench, so the current
+       through ``xmr2`` in an overload is not measured.
+     - None yet
+   * - QR10
+     - The 5 us filter does not hold vq through a 10 us dip to 2.5 V. vf sags
+       to about 2.6 V and leaves 0.25 to 0.29 V across the pass device at the
+       end of the dip, and the comment said the filter holds vq.
+     - Minor
+     - Comment and datasheet corrected. Dips longer than 10 us are not
+       simulated, as the datasheet states.
+     - ``vin_fast_dip_low``

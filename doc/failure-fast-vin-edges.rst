@@ -83,7 +83,7 @@ edge rather than the rising one. The block drew about 36 uA from VIN.
 Withdrawal
 ----------
 Since the block changed the architecture, it was reviewed once more (FF1 to FF6
-in ``design_review.rst``). At 50 uA a falling edge of 100 ns lifted VOUT to
+in the design review, section "Review of the supply-edge feedforward"). At 50 uA a falling edge of 100 ns lifted VOUT to
 1.339 V, because once VIN falls faster than the sense diode's rest current can
 discharge its capacitor, the diode and the copy cut off while the sinks keep
 pulling 28 to 37 uA from the gate. At 2 mA a rising edge drove VOUT down to
@@ -99,6 +99,14 @@ sensed feedforward cannot meet all of these together here, so the block was
 removed and the dips with 100 ns edges stay in the ``vin_ramp`` bench under the
 project row ``vin_fast_edge_peak``, unmet and recorded as out of reach. The
 datasheet limits VIN edges to 1 us.
+
+The edge was later kept off the pass device instead of being cancelled at its
+gate. The pass device now sits on a quiet source rail from an NMOS follower
+with a filtered gate (design review, section "Quiet source rail"). In
+``signoff run signoff/ldo.toml`` of that revision, with ``ldo_ota`` and
+``ldo_comp`` extracted, the 100 ns dips peak at 1.235 V (ff_3v6_m40) and the
+dip to 2.5 V falls no lower than 1.190 V (ff_3v6_105), so the row is met and the
+limit of 1 us on VIN edges was dropped from the datasheet.
 
 Results
 -------

@@ -2,9 +2,11 @@
 
 loudless-rail is a capless low-dropout regulator, delivered as hard IP in IHP SG13G2. It supplies 1.2 V from a 3.0 to 3.6 V rail to the VCO and charge pump of a SerDes clock PLL, for loads of 50 uA to 2 mA with 200 pF of decoupling on the load side. Its main figure is integrated output noise from 10 kHz to 1 MHz, because every microvolt on this rail becomes jitter.
 
-The loop is a two-stage Miller amplifier. A PMOS-input current-mirror OTA drives the gate of a PMOS pass device, and an rppd divider of ratio two closes the loop against a 0.6 V reference from outside the IP. The Miller capacitor Cc runs in series with a triode PMOS (Mz) whose gate voltage is copied from a diode (M10) fed by a scaled replica of the pass device at its current density. Mz therefore conducts like a scaled copy of the pass device, so its resistance tracks 1/gm2 and the compensation zero follows the output pole from 50 uA to 2 mA. A second replica adds OTA tail current in proportion to the load, which raises the crossover, and with it the supply rejection, at full load.
+The loop is a two-stage Miller amplifier. A PMOS-input current-mirror OTA drives the gate of a PMOS pass device, and an rppd divider of ratio two closes the loop against a 0.6 V reference from outside the IP. The Miller capacitor Cc runs in series with a triode PMOS (Mz) whose gate voltage is copied from a diode (M10) fed by a scaled replica of the pass device at its current density. Mz therefore conducts like a scaled copy of the pass device, so its resistance tracks 1/gm2 and the compensation zero follows the output pole from 50 uA to 2 mA. A second replica adds OTA tail current in proportion to the load, which raises the crossover, and with it the supply rejection at 100 kHz, at full load.
 
-While VOUT is too low for M10 to give Mz its gate drive (during the soft-start ramp and after an overload), a switched rppd bypass ties Cc to VOUT, and it opens once a copy of M10 carries most of its current. An undervoltage lock-out keeps the pass gate at VIN and the soft-start capacitor empty until VIN is high enough for the loop to regulate, so every start is soft, whether EN or VIN rises last.
+Above the crossover Cc holds the pass gate to VOUT, so the pass device would carry ripple and fast edges of VIN straight to VOUT. Its source therefore sits on a quiet rail, vq, driven from VIN by an NMOS source follower whose gate sits on a 5 us RC filter. The replicas, the VSG clamp and the OTA's output mirror sit on vq with the pass device, and Mz is sized for the pass device's transconductance as the follower degenerates it.
+
+While VOUT is too low for M10 to give Mz its gate drive (during the soft-start ramp and after an overload), a switched rppd bypass ties Cc to VOUT, and it opens once a copy of M10 carries most of its current. An undervoltage lock-out keeps the pass gate at vq and the soft-start capacitor empty until VIN is high enough for the loop to regulate, so every start is soft, whether EN or VIN rises last.
 
 ## Block diagram
 
@@ -18,7 +20,7 @@ While VOUT is too low for M10 to give Mz its gate drive (during the soft-start r
    VREF ──────────────────────────────────────>  (ref, ss, fb)         │
                                                    │ gate              │
                                   ┌────────────────┼─────────────┐     │
-                                  │           ldo_comp        ldo_pass─┘
+                                  │           ldo_comp <─vq── ldo_pass─┘
                                   │      (Cc, Mz, Mr, M10)       │
                                   │                              │
                                   └──────── VOUT ────────────────┴──> load
@@ -42,38 +44,41 @@ Every figure below comes from the run `signoff run signoff/ldo.toml` of this rev
 
 | Figure | Limit | Worst (extracted core) | Where |
 |---|---|---|---|
-| Output after enable, 2 mA | 1.17 to 1.23 V | 1.2003 V | ff_3v6_m40 |
-| Phase margin, 50 uA to 2 mA | at least 50 deg (stretch 60) | 62.4 deg | ff_3v6_105, 50 uA |
-| Integrated output noise, 10 kHz to 1 MHz, 2 mA | at most 150 uVrms (stretch 80) | 51.1 uVrms | ss_3v0_105 |
-| Output voltage, 50 uA to 2 mA | 1.17 to 1.23 V | 1.2019 V | ff_3v6_105 |
-| Output voltage, mismatch mean plus and minus 3 sigma, 50 uA | 1.17 to 1.23 V | 1.1916 to 1.2112 V | ff_3v6_105 (high end) |
-| Output voltage, mismatch mean plus and minus 3 sigma, 2 mA | 1.17 to 1.23 V | 1.1911 to 1.2094 V | ff_3v6_105 |
-| Supply rejection at 100 kHz, 2 mA | at least 25 dB | 28.1 dB | ss_3v0_105 |
-| Undershoot, 0.2 to 2 mA in 1 us | at most 90 mV | 29.0 mV | ss_3v0_105 |
+| Output after enable, 2 mA | 1.17 to 1.23 V | 1.2004 V | tt |
+| Phase margin, 50 uA to 2 mA | at least 50 deg (stretch 60) | 61.4 deg | ff_3v6_105, 50 uA |
+| Integrated output noise, 10 kHz to 1 MHz, 2 mA | at most 150 uVrms (stretch 80) | 49.2 uVrms | ss_3v0_105 |
+| Output voltage, 50 uA to 2 mA | 1.17 to 1.23 V | 1.2011 V | ff_3v6_105 |
+| Output voltage, mismatch mean plus and minus 3 sigma, 50 uA | 1.17 to 1.23 V | 1.1941 to 1.2099 V | ss_3v0_105 |
+| Output voltage, mismatch mean plus and minus 3 sigma, 2 mA | 1.17 to 1.23 V | 1.1936 to 1.2089 V | ss_3v0_105 |
+| Supply rejection at 100 kHz, 2 mA | at least 25 dB | 42.1 dB | ff_3v6_105 |
+| Undershoot, 0.2 to 2 mA in 1 us | at most 90 mV | 43.3 mV | ss_3v0_105 |
 | Start-up, EN to within 2% | at most 20 us | 11.5 us | ss_3v0_m40 |
 | Bias start-up, EN to 90% of bias current | at most 5 us | 0.72 us | ss_3v0_105 |
-| Ground current, 50 uA load | at most 400 uA | 124.6 uA | tt |
-| Peak output, EN tied to VIN: ramps, dips, EN pulse | at most 1.32 V | 1.250 V | ss_3v0_105, dip to 2.5 V |
+| Ground current, 50 uA load | at most 400 uA | 126.8 uA | tt |
+| Peak output, EN tied to VIN: ramps, dips, EN pulse | at most 1.32 V | 1.235 V | ff_3v6_m40, dip to 2.5 V |
+| Peak output, EN tied to VIN: dips with 100 ns edges | at most 1.32 V | 1.235 V | ff_3v6_m40, dip to 2.0 V |
+| Lowest output, dip to 2.5 V with 100 ns edges | at least 1.14 V | 1.190 V | ff_3v6_105 |
 | Settling after VIN reaches 3.0 V or EN rises again | at most 50 us | 11.5 us | ss_3v0_m40 |
-| Largest fall of VOUT before it first reaches 98% | at most 10 mV | 1.13 mV | ss_3v0_m40 |
-| Phase margin at soft-start states, VOUT 0.1 to 1.15 V | at least 45 deg | 67.7 deg | ff_3v6_m40, 600 ohm, VOUT 0.1 V |
-| Peak output, EN tied to VIN: dips with 100 ns edges | at most 1.32 V | 1.790 V, unmet and out of reach | ff_3v6_m40, dip to 2.0 V |
-| Model phase margin against transistors, 2 mA | at most 5 deg | 0.28 deg | ff_3v6_m40 |
-| Model output noise against the transistors, 2 mA | at most 10% | 0.08% | ss_3v0_105 |
-| Model VOUT against the transistors, 2 mA | at most 2 mV | 0.35 mV | ff_3v6_105 |
+| Largest fall of VOUT before it first reaches 98% | at most 10 mV | 0.87 mV | ss_3v0_m40 |
+| Phase margin at soft-start states, VOUT 0.1 to 1.15 V | at least 45 deg | 61.2 deg | ff_3v6_105 |
+| Lowest supply rejection, 100 kHz to 10 MHz, 2 mA and 50 uA | at least 30 dB | 36.8 dB | ss_3v0_m40, 50 uA |
+| Integrated output noise, 10 kHz to 1 MHz, 50 uA | at most 80 uVrms | 58.4 uVrms | ss_3v0_105 |
+| Model phase margin against transistors, 2 mA | at most 5 deg | 0.52 deg | ss_3v0_m40 |
+| Model output noise against the transistors, 2 mA | at most 10% | 0.09% | ff_3v6_105 |
+| Model VOUT against the transistors, 2 mA | at most 2 mV | 0.89 mV | ff_3v6_105 |
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures with their minimum, typical and maximum over the corners, the plots and the limits of use.
 
-The rows on VIN ramps and dips, the fall of VOUT, the soft-start margin and the model's noise and VOUT are the project's own, with their limits. The peak with 100 ns VIN edges is unmet: three attempts, recorded in `doc/attempts/`, did not hold it, and the datasheet limits VIN edges to 1 us (see `doc/failure-fast-vin-edges.rst`). In the same run the crossover runs from 1.97 MHz (50 uA, ss_3v0_105) to 4.29 MHz (2 mA, ff_3v6_m40), and the undervoltage lock-out releases at 2.23 to 2.48 V and trips at 1.98 to 2.16 V of VIN over the five corners. The largest gate-source voltage is 3.60 V at ff_3v6_105 and ff_3v6_m40, on the enable logic, which swings from rail to rail by design.
+The rows on VIN ramps and dips, the fall of VOUT, the soft-start margin, the supply rejection across 100 kHz to 10 MHz, the noise at 50 uA and the model's noise and VOUT are the project's own, with their limits. In the same run the crossover runs from 1.94 MHz (50 uA, ss_3v0_105) to 4.61 MHz (2 mA), and the undervoltage lock-out releases at 2.23 to 2.48 V and trips at 1.98 to 2.16 V of VIN over the five corners. The largest gate-source voltage is 3.61 V at ff_3v6_105 and ff_3v6_m40, on the enable logic, which swings from rail to rail by design. The follower that drives vq sees at most 2.20 V from gate to source and 3.17 V from gate to drain in the vin_ramp cases. The ground current at tt divides into 52.5 uA for the divider, 57.9 uA for the OTA, 13.0 uA for the bias and 3.4 uA for the rest (a scratch transient with the block currents split, described in the datasheet).
 
 The drawn blocks have configurations of their own (tt, ss_3v0_m40 and ff_3v6_105), whose runs `signoff run signoff/ldo_ota.toml` and `signoff run signoff/ldo_comp.toml` of this revision gave:
 
 | Block | Area | Own row | Worst (extracted) |
 |---|---|---|---|
-| `ldo_ota` | 3,278 um2 (34.4 x 95.4 um) | DC gain from fb to the pass gate, at least 40 dB; unity-gain frequency, 3.6 to 7.9 MHz | 50.4 dB (ff_3v6_105); 5.52 to 5.58 MHz |
-| `ldo_comp` | 12,859 um2 (142.4 x 90.3 um) | Rz gm2 at 100 uA and 2 mA, 12.3 to 26.3 | 16.0 (ff_3v6_105, 100 uA) to 18.6 |
+| `ldo_ota` | 3,814 um2 (34.4 x 111.0 um) | DC gain from fb to the pass gate, at least 40 dB; unity-gain frequency, 3.6 to 7.9 MHz | 60.0 dB (ff_3v6_105); 6.41 to 6.43 MHz |
+| `ldo_comp` | 13,087 um2 (142.4 x 91.9 um) | Rz gm2 at 100 uA and 2 mA, 12.3 to 26.3 | 13.9 (ff_3v6_105) to 15.9 |
 
-The whole IP is estimated at about 0.03 mm2. This estimate adds to the two drawn blocks the pass device with its clamp, the divider, the soft-start capacitor, the bias, the enable logic and about 30% for wiring between blocks, and it is not a drawn figure.
+The whole IP is estimated at about 0.04 mm2. This estimate adds to the two drawn blocks the pass device with its clamp, the follower with its gate filter, the divider, the soft-start capacitor, the bias, the enable logic and about 30% for wiring between blocks, and it is not a drawn figure.
 
 The corner crossings (fast MOS at 3.0 V and 105 C, the skewed processes, and slow MOS against fast passives and the reverse) are run by `make crossings` outside CI, and their table is in `doc/crossings.rst`.
 
@@ -91,7 +96,7 @@ Each planted fault is a patch applied by signoff to a copy of the project, and e
 
 ## Sign-off
 
-You need the command `signoff`, the project's sign-off tool, on your PATH, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. For each configuration in `signoff/` it runs the benches at every corner, holds each figure to the limits, checks the drawn blocks with DRC, LVS and extraction, plants the listed faults, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists every part of the specification that is not built yet. In this revision `signoff/ldo.toml` ends SIGNOFF OPEN, with the peak under 100 ns VIN edges as its only open row, which is recorded as out of reach. `signoff/ldo_ota.toml` and `signoff/ldo_comp.toml` end SIGNOFF PASS.
+You need the command `signoff`, the project's sign-off tool, on your PATH, with ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT`. For each configuration in `signoff/` it runs the benches at every corner, holds each figure to the limits, checks the drawn blocks with DRC, LVS and extraction, plants the listed faults, and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists every part of the specification that is not built yet. In this revision `signoff/ldo.toml`, `signoff/ldo_ota.toml` and `signoff/ldo_comp.toml` end SIGNOFF PASS.
 
 ## Commands
 
