@@ -10,3 +10,4 @@
 + v(x1.xloop.xbias.uvb)=0.02 v(x1.xloop.xbias.uvs)={vdd-1.0} v(x1.xloop.xbias.uvsup)={vdd} v(x1.xloop.xbias.uven)={vdd} v(x1.xloop.xcomp.nhold)=0.7 v(x1.xloop.xcomp.nrep3)={vdd-1.27}
 + v(x1.xloop.xcomp.nbyp)=1.2
 + v(x1.xloop.xcomp.ctl)=1.05 v(x1.xloop.xcomp.byp)=0.1
++ v(x1.xloop.xlimit.nx)=0.1 v(x1.xloop.xlimit.nref)=0.8

@@ -36,6 +36,7 @@ cload vload 0 200p
 + v(x1.xpass.n1)={vdd-1.5} v(x1.xpass.n2)={vdd-1.85}
 + v(x1.xbias.uvb)=0.02 v(x1.xbias.uvs)={vdd-1.0} v(x1.xbias.uvsup)={vdd} v(x1.xbias.uven)={vdd} v(x1.xcomp.nhold)=0.7 v(x1.xcomp.nrep3)={vdd-1.27}
 + v(x1.xcomp.nbyp)={2*vset}
++ v(x1.xlimit.nx)=0.1 v(x1.xlimit.nref)=0.8
 
 .control
 set wr_singlescale

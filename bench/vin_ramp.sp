@@ -144,12 +144,12 @@ wrdata vin_ramp_enpulse.txt v(vin) v(vout) v(en) v(x1.xloop.ok) v(x1.xloop.xpass
 echo "t_us = 51.05" > ten_enpulse.txt
 
 * slow triangle for the undervoltage thresholds
-* The step is held to 50 ns, as in the short cases. With 200 ns, ngspice at sf_3v0_m40 met the
-* lock-out's regenerative trip on the falling side with a step history from which Newton iteration
-* could not converge at any step size.
+* The step is held to 30 ns. With 200 ns, and with 50, 40 and 20 ns once the current limit acts
+* in dropout near the trip, ngspice met the lock-out's regenerative trip on the falling side at
+* some corner crossing with a step history from which Newton iteration could not converge.
 alterparam case=9
 reset
-tran 100n 602u 0 50n
+tran 100n 602u 0 30n
 wrdata vin_ramp_triangle.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 .endc
 .end

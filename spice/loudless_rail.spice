@@ -9,6 +9,7 @@ xota vin vq pbias run_h vref ss fb gate vss ldo_ota
 xpass vin gate vout vq vss ldo_pass
 xcomp vin vq pbias run_l gate vout vss ldo_comp
 xdivider vout fb_div vss ldo_divider
+xlimit vin vq pbias gate ss vss ldo_limit
 
 * wire loads, estimates
 * gate runs across the pass array to the OTA, the replicas and Cc
