@@ -26,6 +26,8 @@ from measure.psrr import BAND_LOW as PSRR_BAND_LOW  # noqa: E402
 from measure.psrr import FREQUENCY as PSRR_FREQUENCY  # noqa: E402
 from measure.psrr import LOADS as PSRR_LOADS  # noqa: E402
 from measure.stability import COLUMNS, find_tags, load_current, loop_gain, margin  # noqa: E402
+from measure.overload import COLUMNS as OVERLOAD_COLUMNS  # noqa: E402
+from measure.overload import switch_edges  # noqa: E402
 from measure.transient import read_waves  # noqa: E402
 from measure.wavefile import MeasureError, read_table, read_values  # noqa: E402
 
@@ -40,6 +42,9 @@ LOAD_LABELS = {"full": "2 mA", "light": "50 uA"}
 EDGE_CASE = "fast2v5"
 EDGE_BEFORE = 2e-6
 EDGE_AFTER = 18e-6
+SHORT_CASE = "short"
+SHORT_BEFORE = 2e-6
+SHORT_AFTER = 25e-6
 STEP_BEFORE = 5e-6
 STEP_AFTER = 10e-6
 SIZE = (6.0, 4.0)
@@ -187,6 +192,21 @@ def read_vin_edges(root):
                                f"{EDGE_AFTER * 1e6:g} us after the falling edge")
         shown = (time >= edge - EDGE_BEFORE) & (time <= edge + EDGE_AFTER)
         result[corner] = (time[shown] - edge, vin[shown], vout[shown])
+    return result
+
+
+def read_short(root):
+    """Return VOUT and the current into the short from just before it closes, for each corner."""
+    result = {}
+    for corner, folder in corner_folders(root, "overload"):
+        path = folder / f"overload_{SHORT_CASE}.txt"
+        time, (vout, current, switch) = read_waves(path, OVERLOAD_COLUMNS)
+        on, _ = switch_edges(time, switch, path)
+        if not time[0] <= on - SHORT_BEFORE < on + SHORT_AFTER <= time[-1]:
+            raise MeasureError(f"{path} does not cover {SHORT_BEFORE * 1e6:g} us before and "
+                               f"{SHORT_AFTER * 1e6:g} us after the short")
+        shown = (time >= on - SHORT_BEFORE) & (time <= on + SHORT_AFTER)
+        result[corner] = (time[shown] - on, vout[shown], current[shown])
     return result
 
 
@@ -352,6 +372,17 @@ def plot_vin_edges(edges, path):
     finish_waves(fig, output, supply, "VIN (V)", path, "time from the falling edge (us)")
 
 
+def plot_short(short, path):
+    fig, (output, current) = figure(2)
+    for corner, (time, vout, into) in short.items():
+        colour = COLOURS.get(corner)
+        output.plot(time * 1e6, vout, color=colour, linewidth=1, label=corner)
+        current.plot(time * 1e6, into * 1e3, color=colour, linewidth=1)
+    current.set_ylim(0, 12)
+    finish_waves(fig, output, current, "into the short (mA)", path,
+                 "time from the short (us)")
+
+
 def finish_waves(fig, output, lower, lower_label, path, time_label="time (us)"):
     """Label a VOUT panel over a stimulus panel against time, and save the figure."""
     output.set_ylabel("VOUT (V)")
@@ -402,6 +433,7 @@ def main(argv):
         startup = read_startup(arguments.root)
         load_step = read_load_step(arguments.root)
         edges = read_vin_edges(arguments.root)
+        short = read_short(arguments.root)
         model = read_model_sweep(arguments.model) if arguments.model else {}
     except MeasureError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr, flush=True)
@@ -418,6 +450,7 @@ def main(argv):
     plot_startup(startup, out / "datasheet_startup.png")
     plot_load_step(load_step, out / "datasheet_load_step.png")
     plot_vin_edges(edges, out / "datasheet_vin_edges.png")
+    plot_short(short, out / "datasheet_short.png")
     return 0
 
 

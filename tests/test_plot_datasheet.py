@@ -16,13 +16,15 @@ sys.path.insert(0, str(ROOT / "doc"))
 import plot_datasheet  # noqa: E402
 
 CORNERS = ("tt", "ff_3v6_105")
-BENCHES = ("stability", "noise", "psrr", "startup", "load_step", "vin_ramp")
-PLOTS = ("loop_gain", "phase_margin", "noise", "psrr", "startup", "load_step", "vin_edges")
+BENCHES = ("stability", "noise", "psrr", "startup", "load_step", "vin_ramp", "overload")
+PLOTS = ("loop_gain", "phase_margin", "noise", "psrr", "startup", "load_step", "vin_edges",
+         "short")
 DC_GAIN = 1500.0
 POLES = (1e3, 2e6)
 WHITE = 100e-9
 FLAT_GAINS = {"full": 0.01, "light": 0.03}
 EDGE_AT = 50e-6
+SHORT_AT = 30e-6
 
 
 def two_pole_gain(frequency, dc_gain):
@@ -93,8 +95,18 @@ def write_vin_ramp(folder, edge=EDGE_AT):
                 {"time": time, "v(vin)": vin, "v(vout)": vout})
 
 
+def write_overload(folder, short=SHORT_AT):
+    time = np.linspace(0, 70e-6, 3501)
+    switch = np.where((time >= short) & (time < short + 10e-6), 1.0, 0.0)
+    current = 5e-3 * switch
+    vout = np.where(switch > 0.5, 0.005, 1.2)
+    write_table(folder / "overload_short.txt", "time",
+                {"time": time, "v(vout)": vout, "i(vadd)": current, "v(nswitch)": switch})
+
+
 WRITERS = {"stability": write_stability, "noise": write_noise, "psrr": write_psrr,
-           "startup": write_startup, "load_step": write_load_step, "vin_ramp": write_vin_ramp}
+           "startup": write_startup, "load_step": write_load_step, "vin_ramp": write_vin_ramp,
+           "overload": write_overload}
 
 
 def whole_run(root):
@@ -192,6 +204,27 @@ def test_edge_without_fall_fails(tmp_path):
         plot_datasheet.read_vin_edges(tmp_path / "ldo")
 
 
+@pytest.mark.parametrize("short", [20e-6, 35e-6])
+def test_short_window_starts_at_the_short(tmp_path, short):
+    folder = tmp_path / "ldo" / "spec" / "overload" / "tt"
+    folder.mkdir(parents=True)
+    write_overload(folder, short)
+    time, vout, current = plot_datasheet.read_short(tmp_path / "ldo")["tt"]
+    assert time[0] == pytest.approx(-plot_datasheet.SHORT_BEFORE, abs=0.05e-6)
+    assert time[-1] == pytest.approx(plot_datasheet.SHORT_AFTER, abs=0.05e-6)
+    assert np.all(current[time < 0] == 0)
+    assert current[np.argmin(np.abs(time - 5e-6))] == pytest.approx(5e-3)
+    assert vout[np.argmin(np.abs(time - 15e-6))] == pytest.approx(1.2)
+
+
+def test_short_past_the_record_fails(tmp_path):
+    folder = tmp_path / "ldo" / "spec" / "overload" / "tt"
+    folder.mkdir(parents=True)
+    write_overload(folder, 60e-6)
+    with pytest.raises(MeasureError, match="after the short"):
+        plot_datasheet.read_short(tmp_path / "ldo")
+
+
 def test_whole_run_writes_every_plot(run_root, capsys):
     root, out = run_root
     assert plot_datasheet.main([str(root), "--out", str(out)]) == 0
@@ -239,6 +272,7 @@ def test_model_curve_shares_the_axes(run_root):
                                          ("psrr", "op_psrr_light.txt"),
                                          ("psrr", "psrr_full.txt"),
                                          ("vin_ramp", "vin_ramp_fast2v5.txt"),
+                                         ("overload", "overload_short.txt"),
                                          ("startup", "startup.txt"),
                                          ("load_step", "steps.txt")])
 def test_missing_file_fails(run_root, capsys, bench, name):
