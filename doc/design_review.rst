@@ -347,10 +347,11 @@ VSG refer to the same rail. Mz was narrowed from 48 to 32 um for the degenerated
 gm2. ``xmdump``, an NMOS diode from ``vf`` to VIN, empties the filter when VIN
 collapses. No fixed sink loads vq.
 
-The results below come from ``signoff run signoff/ldo.toml`` of this revision,
-with ``ldo_ota`` and ``ldo_comp`` extracted and the other blocks simulated from
-their schematics. The headroom and the rejection to vq are read from the
-operating point and the .ac of the ``psrr`` bench.
+The results below come from ``signoff run signoff/ldo.toml`` of the revision
+that added the rail, before the current limit, with ``ldo_ota`` and
+``ldo_comp`` extracted and the other blocks simulated from their schematics.
+The headroom and the rejection to vq are read from the operating point and the
+.ac of the ``psrr`` bench.
 
 .. list-table::
    :header-rows: 1
@@ -531,3 +532,201 @@ none of its findings serious.
      - Comment and datasheet corrected. Dips longer than 10 us are not
        simulated, as the datasheet states.
      - ``vin_fast_dip_low``
+
+
+Current limit
+-------------
+
+Without a limit a 1 ohm short on a running regulator drew 89 to 147 mA, and its
+release lifted VOUT to 1.93 to 2.19 V, since the OTA had driven the gate to its
+clamp. Four ways were weighed against the loop, the noise and the recovery.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 40 36
+
+   * - Way
+     - What it gives
+     - Why it was taken or not
+   * - VSG clamp from a replica, with no loop
+     - A diode-like clamp at the gate that sets the largest VSG
+     - Between 2 and 5 mA the pass device's VSG moves by about 0.14 V (square
+       law estimate), and no
+       clamp turns on that sharply without loading the gate at 2 mA, which
+       costs DC gain and noise
+   * - Sense replica against a reference on a high-impedance node, driving a
+       pull-up of the gate
+     - A sharp limit, set by the ratio and the reference alone
+     - Two slow nodes in the limit loop, so it needs a Miller capacitor of
+       several pF, which would tie the gate to VIN or load it in regulation
+   * - Soft-start pulled down by the sensed current alone
+     - Recovery through the soft-start
+     - Too slow for the first microsecond of a short, which would carry the
+       full 100 mA
+   * - Sense replica against a reference sink, an NMOS diode that keeps the
+       comparison node low-impedance, a 32 times copy that lifts the gate, and
+       a copy of the excess that empties the soft-start capacitor
+     - The gate stays the only slow node of the limit loop. Once ss has
+       followed VOUT down, the OTA leaves saturation, the limit settles at its
+       threshold, and a release brings VOUT back through the soft-start.
+     - Taken, as a block of its own, ``ldo_limit``, so that the drawn blocks
+       are unchanged
+
+``xmsense`` is a replica of the pass device at Wpass/250 on vq, with its gate
+on the pass gate. It drains into ``nx``, where ``xmrefs`` sinks five bias units
+(20 uA at tt), fed from one unit through an NMOS mirror. Below the threshold the
+sink takes the whole sense current in triode and ``nx`` rests near VSS, so the
+excess diode ``xmexcess`` and its copies are off. Above it ``xmexcess`` takes the
+excess, ``xmpulls`` and the PMOS mirror ``xmpulld`` and ``xmpull`` on vq lift the
+gate with 32 times the excess, and ``xmflag`` takes twice the excess out of ss
+against its 0.45 uA charge. The threshold is 250 times the reference, 5 mA at
+tt, and it follows the bias current (2.98 to 5.49 uA over the corners), so 3.7
+to 6.9 mA was expected before the replica's drain voltage is counted. The first
+cut compared against a PMOS load from VIN and forward-biased a junction into vq
+(``failure-limit-well-junction``).
+
+The results below come from ``signoff run signoff/ldo.toml`` of this revision,
+with ``ldo_ota`` and ``ldo_comp`` extracted and ``ldo_limit`` simulated from
+its schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Budget item
+     - Aim
+     - Result
+   * - Current into a 1 ohm short
+     - 3 to 8 mA
+     - 3.76 mA (ss_3v0_m40) to 7.13 mA (ff_3v6_105)
+   * - Load at which VOUT has fallen 1%
+     - above the rated 2 mA
+     - 3.40 mA (ss_3v0_m40) to 6.55 mA (ff_3v6_105)
+   * - Peak VOUT after a short or a 20 mA overload is released
+     - at most 1.32 V
+     - 1.2011 V, the final value, since VOUT does not overshoot
+   * - Settling after the release
+     - at most 20 us
+     - at most 5.98 us (ss_3v0_m40, 50 uA)
+   * - Peak to peak VOUT in limit, 100 ohm
+     - at most 10 mV
+     - at most 0.012 mV (ss_3v0_105)
+   * - Ground current at tt, 50 uA
+     - at most 400 uA
+     - 131.3 uA, of which 4.5 uA in ldo_limit
+   * - Output noise at 2 mA, worst corner
+     - no rise above 49.2 uVrms
+     - 49.23 uVrms (ss_3v0_105)
+
+The limit loop runs from the gate through ``xmsense``, the diode node ``nx``,
+``xmpulls``, the diode node ``np`` and ``xmpull`` back to the gate, where Cc,
+the pass device's gate capacitance and the OTA's output make the slow node.
+While the OTA is still saturated, the diodes carry tens of uA and their poles
+lie far above the gate's. Once ss has followed VOUT down, the excess falls to
+a fraction of a uA and ``nx`` is no longer a low-impedance node, so that state
+needs a check of its own. The 100 ohm case of the ``overload`` bench holds the
+output in limit with a 2 ns step and checks that no ring or limit cycle is left
+5 us after the load is applied. The independent reading (CL4 below) also broke
+the loop at the gate in that state at tt, which gave about 76 deg of margin at
+a crossover of 23.7 MHz. No other corner was run that way.
+
+Review of the current limit
+---------------------------
+
+The change had one independent reading for faults between its parts, made by a
+separate agent session with the netlists, benches, measurement script and its
+tests, the documents and the files of a first sign-off run. That run and part
+of the reading were of the first cut of ``ldo_limit``, with a PMOS threshold
+load, which was redrawn during the reading. The reading made four scratch runs
+at tt on the schematic, two of them of the redrawn block, and did not run other
+corners, mismatch, the model bench or ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - CL1
+     - With the sense replica halved, the onset lay beyond the ramp's 8 mA,
+       so the overload post gave no figures and the planted fault was caught
+       only through a missing figure.
+     - Serious
+     - The ramp now reaches 20 mA. The fault is caught by the short current
+       itself (13.8 mA at ff_3v6_105, 8 of 10 values outside).
+     - ``limit_sense_half_width``
+   * - CL2
+     - The working copy changed while the first sign-off run went on.
+     - Minor
+     - Every figure in the documents comes from the final run of this
+       revision.
+     - None needed
+   * - CL3
+     - In the first cut ``nx`` rested on the drain-well junction of the PMOS
+       diode, forward-biased by 0.89 V, with 10.3 uA into vq at 2 mA.
+     - Serious
+     - Found also by a scratch split of the ground current. The threshold is
+       now an NMOS sink below the replica (``failure-limit-well-junction``).
+     - Scratch split of the input current by block
+   * - CL4
+     - In the held limit the excess is only about 0.23 uA, so ``nx`` is not
+       low-impedance there, and a ripple row from 5 us on with a 20 ns step
+       can catch only a sustained oscillation.
+     - Minor
+     - The 100 ohm case now runs with a 2 ns step. The reading's AC return
+       ratio into the gate at tt, in the 100 ohm state, crossed unity at
+       23.7 MHz with -104 deg (redrawn block), about 76 deg of margin. No
+       corner other than tt was run this way.
+     - ``limit_ripple``
+   * - CL5
+     - The first run's figures were of the first cut, while the documents
+       described the redrawn block.
+     - Serious
+     - The whole run was repeated on the redrawn block, and every figure was
+       taken again from it.
+     - None needed
+   * - CL6
+     - The first run's operating points came through the transient fallback.
+     - Minor
+     - Guesses corrected (``failure-limit-nodeset``).
+     - ``stability``, ``psrr``, ``noise`` logs
+   * - CL7
+     - The tests did not exercise the 5 us skip of the held case, the window
+       of the release peak or the final value.
+     - Minor
+     - Three tests added, each checked to fail with the window removed.
+     - ``tests/test_overload.py``
+   * - CL8
+     - The datasheet gave the discharge of the 200 pF as the reason for
+       skipping the first microsecond, which lasts nanoseconds. The skip leaves
+       out the limit's own settling.
+     - Minor
+     - Wording corrected, and the overload post prints the mean current from
+       50 ns to 1 us (4.4 to 7.6 mA in the shorts).
+     - Printed, no row
+   * - CL9
+     - No run checks the onset with mismatch.
+     - Minor
+     - Not changed. The lowest onset is 3.40 mA (ss_3v0_m40) against 2 mA. The
+       regulation rows at 2 mA hold with 30 mismatch samples a corner.
+     - ``limit_onset`` at the corners only
+   * - CL10
+     - No bench gave the gate voltages of the limit's devices outside
+       start-up.
+     - Minor
+     - The overload post prints the largest VGS and VGD of the limit's devices
+       over the short case (at most 1.53 V from gate to source, and 3.59 V from gate to drain on the reference mirror while the bias starts).
+     - Printed, no row
+   * - CL11
+     - In a VIN dip to 2.0 V that keeps the lock-out on (ff_3v6_m40), the pass
+       device goes into dropout while the replica stays saturated, so the
+       limit acts at 2 mA.
+     - Minor
+     - Kept, since VIN then lies below its rated 3.0 V. A scratch run of that
+       dip on the schematic showed ``nx`` at 0.79 V and ss pulled to 0.53 V.
+       VOUT fell to 1.025 V (1.045 V without the limit) and peaked at 1.207 V
+       on the way back (1.235 V without it). The datasheet states this.
+     - ``vin_ramp``

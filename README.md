@@ -8,6 +8,8 @@ Above the crossover Cc holds the pass gate to VOUT, so the pass device would car
 
 While VOUT is too low for M10 to give Mz its gate drive (during the soft-start ramp and after an overload), a switched rppd bypass ties Cc to VOUT, and it opens once a copy of M10 carries most of its current. An undervoltage lock-out keeps the pass gate at vq and the soft-start capacitor empty until VIN is high enough for the loop to regulate, so every start is soft, whether EN or VIN rises last.
 
+A current limit senses the pass current with one more replica on vq. Above about 250 times a bias-derived reference it lifts the pass gate, and a copy of the excess empties the soft-start capacitor, so the OTA leaves saturation. When the short or overload goes, VOUT returns through the soft-start ramp without overshoot.
+
 ## Block diagram
 
 ```
@@ -26,6 +28,8 @@ While VOUT is too low for M10 to give Mz its gate drive (during the soft-start r
                                   └──────── VOUT ────────────────┴──> load
                                               │
                                          ldo_divider ──fb──> ldo_ota
+
+   ldo_limit: senses the pass current on vq, lifts the gate and empties ss in an overload
 ```
 
 ## Ports
@@ -51,25 +55,31 @@ Every figure below comes from the run `signoff run signoff/ldo.toml` of this rev
 | Output voltage, mismatch mean plus and minus 3 sigma, 50 uA | 1.17 to 1.23 V | 1.1941 to 1.2099 V | ss_3v0_105 |
 | Output voltage, mismatch mean plus and minus 3 sigma, 2 mA | 1.17 to 1.23 V | 1.1936 to 1.2089 V | ss_3v0_105 |
 | Supply rejection at 100 kHz, 2 mA | at least 25 dB | 42.1 dB | ff_3v6_105 |
-| Undershoot, 0.2 to 2 mA in 1 us | at most 90 mV | 43.3 mV | ss_3v0_105 |
+| Undershoot, 0.2 to 2 mA in 1 us | at most 90 mV | 43.4 mV | ss_3v0_105 |
 | Start-up, EN to within 2% | at most 20 us | 11.5 us | ss_3v0_m40 |
 | Bias start-up, EN to 90% of bias current | at most 5 us | 0.72 us | ss_3v0_105 |
-| Ground current, 50 uA load | at most 400 uA | 126.8 uA | tt |
-| Peak output, EN tied to VIN: ramps, dips, EN pulse | at most 1.32 V | 1.235 V | ff_3v6_m40, dip to 2.5 V |
-| Peak output, EN tied to VIN: dips with 100 ns edges | at most 1.32 V | 1.235 V | ff_3v6_m40, dip to 2.0 V |
+| Ground current, 50 uA load | at most 400 uA | 131.3 uA | tt |
+| Peak output, EN tied to VIN: ramps, dips, EN pulse | at most 1.32 V | 1.212 V | ss_3v0_105, dip to 0 |
+| Peak output, EN tied to VIN: dips with 100 ns edges | at most 1.32 V | 1.207 V | ff_3v6_105, dip to 2.5 V |
 | Lowest output, dip to 2.5 V with 100 ns edges | at least 1.14 V | 1.190 V | ff_3v6_105 |
 | Settling after VIN reaches 3.0 V or EN rises again | at most 50 us | 11.5 us | ss_3v0_m40 |
 | Largest fall of VOUT before it first reaches 98% | at most 10 mV | 0.87 mV | ss_3v0_m40 |
 | Phase margin at soft-start states, VOUT 0.1 to 1.15 V | at least 45 deg | 61.2 deg | ff_3v6_105 |
 | Lowest supply rejection, 100 kHz to 10 MHz, 2 mA and 50 uA | at least 30 dB | 36.8 dB | ss_3v0_m40, 50 uA |
 | Integrated output noise, 10 kHz to 1 MHz, 50 uA | at most 80 uVrms | 58.4 uVrms | ss_3v0_105 |
-| Model phase margin against transistors, 2 mA | at most 5 deg | 0.52 deg | ss_3v0_m40 |
+| Limit onset, output 1% low on a slow load ramp | at least 2 mA | 3.40 mA | ss_3v0_m40 |
+| Current into a 1 ohm short, 2 mA and 50 uA | 3 to 8 mA | 3.76 to 7.13 mA | ss_3v0_m40 and ff_3v6_105 |
+| Peak output after the short is released | at most 1.32 V | 1.2011 V | ff_3v6_105, 50 uA |
+| Settling after a short or a 20 mA overload is released | at most 20 us | 5.98 us | ss_3v0_m40, 50 uA |
+| Peak-to-peak output in limit, 100 ohm, from 5 us | at most 10 mV | 0.012 mV | ss_3v0_105 |
+| Peak output after a 2 to 20 mA step of 10 us | at most 1.32 V | 1.2004 V | tt |
+| Model phase margin against transistors, 2 mA | at most 5 deg | 0.55 deg | ss_3v0_m40 |
 | Model output noise against the transistors, 2 mA | at most 10% | 0.09% | ff_3v6_105 |
 | Model VOUT against the transistors, 2 mA | at most 2 mV | 0.89 mV | ff_3v6_105 |
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures with their minimum, typical and maximum over the corners, the plots and the limits of use.
 
-The rows on VIN ramps and dips, the fall of VOUT, the soft-start margin, the supply rejection across 100 kHz to 10 MHz, the noise at 50 uA and the model's noise and VOUT are the project's own, with their limits. In the same run the crossover runs from 1.94 MHz (50 uA, ss_3v0_105) to 4.61 MHz (2 mA), and the undervoltage lock-out releases at 2.23 to 2.48 V and trips at 1.98 to 2.16 V of VIN over the five corners. The largest gate-source voltage is 3.61 V at ff_3v6_105 and ff_3v6_m40, on the enable logic, which swings from rail to rail by design. The follower that drives vq sees at most 2.20 V from gate to source and 3.17 V from gate to drain in the vin_ramp cases. The ground current at tt divides into 52.5 uA for the divider, 57.9 uA for the OTA, 13.0 uA for the bias and 3.4 uA for the rest (a scratch transient with the block currents split, described in the datasheet).
+The rows on VIN ramps and dips, the fall of VOUT, the soft-start margin, the supply rejection across 100 kHz to 10 MHz, the noise at 50 uA, the current limit and its recovery, and the model's noise and VOUT are the project's own, with their limits. In the same run the crossover runs from 1.94 MHz (50 uA, ss_3v0_105) to 4.61 MHz (2 mA), and the undervoltage lock-out releases at 2.23 to 2.48 V and trips at 1.98 to 2.16 V of VIN over the five corners. The largest gate-source voltage is 3.61 V at ff_3v6_105 and ff_3v6_m40, on the enable logic, which swings from rail to rail by design. The follower that drives vq sees at most 2.20 V from gate to source and 3.17 V from gate to drain in the vin_ramp cases. The ground current at tt divides into 52.5 uA for the divider, 57.9 uA for the OTA, 13.0 uA for the bias, 4.5 uA for the current limit and 3.4 uA for the rest (a scratch transient with the block currents split, described in the datasheet).
 
 The drawn blocks have configurations of their own (tt, ss_3v0_m40 and ff_3v6_105), whose runs `signoff run signoff/ldo_ota.toml` and `signoff run signoff/ldo_comp.toml` of this revision gave:
 
@@ -92,6 +102,7 @@ Each planted fault is a patch applied by signoff to a copy of the project, and e
 |---|---|---|---|
 | `divider_tap_short` | `signoff/ldo.toml` | the lower end of the divider's bottom unit wired to fb | function_typical |
 | `miller_cap_short_side` | `signoff/ldo.toml` | the two Cc cells drawn 50 um wide instead of 70 um, so Cc is about 7.4 pF | phase_margin (39.7 deg at ff_3v6_m40) |
+| `limit_sense_half_width` | `signoff/ldo.toml` | the current limit's sense replica drawn at half its width, so the limit sits near twice its value | short_current (13.8 mA at ff_3v6_105) |
 | `ota_nfb_via_missing` | `signoff/ldo_ota.toml` | a missing via on nfb in the OTA layout | LVS |
 
 ## Sign-off

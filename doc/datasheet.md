@@ -22,6 +22,8 @@ The loop is a two-stage Miller amplifier. A PMOS-input current-mirror OTA drives
                                   └──────── VOUT ────────────────┴──> load
                                               │
                                          ldo_divider ──fb──> ldo_ota
+
+   ldo_limit: senses the pass current on vq, lifts the gate and empties ss in an overload
 ```
 
 | Block | Function |
@@ -33,6 +35,7 @@ The loop is a two-stage Miller amplifier. A PMOS-input current-mirror OTA drives
 | `ldo_pass` | PMOS pass device on vq with a three-diode clamp on its gate-source voltage, the NMOS follower that drives vq, its gate filter and brown-out clamp |
 | `ldo_comp` | Miller capacitor, tracking nulling PMOS with its replica, and the bypass used during the soft-start ramp (drawn) |
 | `ldo_divider` | rppd feedback divider of ratio two |
+| `ldo_limit` | Current limit: a replica of the pass device on vq against a sink of five bias units, which lifts the pass gate above the limit and empties the soft-start capacitor |
 
 ## Pins
 
@@ -74,33 +77,38 @@ The figures come from the sign-off run `signoff run signoff/ldo.toml` of this re
 | Output voltage, mismatch mean less and plus 3 sigma | 50 uA, 300 samples, tt only | 1.1928 | 1.2009 | 1.2090 | V | 1.17 to 1.23 | make mismatch |
 | Output voltage, mismatch mean less and plus 3 sigma | 2 mA, 300 samples, tt only | 1.1926 | 1.2004 | 1.2082 | V | 1.17 to 1.23 | make mismatch |
 | Output after enable | 600 ohm load | 1.2002 | 1.2004 | 1.2004 | V | 1.17 to 1.23 | startup |
-| Phase margin | 50 uA | 61.5 | 66.1 | 69.8 | deg | at least 50 (stretch 60) | stability |
+| Phase margin | 50 uA | 61.4 | 66.0 | 69.7 | deg | at least 50 (stretch 60) | stability |
 | Phase margin | 2 mA | 68.5 | 73.9 | 77.8 | deg | at least 50 (stretch 60) | stability |
 | Phase margin at soft-start states | VOUT 0.1 to 1.15 V, 600 ohm and 2 mA | 61.2 | 69.1 | | deg | at least 45 (project) | stability_ramp |
 | Loop crossover | 50 uA | 1.94 | 2.34 | 2.83 | MHz | | stability |
-| Loop crossover | 2 mA | 2.81 | 3.61 | 4.61 | MHz | | stability |
+| Loop crossover | 2 mA | 2.81 | 3.60 | 4.61 | MHz | | stability |
 | Integrated output noise, 10 kHz to 1 MHz | 2 mA, VREF noiseless | 33.1 | 40.7 | 49.2 | uVrms | at most 150 (stretch 80) | noise |
 | Integrated output noise, 10 kHz to 1 MHz | 50 uA, VREF noiseless | 39.3 | 48.5 | 58.4 | uVrms | at most 80 (project) | noise |
 | Output noise density | 2 mA, 100 kHz | 35.7 | 44.0 | 53.5 | nV/rtHz | | noise |
 | Output noise density | 2 mA, 1 MHz | 31.4 | 38.3 | 45.8 | nV/rtHz | | noise |
 | Supply rejection | 2 mA, 100 kHz | 42.1 | 42.8 | 43.4 | dB | at least 25 | psrr |
-| Supply rejection, lowest from 100 kHz to 10 MHz | 2 mA | 38.0 | 39.8 | 41.3 | dB | at least 30 (project) | psrr |
-| Supply rejection, lowest from 100 kHz to 10 MHz | 50 uA | 36.8 | 37.6 | 37.6 | dB | at least 30 (project) | psrr |
-| Undershoot | 0.2 to 2 mA in 1 us | 22.3 | 31.0 | 43.3 | mV | at most 90 | load_step |
+| Supply rejection, lowest from 100 kHz to 10 MHz | 2 mA | 38.0 | 39.8 | 41.2 | dB | at least 30 (project) | psrr |
+| Supply rejection, lowest from 100 kHz to 10 MHz | 50 uA | 36.8 | 37.5 | 37.6 | dB | at least 30 (project) | psrr |
+| Undershoot | 0.2 to 2 mA in 1 us | 22.3 | 31.0 | 43.4 | mV | at most 90 | load_step |
 | Overshoot | 2 to 0.2 mA in 1 us | 23.7 | 34.0 | 48.5 | mV | | load_step |
-| Start-up time, EN to within 2% | 600 ohm load | 5.95 | 8.28 | 11.5 | us | at most 20 | startup |
+| Start-up time, EN to within 2% | 600 ohm load | 5.95 | 8.29 | 11.5 | us | at most 20 | startup |
 | Largest fall of VOUT before it first reaches 98% | 600 ohm load | 0.23 | 0.33 | 0.87 | mV | at most 10 (project) | startup |
 | Bias start-up, EN to 90% of bias current | | 0.25 | 0.44 | 0.72 | us | at most 5 | bias |
-| Ground current | 50 uA load | 104.9 | 126.8 | 157.3 | uA | at most 400 at tt | quiescent, five corners by signoff sim |
+| Ground current | 50 uA load | 108.3 | 131.3 | 163.3 | uA | at most 400 at tt | quiescent, five corners by signoff sim |
 | Largest gate-source voltage | start-up, 600 ohm load | 3.01 | 3.31 | 3.61 | V | | startup |
 | Undervoltage lock-out, rising VIN | 2 mA | 2.23 | 2.34 | 2.48 | V | | vin_ramp |
 | Undervoltage lock-out, falling VIN | 2 mA | 1.98 | 2.06 | 2.16 | V | | vin_ramp |
-| Peak output, EN tied to VIN, VIN ramps and dips with 1 us edges | 2 mA | 1.205 | 1.206 | 1.235 | V | at most 1.32 (project) | vin_ramp |
-| Peak output, EN tied to VIN, VIN dips with 100 ns edges | 2 mA | 1.205 | 1.206 | 1.235 | V | at most 1.32 (project) | vin_ramp |
+| Peak output, EN tied to VIN, VIN ramps and dips with 1 us edges | 2 mA | 1.205 | 1.206 | 1.212 | V | at most 1.32 (project) | vin_ramp |
+| Peak output, EN tied to VIN, VIN dips with 100 ns edges | 2 mA | 1.205 | 1.206 | 1.207 | V | at most 1.32 (project) | vin_ramp |
 | Lowest output, VIN dips from 3.3 to 2.5 V with 100 ns edges | 2 mA | 1.190 | 1.192 | 1.192 | V | at least 1.14 (project) | vin_ramp |
-| Settling after VIN reaches 3.0 V or EN rises again | 2 mA, every case above | 5.94 | 8.27 | 11.5 | us | at most 50 (project) | vin_ramp |
+| Settling after VIN reaches 3.0 V or EN rises again | 2 mA, every case above | 5.95 | 8.28 | 11.5 | us | at most 50 (project) | vin_ramp |
 | Follower gate-source voltage, largest | 2 mA, every vin_ramp case | 1.68 | 1.93 | 2.20 | V | | vin_ramp |
 | Follower gate-drain voltage, largest | 2 mA, every vin_ramp case | 3.09 | 3.14 | 3.17 | V | | vin_ramp |
+| Current into a 1 ohm short | 2 mA and 50 uA | 3.76 | 5.11 | 7.13 | mA | 3 to 8 (project) | overload |
+| Limit onset, output 1% low | load ramped from 2 to 20 mA in 100 us | 3.40 | 4.69 | 6.55 | mA | at least 2 (project) | overload |
+| Peak output after a short or a 20 mA overload is released | short at 2 mA and 50 uA, 20 mA step | 1.2007 | 1.2009 | 1.2011 | V | at most 1.32 (project) | overload |
+| Settling after the release | short at 2 mA and 50 uA, 20 mA step | 2.86 | 4.17 | 5.98 | us | at most 20 (project) | overload |
+| Peak-to-peak output in limit, from 5 us | 100 ohm added to 2 mA | 0.002 | 0.004 | 0.012 | mV | at most 10 (project) | overload |
 | Headroom at VIN of 3.0 V, vq less VOUT | 2 mA, ss_3v0_m40 | 0.55 | | | V | | psrr operating point |
 | Area of `ldo_ota` | drawn layout | | 3,814 | | um2 | | make layout |
 | Area of `ldo_comp` | drawn layout | | 13,087 | | um2 | | make layout |
@@ -118,9 +126,10 @@ The ground current at tt with 50 uA splits as follows. The figures come from a s
 | `ldo_ota` from vq (output mirror and the tail's sense replica) | 45.8 |
 | `ldo_bias` | 13.0 |
 | `ldo_ota` from VIN (fixed tail and fold) | 12.1 |
+| `ldo_limit` (one bias unit for its threshold, and its sense replica on vq) | 4.5 |
 | `ldo_comp` (replicas on vq and the bypass drive) | 2.3 |
 | `ldo_softstart`, `ldo_enable`, clamp and filter | 1.1 |
-| Total | 126.8 |
+| Total | 131.3 |
 
 The areas are the bounding boxes that `make layout` prints for the drawn blocks (34.38 x 110.95 um and 142.40 x 91.90 um). The whole-IP figure is an estimate, not a drawn figure. It adds to the two drawn blocks the pass device with its clamp, the follower with its 10 pF filter and 500 kohm rppd, the divider, the soft-start capacitor, the bias, the enable logic and about 30% for wiring between blocks.
 
@@ -132,7 +141,7 @@ Loop gain and phase at 50 uA and 2 mA, at tt and at the corner with the lowest p
 
 ![Loop gain](datasheet_loop_gain.png)
 
-Phase margin against load at every corner (stability run, solid), with the loop model's margin at nine loads (`make records`, dashed). The margin is lowest at the lightest load and at the fast corners, and the model stays within 1.75 deg below and 0.52 deg above the transistors.
+Phase margin against load at every corner (stability run, solid), with the loop model's margin at nine loads (`make records`, dashed). The margin is lowest at the lightest load and at the fast corners, and the model stays within 1.70 deg below and 0.55 deg above the transistors.
 
 ![Phase margin against load](datasheet_phase_margin.png)
 
@@ -184,6 +193,28 @@ After EN rises the bias reaches 90% of its current within 0.72 us. The soft-star
 
 The undervoltage lock-out keeps the pass gate at vq and the soft-start capacitor empty until VIN passes the rising threshold, so every start is soft whether EN or VIN rises last. You can tie EN to VIN.
 
+## Current limit
+
+The output current is limited to 3.8 to 7.1 mA over the corners, so a short at VOUT draws a few times the rated load and not the 89 to 147 mA that the pass device can deliver. A replica of the pass device at 1/250 of its width senses the current on vq against a sink of five bias units. Above that threshold the limit lifts the pass gate, and a copy of the excess empties the soft-start capacitor, so the OTA comes out of saturation and the limit settles at its threshold. When the short or the overload goes, VOUT returns through the soft-start ramp, as at start-up, and does not overshoot.
+
+The figures come from the overload bench of the sign-off run named above, with the drawn core extracted and `ldo_limit` from its schematic. The short is a 1 ohm load switched on for 10 us with 10 ns edges. The current into it is averaged from 1 us after it closes. The 200 pF empties within nanoseconds, and the first microsecond, in which the limit settles, averages 4.4 to 7.6 mA from 50 ns on. The limit onset is the whole load current at which VOUT has fallen 1% while 66.7 ohm is brought in over 100 us on top of the 2 mA load.
+
+| Corner | Short, 2 mA (mA) | Short, 50 uA (mA) | Onset at 1.2 V (mA) | In limit, 100 ohm (mA) | Settling after release (us) |
+|---|---|---|---|---|---|
+| tt | 5.11 | 5.12 | 4.69 | 4.19 | 4.12 |
+| ss_3v0_m40 | 3.76 | 3.77 | 3.40 | 3.09 | 5.92 |
+| ss_3v0_105 | 5.51 | 5.52 | 4.90 | 4.51 | 4.38 |
+| ff_3v6_105 | 7.12 | 7.13 | 6.55 | 5.83 | 2.80 |
+| ff_3v6_m40 | 4.94 | 4.95 | 4.53 | 4.05 | 3.72 |
+
+The settling column is for the short at 2 mA. The limit follows the bias current, which is lowest at ss_3v0_m40 and highest at ff_3v6_105. It sits lower at 1.2 V than in a short, since the replica's drain voltage is then higher than the pass device's. In limit with 100 ohm the output holds at 0.31 to 0.58 V with at most 0.012 mV peak to peak from 5 us after the load is applied, in a run with a 2 ns time step, so the second loop that the limit closes around the pass device leaves no ring. After the short and after a 10 us step from 2 to 20 mA with 100 ns edges, VOUT rises no higher than its final value, at most 1.2011 V, and stays within 2% of it from at most 5.98 us after the release.
+
+Over the short case the limit's own devices see at most 1.53 V from gate to source (`xmpulld`, as the short closes). Its reference mirror `xmrefp` sees up to 3.59 V from gate to drain at ff_3v6_105 while the bias starts, as every PMOS mirror of pbias does, since pbias sits at VIN until the bias runs. The limit is not rated for VIN below 3.0 V. In a dip of VIN to 2.0 V that keeps the lock-out on, the pass device goes into dropout while its replica stays saturated, so the limit acts at 2 mA (see "Edge rate of VIN").
+
+Short at VOUT with a 2 mA load, and its release, at every corner (overload run):
+
+![Short and release](datasheet_short.png)
+
 ## Limitations
 
 ### Gate stress at VIN of 3.6 V
@@ -206,15 +237,15 @@ Below the falling threshold the pass device is switched off, and above the risin
 
 ### Edge rate of VIN
 
-The vin_ramp run dips VIN for 10 us from 3.3 V to 2.5, 2.0, 1.5, 1.0 and 0 V with edges of 1 us and of 100 ns, at 2 mA and every corner. With either edge rate the output peaks at most at 1.235 V (ff_3v6_m40), and in the dip to 2.5 V with 100 ns edges it falls no lower than 1.190 V (ff_3v6_105). The follower's filter keeps the edge off vq, and the loop follows the slower sag of vq while the filter discharges. In a 10 us dip to 2.5 V that sag leaves 0.25 to 0.29 V across the pass device at 2 mA by the end of the dip (read from the run's waves at tt, ss_3v0_m40 and ff_3v6_m40), so a longer dip at this depth can take the pass device out of saturation, and VOUT then falls. Dips longer than 10 us have not been simulated.
+The vin_ramp run dips VIN for 10 us from 3.3 V to 2.5, 2.0, 1.5, 1.0 and 0 V with edges of 1 us and of 100 ns, at 2 mA and every corner. With 100 ns edges the output peaks at most at 1.207 V (ff_3v6_105), and in the dip to 2.5 V it falls no lower than 1.190 V (ff_3v6_105). With 1 us edges, and in the ramps and the EN pulse, the highest peak is 1.212 V (ss_3v0_105), in the restart after the dip to 0. The follower's filter keeps the edge off vq, and the loop follows the slower sag of vq while the filter discharges. In a 10 us dip to 2.5 V that sag leaves 0.25 to 0.29 V across the pass device at 2 mA by the end of the dip (read from the waves of the run before the current limit, at tt, ss_3v0_m40 and ff_3v6_m40), so a longer dip at this depth can take the pass device out of saturation, and VOUT then falls. Dips longer than 10 us have not been simulated.
 
-Dips to 2.0 V and below cross the lock-out's falling threshold at some corners, and the output then restarts through the soft-start, as described above.
+Dips to 2.0 V and below cross the lock-out's falling threshold at most corners, and the output then restarts through the soft-start, as described above. At ff_3v6_m40 the dip to 2.0 V keeps the lock-out on. vq then sags to about 1.08 V and the pass device goes into dropout, while its replica in the current limit stays saturated and reads more than the pass current. The limit then acts at 2 mA and pulls ss down to about 0.53 V. A scratch run of this dip on the schematic gave a lowest VOUT of 1.025 V and a peak of 1.207 V on the way back, against 1.045 V and 1.235 V in the sign-off run before the limit.
 
 ## Loop model
 
 The Python model in `model/` predicts the loop gain, the phase margin, the output noise and the DC output from a handful of small-signal figures. You can use it to see how the loop moves with load and corner without running the transistors, and `make records` runs it over load at every corner.
 
-The model is a nodal description of the two-stage loop with five nodes: the pass gate, the nulling node between Cc and Mz, VOUT, the divider tap and vq, the pass device's source. The follower holds vq with a conductance g_q, so the loop sees the pass device's gm2 degenerated to gm2 g_q / (g_q + gm2). The model keeps the pass device's output conductance to ground rather than to vq, has no branch from the gate to vq, and leaves out the OTA's output mirror on vq. These terms are small against g_q at the loop's frequencies, but they carry VIN ripple and vq noise, so do not use the model for supply rejection.
+The model is a nodal description of the two-stage loop with five nodes: the pass gate, the nulling node between Cc and Mz, VOUT, the divider tap and vq, the pass device's source. The follower holds vq with a conductance g_q, so the loop sees the pass device's gm2 degenerated to gm2 g_q / (g_q + gm2). The model keeps the pass device's output conductance to ground rather than to vq, has no branch from the gate to vq, and leaves out the OTA's output mirror on vq. These terms are small against g_q at the loop's frequencies, but they carry VIN ripple and vq noise, so do not use the model for supply rejection. It also leaves out `ldo_limit`, which is off up to the limit and adds an estimated 30 fF to the gate.
 
 | Figure | Meaning | Taken from |
 |---|---|---|
@@ -235,12 +266,12 @@ The same sign-off run gave, at 2 mA:
 
 | Corner | Phase margin, model (deg) | Phase margin, transistors (deg) | Difference (deg) | Noise, model (uVrms) | Noise difference (%) | VOUT, model (V) | VOUT difference (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 73.87 | 73.92 | 0.05 | 40.72 | 0.07 | 1.20023 | 0.176 |
-| ss_3v0_m40 | 78.31 | 77.79 | 0.52 | 35.83 | 0.02 | 1.20019 | 0.091 |
-| ss_3v0_105 | 78.18 | 77.79 | 0.39 | 49.26 | 0.05 | 1.20009 | 0.322 |
-| ff_3v6_105 | 68.24 | 68.70 | 0.46 | 45.53 | 0.09 | 1.19933 | 0.888 |
-| ff_3v6_m40 | 68.71 | 68.50 | 0.21 | 33.11 | 0.05 | 1.20022 | 0.146 |
+| tt | 73.87 | 73.88 | 0.02 | 40.72 | 0.07 | 1.20023 | 0.176 |
+| ss_3v0_m40 | 78.31 | 77.76 | 0.55 | 35.83 | 0.02 | 1.20019 | 0.091 |
+| ss_3v0_105 | 78.18 | 77.76 | 0.42 | 49.26 | 0.04 | 1.20009 | 0.321 |
+| ff_3v6_105 | 68.24 | 68.66 | 0.42 | 45.53 | 0.09 | 1.19933 | 0.886 |
+| ff_3v6_m40 | 68.71 | 68.46 | 0.25 | 33.11 | 0.05 | 1.20022 | 0.146 |
 
 The specification holds the phase-margin difference to at most 5 deg at every corner, and the project holds the noise difference to 10% and the VOUT difference to 2 mV.
 
-Over load, the model gives a phase margin up to 1.75 deg below the transistors' at 50 uA, because it leaves out the adaptive tail's return path through the OTA's mirror (see `doc/model_sweep.rst` and `doc/failure-model-light-load.rst`). It is therefore slightly pessimistic where the margin is smallest.
+Over load, the model gives a phase margin up to 1.70 deg below the transistors' at 50 uA, because it leaves out the adaptive tail's return path through the OTA's mirror (see `doc/model_sweep.rst` and `doc/failure-model-light-load.rst`). It is therefore slightly pessimistic where the margin is smallest.
