@@ -2,7 +2,7 @@
 
 loudless-rail is a capless low-dropout regulator, delivered as hard IP in IHP SG13G2. It supplies 1.2 V from a 3.0 to 3.6 V rail to the VCO and charge pump of a SerDes clock PLL, for loads of 50 uA to 2 mA with 200 pF of decoupling on the load side. It is built for low output noise, since every microvolt on this rail becomes jitter in the PLL.
 
-The loop is a two-stage Miller amplifier. A PMOS-input current-mirror OTA drives the gate of a PMOS pass device, and an rppd divider of ratio two closes the loop against the 0.6 V reference that you supply at VREF. The Miller capacitor runs in series with a triode PMOS whose resistance tracks 1/gm of the pass device, so the compensation zero follows the output pole over the whole load range. An adaptive tail current in the OTA raises the crossover at full load, which sets the supply rejection at 100 kHz. Above the crossover the pass device would pass VIN to VOUT, so its source sits on a quiet rail, vq, which an NMOS source follower drives from VIN with its gate on a 5 us RC filter. Ripple and fast edges of VIN reach vq only through the follower's gate-drain capacitance against the filter. A soft-start ramps the reference seen by the OTA after enable, and an undervoltage lock-out holds the pass device off until VIN is high enough for the loop to regulate.
+The loop is a two-stage Miller amplifier. A PMOS-input current-mirror OTA drives the gate of a PMOS pass device, and an rppd divider of ratio two closes the loop against the 0.6 V reference that you supply at VREF. The Miller capacitor runs in series with a triode PMOS whose resistance tracks 1/gm of the pass device, so the compensation zero follows the output pole over the whole load range. An adaptive tail current in the OTA raises the crossover at full load, which sets the supply rejection at 100 kHz. Above the crossover the pass device would pass VIN to VOUT, so its source sits on a quiet rail, vq, which an NMOS source follower drives from VIN with its gate on a 5 us RC filter. Ripple and fast edges of VIN reach vq only through the follower's gate-drain capacitance against the filter. A soft-start ramps the reference seen by the OTA after enable, and an undervoltage lock-out holds the pass device off until VIN is high enough for the loop to regulate. A current limit holds a short at VOUT to a few milliamps, and the output comes back from it through the soft-start.
 
 ## Block diagram
 
