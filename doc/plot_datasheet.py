@@ -180,6 +180,15 @@ def falling_edge(time, vin, path):
     return float(time[falls[0] + 1])
 
 
+def around(time, edge, before, after, path, what):
+    """Samples from before ahead of edge to after past it, with the time taken from edge."""
+    if not time[0] <= edge - before < edge + after <= time[-1]:
+        raise MeasureError(f"{path} does not cover {before * 1e6:g} us before and "
+                           f"{after * 1e6:g} us after {what}")
+    shown = (time >= edge - before) & (time <= edge + after)
+    return time[shown] - edge, shown
+
+
 def read_vin_edges(root):
     """Return VIN and VOUT of the 100 ns dip to 2.5 V around its edges, for each corner."""
     result = {}
@@ -187,11 +196,8 @@ def read_vin_edges(root):
         path = folder / f"vin_ramp_{EDGE_CASE}.txt"
         time, (vin, vout) = read_waves(path, ["v(vin)", "v(vout)"])
         edge = falling_edge(time, vin, path)
-        if not time[0] <= edge - EDGE_BEFORE < edge + EDGE_AFTER <= time[-1]:
-            raise MeasureError(f"{path} does not cover {EDGE_BEFORE * 1e6:g} us before and "
-                               f"{EDGE_AFTER * 1e6:g} us after the falling edge")
-        shown = (time >= edge - EDGE_BEFORE) & (time <= edge + EDGE_AFTER)
-        result[corner] = (time[shown] - edge, vin[shown], vout[shown])
+        shifted, shown = around(time, edge, EDGE_BEFORE, EDGE_AFTER, path, "the falling edge")
+        result[corner] = (shifted, vin[shown], vout[shown])
     return result
 
 
@@ -202,11 +208,8 @@ def read_short(root):
         path = folder / f"overload_{SHORT_CASE}.txt"
         time, (vout, current, switch) = read_waves(path, OVERLOAD_COLUMNS)
         on, _ = switch_edges(time, switch, path)
-        if not time[0] <= on - SHORT_BEFORE < on + SHORT_AFTER <= time[-1]:
-            raise MeasureError(f"{path} does not cover {SHORT_BEFORE * 1e6:g} us before and "
-                               f"{SHORT_AFTER * 1e6:g} us after the short")
-        shown = (time >= on - SHORT_BEFORE) & (time <= on + SHORT_AFTER)
-        result[corner] = (time[shown] - on, vout[shown], current[shown])
+        shifted, shown = around(time, on, SHORT_BEFORE, SHORT_AFTER, path, "the short")
+        result[corner] = (shifted, vout[shown], current[shown])
     return result
 
 

@@ -60,7 +60,6 @@ def released_case(folder, tag):
     entry = window_mean(time, added, on + ENTRY_START, on + SHORT_SKIP, "the entry")
     say(f"overload {tag}: {eng(entry, 'A')} into the added load from {eng(ENTRY_START, 's')} "
         f"to {eng(SHORT_SKIP, 's')} after it is added")
-    check_span(time, off, time[-1], "the release")
     after = time >= off
     peak = float(np.max(vout[after]))
     final = final_value(time, vout)
@@ -128,27 +127,15 @@ def limit_stress(folder, tag=STRESS_CASE):
 def overload(folder):
     results = {}
     failed = []
-    for tag in RELEASED:
+    steps = [(tag, released_case, (folder, tag)) for tag in RELEASED]
+    steps += [(HELD, held_case, (folder,)), (RAMP, onset_case, (folder,)),
+              (f"{STRESS_CASE} stress", limit_stress, (folder,))]
+    for tag, measure, arguments in steps:
         try:
-            results[tag] = released_case(folder, tag)
+            results[tag] = measure(*arguments)
         except MeasureError as error:
             say(f"overload {tag}: {error}")
             failed.append(tag)
-    try:
-        swing, held = held_case(folder)
-    except MeasureError as error:
-        say(f"overload {HELD}: {error}")
-        failed.append(HELD)
-    try:
-        onset = onset_case(folder)
-    except MeasureError as error:
-        say(f"overload {RAMP}: {error}")
-        failed.append(RAMP)
-    try:
-        stress = limit_stress(folder)
-    except MeasureError as error:
-        say(f"overload {STRESS_CASE} stress: {error}")
-        failed.append(f"{STRESS_CASE} stress")
     if failed:
         raise MeasureError(f"no figures, since overload case {', '.join(failed)} failed")
 
@@ -160,11 +147,13 @@ def overload(folder):
     _, step_peak, step_settle = results["step"]
     emit("step_peak_v", step_peak)
     emit("release_settle_us", step_settle / MICRO)
+    swing, held = results[HELD]
     emit("limit_pp_mv", swing * 1e3)
     emit("limit_ma", held * 1e3)
-    emit("onset_ma", onset * 1e3)
-    emit("limit_vgs_max_v", stress[0])
-    emit("limit_vgd_max_v", stress[1])
+    emit("onset_ma", results[RAMP] * 1e3)
+    vgs, vgd = results[f"{STRESS_CASE} stress"]
+    emit("limit_vgs_max_v", vgs)
+    emit("limit_vgd_max_v", vgd)
 
 
 def main(argv):

@@ -181,10 +181,16 @@ def test_flat_rejection_at_each_load(run_root):
             assert np.allclose(rejection[load][corner][1], -20 * math.log10(gain))
 
 
+def tt_folder(tmp_path, bench):
+    """An empty tt folder of one bench in a run laid out as `signoff run` does."""
+    folder = tmp_path / "ldo" / "spec" / bench / "tt"
+    folder.mkdir(parents=True)
+    return folder
+
+
 @pytest.mark.parametrize("edge", [30e-6, 50e-6])
 def test_edge_window_starts_at_the_fall(tmp_path, edge):
-    folder = tmp_path / "ldo" / "spec" / "vin_ramp" / "tt"
-    folder.mkdir(parents=True)
+    folder = tt_folder(tmp_path, "vin_ramp")
     write_vin_ramp(folder, edge)
     time, vin, vout = plot_datasheet.read_vin_edges(tmp_path / "ldo")["tt"]
     assert time[0] == pytest.approx(-plot_datasheet.EDGE_BEFORE, abs=0.1e-6)
@@ -195,8 +201,7 @@ def test_edge_window_starts_at_the_fall(tmp_path, edge):
 
 
 def test_edge_without_fall_fails(tmp_path):
-    folder = tmp_path / "ldo" / "spec" / "vin_ramp" / "tt"
-    folder.mkdir(parents=True)
+    folder = tt_folder(tmp_path, "vin_ramp")
     time = np.linspace(0, 75e-6, 101)
     write_table(folder / "vin_ramp_fast2v5.txt", "time",
                 {"time": time, "v(vin)": np.full_like(time, 3.3), "v(vout)": np.full_like(time, 1.2)})
@@ -206,8 +211,7 @@ def test_edge_without_fall_fails(tmp_path):
 
 @pytest.mark.parametrize("short", [20e-6, 35e-6])
 def test_short_window_starts_at_the_short(tmp_path, short):
-    folder = tmp_path / "ldo" / "spec" / "overload" / "tt"
-    folder.mkdir(parents=True)
+    folder = tt_folder(tmp_path, "overload")
     write_overload(folder, short)
     time, vout, current = plot_datasheet.read_short(tmp_path / "ldo")["tt"]
     assert time[0] == pytest.approx(-plot_datasheet.SHORT_BEFORE, abs=0.05e-6)
@@ -218,8 +222,7 @@ def test_short_window_starts_at_the_short(tmp_path, short):
 
 
 def test_short_past_the_record_fails(tmp_path):
-    folder = tmp_path / "ldo" / "spec" / "overload" / "tt"
-    folder.mkdir(parents=True)
+    folder = tt_folder(tmp_path, "overload")
     write_overload(folder, 60e-6)
     with pytest.raises(MeasureError, match="after the short"):
         plot_datasheet.read_short(tmp_path / "ldo")
