@@ -730,3 +730,13 @@ corners, mismatch, the model bench or ``signoff run``.
        VOUT fell to 1.025 V (1.045 V without the limit) and peaked at 1.207 V
        on the way back (1.235 V without it). The datasheet states this.
      - ``vin_ramp``
+   * - CL12
+     - Not from the reading but from the waveforms of the final run: with
+       50 uA the recovery ramp after a short shows a sawtooth, as the bypass
+       in ``ldo_comp`` opens and closes at about 5 MHz until Mz has its drive
+       (``failure-recovery-bypass-toggle``).
+     - Moderate
+     - Not fixed. The fix belongs in the bypass drive of the drawn
+       ``ldo_comp``. VOUT stays below its final value, and the datasheet
+       states the behaviour.
+     - None, the rows pass

@@ -12,8 +12,8 @@ xmrefd nref nref vss vss sg13_hv_nmos w=2u l=2u ; mirror input
 xmrefs nx nref vss vss sg13_hv_nmos w=10u l=2u ; five times xmrefd, 20 uA, so the limit sits near 5 mA
 
 * excess
-* The diode takes the sense current above the threshold and keeps nx low-impedance, so the pass
-* gate stays the limit loop's only slow node.
+* The diode takes the sense current above the threshold. While the OTA still pulls the gate, it
+* carries tens of uA and keeps nx low-impedance, so the pass gate is the limit loop's slow node.
 xmexcess nx nx vss vss sg13_hv_nmos w=1u l=2u ; sense current above the threshold
 
 * pull-up of the pass gate

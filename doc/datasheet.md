@@ -211,6 +211,8 @@ The settling column is for the short at 2 mA. The limit follows the bias current
 
 Over the short case the limit's own devices see at most 1.53 V from gate to source (`xmpulld`, as the short closes). Its reference mirror `xmrefp` sees up to 3.59 V from gate to drain at ff_3v6_105 while the bias starts, as every PMOS mirror of pbias does, since pbias sits at VIN until the bias runs. The limit is not rated for VIN below 3.0 V. In a dip of VIN to 2.0 V that keeps the lock-out on, the pass device goes into dropout while its replica stays saturated, so the limit acts at 2 mA (see "Edge rate of VIN").
 
+With a 50 uA load the ramp back after the release is not smooth. The bypass of the Miller capacitor opens and closes at about 5 MHz until Mz takes over near 1 V, so VOUT climbs in steps of some tens of mV (about 15 steps at ss_3v0_m40, 2 to 6 at the other corners, overload run). VOUT stays below its final value throughout. At 2 mA the ramp is smooth.
+
 Short at VOUT with a 2 mA load, and its release, at every corner (overload run):
 
 ![Short and release](datasheet_short.png)
