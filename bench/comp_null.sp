@@ -9,18 +9,23 @@ venl en_l 0 0
 xbias vin en_h en_l pbias ok 0 ldo_bias
 
 * 2 mA copy: pass device and compensation block into a held output
+* The replicas for the tail and the limit drain into sources at their drain voltages in the loop.
 * The compensation block shares the copy's own vq, so gm2 is read through the follower's
 * source impedance as in the loop.
-xpass_hi vin gate_hi vpass_hi vq_hi 0 ldo_pass
+xpass_hi vin gate_hi vpass_hi vq_hi nrep_hi nsense_hi byp_hi nrep3_hi nx_hi 0 ldo_pass
 vmeas_hi vpass_hi vout_hi 0
 vhold_hi vout_hi 0 1.2
-xcomp_hi vin vq_hi pbias 0 gate_hi vout_hi 0 ldo_comp
+xcomp_hi vin vq_hi pbias 0 gate_hi vout_hi nrep_hi byp_hi nrep3_hi 0 ldo_comp
+vsense_hi nsense_hi 0 0.7
+vnx_hi nx_hi 0 0.1
 
 * 100 uA copy
-xpass_lo vin gate_lo vpass_lo vq_lo 0 ldo_pass
+xpass_lo vin gate_lo vpass_lo vq_lo nrep_lo nsense_lo byp_lo nrep3_lo nx_lo 0 ldo_pass
 vmeas_lo vpass_lo vout_lo 0
 vhold_lo vout_lo 0 1.2
-xcomp_lo vin vq_lo pbias 0 gate_lo vout_lo 0 ldo_comp
+xcomp_lo vin vq_lo pbias 0 gate_lo vout_lo nrep_lo byp_lo nrep3_lo 0 ldo_comp
+vsense_lo nsense_lo 0 0.7
+vnx_lo nx_lo 0 0.1
 
 * gate servos, each holding its pass current, closed only below about 0.1 Hz
 * The AC drive reaches the gate through cdrive, so the sweeps see the servo open. Each servo
@@ -56,8 +61,8 @@ let vgate_hi = v(gate_hi)
 let vgate_lo = v(gate_lo)
 let vzg_hi = v(xcomp_hi.zg)
 let vzg_lo = v(xcomp_lo.zg)
-let vbyp_hi = v(xcomp_hi.byp)
-let vbyp_lo = v(xcomp_lo.byp)
+let vbyp_hi = v(byp_hi)
+let vbyp_lo = v(byp_lo)
 let vnz_hi = v(xcomp_hi.nz)
 let vnz_lo = v(xcomp_lo.nz)
 let vq_hi = v(vq_hi)

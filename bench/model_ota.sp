@@ -12,13 +12,15 @@ vrunl run_l 0 0
 * bias, soft-start at its clamp, amplifier
 xbias vin en_h en_l pbias ok 0 ldo_bias
 xsoftstart vin pbias run_l ss 0 ldo_softstart
-xota vin vq pbias run_h vref ss fb gate 0 ldo_ota
+xota vin vq pbias run_h vref ss fb gate nsense 0 ldo_ota
 
 * real load on gate and vq: pass device on its follower and compensation block into a held output
-xpass vin gate vpass vq 0 ldo_pass
+xpass vin gate vpass vq nrep nsense byp nrep3 nx 0 ldo_pass
 vmeas vpass vout 0
 vhold vout 0 1.2
-xcomp vin vq pbias run_l gate vout 0 ldo_comp
+xcomp vin vq pbias run_l gate vout nrep byp nrep3 0 ldo_comp
+* limit's replica into its drain voltage in the loop
+vnx nx 0 0.1
 
 * wire loads of ldo_loop
 cwgate gate 0 {cw_gate}
@@ -44,11 +46,11 @@ itest 0 gate dc 0 ac 0
 .nodeset v(fb)=0.6 v(gate)={gate_voltage} v(vq)={vdd-1.25} v(xpass.vf)={vdd} v(ss)=1.5
 + v(pbias)={vdd-1.0} v(xbias.nbias)=0.7 v(xbias.det)={vdd-0.1} v(xbias.pdet)={vdd-0.85}
 + v(xbias.okb)=0 v(xbias.kick)=0.02 v(xsoftstart.clamp)=0.65 v(xota.tail)=1.85 v(xota.nref)=0.8
-+ v(xota.nfb)=0.8 v(xota.nmir)={vdd-2.15} v(xota.nlim)={vdd-0.07} v(xota.nsense)=0.7
-+ v(xota.nfold)={vdd-0.9} v(xcomp.zg)=0.37 v(xcomp.nrep)=0.9 v(xcomp.nz)=1.2 v(xpass.n1)={vdd-1.5}
++ v(xota.nfb)=0.8 v(xota.nmir)={vdd-2.15} v(xota.nlim)={vdd-0.07} v(nsense)=0.7
++ v(xota.nfold)={vdd-0.9} v(xcomp.zg)=0.37 v(nrep)=0.9 v(xcomp.nz)=1.2 v(xpass.n1)={vdd-1.5}
 + v(xpass.n2)={vdd-1.85} v(xbias.uvb)=0.02 v(xbias.uvs)={vdd-1.0} v(xbias.uvsup)={vdd}
-+ v(xbias.uven)={vdd} v(xcomp.nhold)=0.7 v(xcomp.nrep3)={vdd-1.27} v(xcomp.nbyp)=1.2
-+ v(xcomp.ctl)=1.05 v(xcomp.byp)=0.1
++ v(xbias.uven)={vdd} v(xcomp.nhold)=0.7 v(nrep3)={vdd-1.27} v(xcomp.nbyp)=1.2
++ v(xcomp.ctl)=1.05 v(byp)=0.1
 
 .control
 set wr_singlescale

@@ -8,10 +8,12 @@ vrunl run_l 0 0
 xbias vin en_h en_l pbias ok 0 ldo_bias
 
 * pass device on its own follower, and compensation block, into a held output
-xpass vin gate vpass vq 0 ldo_pass
+xpass vin gate vpass vq nrep nsense byp nrep3 nx 0 ldo_pass
 vmeas vpass vout 0
 vhold vout 0 dc 1.2 ac 0
-xcomp vin vq pbias run_l gate vout 0 ldo_comp
+xcomp vin vq pbias run_l gate vout nrep byp nrep3 0 ldo_comp
+* limit's replica into its drain voltage in the loop
+vnx nx 0 0.1
 cwvq vq 0 {cw_vq}
 
 * amplifier at balance, for its draw on vq
@@ -19,7 +21,7 @@ cwvq vq 0 {cw_vq}
 * the follower's conductance would sit off the loop's without it. The gate servo sinks its output.
 vrefsrc vref 0 0.6
 xsoftstart vin pbias run_l ss 0 ldo_softstart
-xota vin vq pbias run_h vref ss vref gate 0 ldo_ota
+xota vin vq pbias run_h vref ss vref gate nsense 0 ldo_ota
 
 * gate servo, holding the loop's pass current, closed only below about 0.1 Hz
 * The AC drive reaches the gate through cdrive, so the sweeps see the servo open.
@@ -41,9 +43,9 @@ isource 0 vq dc 0 ac 0
 + v(xbias.pdet)={vdd-0.85} v(xbias.okb)=0 v(xbias.kick)=0.02 v(xbias.uvb)=0.02
 + v(xbias.uvs)={vdd-1.0} v(xbias.uvsup)={vdd} v(xbias.uven)={vdd} v(ss)=1.5
 + v(xsoftstart.clamp)=0.65 v(xota.tail)=1.85 v(xota.nref)=0.8 v(xota.nfb)=0.8
-+ v(xota.nmir)={vdd-2.15} v(xota.nlim)={vdd-0.07} v(xota.nsense)=0.7 v(xota.nfold)={vdd-0.9}
-+ v(xcomp.nz)=1.2 v(xcomp.zg)=0.37 v(xcomp.nrep)=0.9 v(xcomp.nhold)=0.7 v(xcomp.nrep3)={vdd-1.27}
-+ v(xcomp.ctl)=1.05 v(xcomp.byp)=0.1 v(xcomp.nbyp)=1.2
++ v(xota.nmir)={vdd-2.15} v(xota.nlim)={vdd-0.07} v(nsense)=0.7 v(xota.nfold)={vdd-0.9}
++ v(xcomp.nz)=1.2 v(xcomp.zg)=0.37 v(nrep)=0.9 v(xcomp.nhold)=0.7 v(nrep3)={vdd-1.27}
++ v(xcomp.ctl)=1.05 v(byp)=0.1 v(xcomp.nbyp)=1.2
 
 .control
 set wr_singlescale
@@ -58,7 +60,7 @@ let vgate = v(gate)
 let vin = v(vin)
 let vq = v(vq)
 let vzg = v(xcomp.zg)
-let vbyp = v(xcomp.byp)
+let vbyp = v(byp)
 let ibias = @n.xbias.xmbias.nsg13_hv_pmos[ids]
 print ipass vgate vin vq vzg vbyp ibias > pass_op.txt
 

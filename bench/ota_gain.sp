@@ -17,10 +17,14 @@ venl en_l 0 0
 
 * bias block and amplifier
 xbias vin en_h en_l pbias ok 0 ldo_bias
-xota vin vq pbias run_h vref ss fb gate 0 ldo_ota
+xota vin vq pbias run_h vref ss fb gate nsense 0 ldo_ota
 
 * load on gate: pass device and Cc, both to an output held at AC by chold
-xpass vin gate vpass vq 0 ldo_pass
+xpass vin gate vpass vq nrep nsense vq vq nx 0 ldo_pass
+* replicas of the nulling mirror and the limit into their drain voltages in the loop, and the
+* bypass pull-up idle
+vnrep nrep 0 0.9
+vnx nx 0 0.1
 voutmeas vpass vout 0
 cc gate vout 15p
 iload vout 0 2m

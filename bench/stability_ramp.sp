@@ -30,13 +30,13 @@ cload vload 0 200p
 + v(x1.en_l)=0 v(x1.run_h)={vdd} v(x1.run_l)=0 v(x1.pbias)={vdd-1.0}
 + v(x1.xbias.nbias)=0.7 v(x1.xbias.det)={vdd-0.1} v(x1.xbias.pdet)={vdd-0.85} v(x1.xbias.okb)=0
 + v(x1.xbias.kick)=0.02 v(x1.xsoftstart.clamp)=0.65 v(x1.xota.tail)={vset+1.37} v(x1.xota.nref)=0.8
-+ v(x1.xota.nfb)=0.8 v(x1.xota.nmir)={vdd-2.15} v(x1.xota.nsense)=0.7 v(x1.xota.nfold)={vdd-0.9} v(x1.xota.nlim)={vdd-0.07}
-+ v(x1.xcomp.zg)={von * (2*vset - 0.85)} v(x1.xcomp.nrep)=0.9 v(x1.xcomp.nz)={2*vset}
-+ v(x1.xcomp.ctl)={von * (2 * vset - 0.15)} v(x1.xcomp.byp)={(1 - von) * (vdd - 1.25) + von * 0.1}
++ v(x1.xota.nfb)=0.8 v(x1.xota.nmir)={vdd-2.15} v(x1.nsense)=0.7 v(x1.xota.nfold)={vdd-0.9} v(x1.xota.nlim)={vdd-0.07}
++ v(x1.xcomp.zg)={von * (2*vset - 0.85)} v(x1.nrep)=0.9 v(x1.xcomp.nz)={2*vset}
++ v(x1.xcomp.ctl)={von * (2 * vset - 0.15)} v(x1.byp)={(1 - von) * (vdd - 1.25) + von * 0.1}
 + v(x1.xpass.n1)={vdd-1.5} v(x1.xpass.n2)={vdd-1.85}
-+ v(x1.xbias.uvb)=0.02 v(x1.xbias.uvs)={vdd-1.0} v(x1.xbias.uvsup)={vdd} v(x1.xbias.uven)={vdd} v(x1.xcomp.nhold)=0.7 v(x1.xcomp.nrep3)={vdd-1.27}
++ v(x1.xbias.uvb)=0.02 v(x1.xbias.uvs)={vdd-1.0} v(x1.xbias.uvsup)={vdd} v(x1.xbias.uven)={vdd} v(x1.xcomp.nhold)=0.7 v(x1.nrep3)={vdd-1.27}
 + v(x1.xcomp.nbyp)={2*vset}
-+ v(x1.xlimit.nx)=0.1 v(x1.xlimit.nref)=0.8
++ v(x1.nx)=0.1 v(x1.xlimit.nref)=0.8
 
 .control
 set wr_singlescale

@@ -1,10 +1,8 @@
 * ldo_limit: output current limit
-.subckt ldo_limit vin vq pbias gate ss vss
-
-* sense replica
-xmsense nx gate vq vq sg13_hv_pmos w=5u l=0.5u ; Wpass/250, 20 uA at a 5 mA pass current
+.subckt ldo_limit vin vq pbias gate ss nx vss
 
 * threshold
+* nx is the drain of the sense replica, a Wpass/250 finger of the pass array.
 * The threshold sink sits below the replica, so nx rests near VSS. A PMOS load from VIN would
 * instead lift nx above vq and forward-bias the diode's drain into its well on vq.
 xmrefp nref pbias vin vin sg13_hv_pmos w=4u l=2u ; one bias unit, 4 uA

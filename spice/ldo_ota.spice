@@ -1,17 +1,16 @@
 * ldo_ota: error amplifier
-.subckt ldo_ota vin vq pbias run_h ref ss fb gate vss
+.subckt ldo_ota vin vq pbias run_h ref ss fb gate nsense vss
 
 * tail, fixed part
 xmtail tail pbias vin vin sg13_hv_pmos w=10u l=2u ; 2.5 bias units, 10 uA, crossover near 2 MHz at light load
 
 * tail, adaptive part
-* The replica sits on vq, where the tail leaves it no headroom, so its current is folded through
-* an NMOS mirror and returned from VIN. The limiter caps the return at five bias units. Without
-* it a low gate feeds the tail until both inputs conduct, and the OTA latches with the pass
-* device fully on.
-xmr2 nsense gate vq vq sg13_hv_pmos w=12u l=0.5u ; Wpass/104, 12 to 14 uA at 2 mA for supply rejection and noise
+* The replica Mr2 sits on vq in the pass array, where the tail leaves it no headroom, so its
+* current (nsense) is folded through an NMOS mirror and returned from VIN. The limiter caps the
+* return at five bias units. Without it a low gate feeds the tail until both inputs conduct,
+* and the OTA latches with the pass device fully on.
 xmsensed nsense nsense vss vss sg13_hv_nmos w=4u l=2u ; fold input
-xmsensem nfold nsense vss vss sg13_hv_nmos w=4u l=2u ; 1:1, unlimited, so an overload of the pass gate reaches nfold
+xmsensem nfold nsense vss vss sg13_hv_nmos w=4.8u l=2u ; 1.2:1 on the Wpass/125 replica, 12 to 14 uA at 2 mA as from Wpass/104, unlimited
 xmfoldd nfold nfold vin vin sg13_hv_pmos w=4u l=2u ; return to VIN
 xmfoldm tail nfold nlim vin sg13_hv_pmos w=4u l=2u ; returns 12 to 14 uA of 20 uA, since xmlim's drop sits at its source
 xmlim nlim pbias vin vin sg13_hv_pmos w=20u l=2u ; five bias units, 20 uA at most

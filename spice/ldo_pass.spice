@@ -1,8 +1,15 @@
 * ldo_pass: pass device on a quiet source rail
-.subckt ldo_pass vin gate vout vq vss
+.subckt ldo_pass vin gate vout vq nrep nsense byp nrep3 nx vss
 
 * pass device
-xmpass vout gate vq vq sg13_hv_pmos w=1250u l=0.5u ng=100 ; W/L 2500, VSG 0.93 V at 2 mA at ss, 3.0 V, -40 C
+xmpass vout gate vq vq sg13_hv_pmos w=1250u l=0.5u ng=250 ; W/L 2500, VSG 0.93 V at 2 mA at ss, 3.0 V, -40 C; 5 um fingers, the replicas' own
+
+* replicas
+* Edge fingers of the pass array, with its finger width and L, its well and its source bus.
+xmr nrep gate vq vq sg13_hv_pmos w=5u l=0.5u ; one finger, Wpass/250, 8 uA at 2 mA into the nulling mirror
+xmr2 nsense gate vq vq sg13_hv_pmos w=10u l=0.5u ng=2 ; two fingers, Wpass/125, into the adaptive tail's fold
+xmr3 byp gate nrep3 vq sg13_hv_pmos w=10u l=0.5u ng=2 ; two fingers, Wpass/125, outruns the bypass hold-off once the pass device carries 30 uA
+xmsense nx gate vq vq sg13_hv_pmos w=5u l=0.5u ; one finger, Wpass/250, 20 uA at a 5 mA pass current
 
 * VSG clamp, three diodes
 * Each diode sits in its own well with body at source, since a shared well raises the
