@@ -39,9 +39,21 @@ layout:
 rulecheck: layout
 	for cell in $(DRAWN); do $(PYTHON) layout/rulecheck.py build/gds/$$cell.gds $$cell || exit 1; done
 
-# every configuration, each run whole even after a failed one
+# every configuration side by side, each run whole even after a failed one
+# The block configurations are small, so they take two cores each beside the whole IP's run.
 signoff:
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cores=$$([ $$config = $(CONFIG) ] && nproc || echo 2); \
+	  echo "signoff: $$config on $$cores cores, log build/logs/$$name.log"; \
+	  ( signoff run $$config -j $$cores > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo; echo "==== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 # crossings of the specification's ranges, outside CI
 crossings: layout

@@ -28,7 +28,7 @@ from measure.psrr import LOADS as PSRR_LOADS  # noqa: E402
 from measure.stability import COLUMNS, find_tags, load_current, loop_gain, margin  # noqa: E402
 from measure.overload import COLUMNS as OVERLOAD_COLUMNS  # noqa: E402
 from measure.overload import switch_edges  # noqa: E402
-from measure.transient import read_waves  # noqa: E402
+from measure.transient import enable_edge, read_waves  # noqa: E402
 from measure.wavefile import MeasureError, read_table, read_values  # noqa: E402
 
 CORNERS = ("tt", "ss_3v0_m40", "ss_3v0_105", "ff_3v6_105", "ff_3v6_m40")
@@ -45,6 +45,11 @@ EDGE_AFTER = 18e-6
 SHORT_CASE = "short"
 SHORT_BEFORE = 2e-6
 SHORT_AFTER = 25e-6
+LIGHT_SHORT_CASE = "short_light"
+RELEASE_BEFORE = 2e-6
+RELEASE_AFTER = 12e-6
+CLIMB_BEFORE = 1e-6
+CLIMB_AFTER = 16e-6
 STEP_BEFORE = 5e-6
 STEP_AFTER = 10e-6
 SIZE = (6.0, 4.0)
@@ -211,6 +216,28 @@ def read_short(root):
         shifted, shown = around(time, on, SHORT_BEFORE, SHORT_AFTER, path, "the short")
         result[corner] = (shifted, vout[shown], current[shown])
     return result
+
+
+def read_light_climb(root):
+    """Return, for each corner, VOUT of the 24 kohm start-up from EN and of the climb after
+    the short at 50 uA is released, each with its time from EN or from the release."""
+    starts = {}
+    for corner, folder in corner_folders(root, "climb"):
+        path = folder / "climb_start.txt"
+        time, (vout, enable) = read_waves(path, ["v(vout)", "v(en)"])
+        shifted, shown = around(time, enable_edge(time, enable), CLIMB_BEFORE, CLIMB_AFTER,
+                                path, "EN")
+        starts[corner] = (shifted, vout[shown])
+    releases = {}
+    for corner, folder in corner_folders(root, "overload"):
+        path = folder / f"overload_{LIGHT_SHORT_CASE}.txt"
+        time, (vout, _, switch) = read_waves(path, OVERLOAD_COLUMNS)
+        _, off = switch_edges(time, switch, path)
+        if off is None:
+            raise MeasureError(f"{path}: the short is never released")
+        shifted, shown = around(time, off, RELEASE_BEFORE, RELEASE_AFTER, path, "the release")
+        releases[corner] = (shifted, vout[shown])
+    return starts, releases
 
 
 def read_startup(root):
@@ -397,6 +424,24 @@ def finish_waves(fig, output, lower, lower_label, path, time_label="time (us)"):
     save(fig, path)
 
 
+def plot_light_climb(climb, path):
+    starts, releases = climb
+    fig, (start, release) = figure(2)
+    fig.subplots_adjust(hspace=0.4)
+    for panel, waves in ((start, starts), (release, releases)):
+        for corner, (time, vout) in waves.items():
+            panel.plot(time * 1e6, vout, color=COLOURS.get(corner), linewidth=1, label=corner)
+        panel.set_ylabel("VOUT (V)")
+        panel.grid(True, linewidth=0.3)
+    start.set_title("start-up from EN, 24 kohm and 200 pF", fontsize=8)
+    release.set_title("release of the 1 ohm short, 24 kohm and 200 pF", fontsize=8)
+    start.set_xlabel("time from EN (us)")
+    release.set_xlabel("time from the release (us)")
+    start.xaxis.set_tick_params(labelbottom=True)
+    start.legend(fontsize=7)
+    save(fig, path)
+
+
 def plot_startup(startup, path):
     fig, (output, enable) = figure(2)
     for corner, (time, (vout, en)) in startup.items():
@@ -437,6 +482,7 @@ def main(argv):
         load_step = read_load_step(arguments.root)
         edges = read_vin_edges(arguments.root)
         short = read_short(arguments.root)
+        climb = read_light_climb(arguments.root)
         model = read_model_sweep(arguments.model) if arguments.model else {}
     except MeasureError as error:
         print(f"plot_datasheet: {error}", file=sys.stderr, flush=True)
@@ -454,6 +500,7 @@ def main(argv):
     plot_load_step(load_step, out / "datasheet_load_step.png")
     plot_vin_edges(edges, out / "datasheet_vin_edges.png")
     plot_short(short, out / "datasheet_short.png")
+    plot_light_climb(climb, out / "datasheet_light_climb.png")
     return 0
 
 

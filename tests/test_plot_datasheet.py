@@ -16,9 +16,10 @@ sys.path.insert(0, str(ROOT / "doc"))
 import plot_datasheet  # noqa: E402
 
 CORNERS = ("tt", "ff_3v6_105")
-BENCHES = ("stability", "noise", "psrr", "startup", "load_step", "vin_ramp", "overload")
+BENCHES = ("stability", "noise", "psrr", "startup", "load_step", "vin_ramp", "overload",
+           "climb")
 PLOTS = ("loop_gain", "phase_margin", "noise", "psrr", "startup", "load_step", "vin_edges",
-         "short")
+         "short", "light_climb")
 DC_GAIN = 1500.0
 POLES = (1e3, 2e6)
 WHITE = 100e-9
@@ -102,11 +103,21 @@ def write_overload(folder, short=SHORT_AT):
     vout = np.where(switch > 0.5, 0.005, 1.2)
     write_table(folder / "overload_short.txt", "time",
                 {"time": time, "v(vout)": vout, "i(vadd)": current, "v(nswitch)": switch})
+    write_table(folder / "overload_short_light.txt", "time",
+                {"time": time, "v(vout)": vout, "i(vadd)": current, "v(nswitch)": switch})
+
+
+def write_climb(folder, enable_at=2e-6):
+    time = np.linspace(0, 40e-6, 4001)
+    enable = np.where(time >= enable_at, 3.3, 0.0)
+    vout = np.clip((time - enable_at - 4e-6) * 0.2e6, 0, 1.2)
+    write_table(folder / "climb_start.txt", "time",
+                {"time": time, "v(vout)": vout, "v(en)": enable})
 
 
 WRITERS = {"stability": write_stability, "noise": write_noise, "psrr": write_psrr,
            "startup": write_startup, "load_step": write_load_step, "vin_ramp": write_vin_ramp,
-           "overload": write_overload}
+           "overload": write_overload, "climb": write_climb}
 
 
 def whole_run(root):
@@ -228,6 +239,31 @@ def test_short_past_the_record_fails(tmp_path):
         plot_datasheet.read_short(tmp_path / "ldo")
 
 
+@pytest.mark.parametrize("enable_at", [2e-6, 5e-6])
+def test_climb_window_starts_at_enable(tmp_path, enable_at):
+    folder = tt_folder(tmp_path, "climb")
+    write_climb(folder, enable_at)
+    folder = tt_folder(tmp_path, "overload")
+    write_overload(folder)
+    starts, releases = plot_datasheet.read_light_climb(tmp_path / "ldo")
+    time, vout = starts["tt"]
+    assert time[0] == pytest.approx(-plot_datasheet.CLIMB_BEFORE, abs=1e-8)
+    assert np.interp(4e-6, time, vout) == pytest.approx(0, abs=1e-6)
+    assert np.interp(6e-6, time, vout) == pytest.approx(0.4, rel=1e-3)
+    time, vout = releases["tt"]
+    assert np.interp(-1e-6, time, vout) == pytest.approx(0.005)
+    assert np.interp(1e-6, time, vout) == pytest.approx(1.2)
+
+
+def test_release_past_the_record_fails(tmp_path):
+    tt_folder(tmp_path, "climb")
+    write_climb(tmp_path / "ldo" / "spec" / "climb" / "tt")
+    folder = tt_folder(tmp_path, "overload")
+    write_overload(folder, 50e-6)
+    with pytest.raises(MeasureError, match="release"):
+        plot_datasheet.read_light_climb(tmp_path / "ldo")
+
+
 def test_whole_run_writes_every_plot(run_root, capsys):
     root, out = run_root
     assert plot_datasheet.main([str(root), "--out", str(out)]) == 0
@@ -276,6 +312,8 @@ def test_model_curve_shares_the_axes(run_root):
                                          ("psrr", "psrr_full.txt"),
                                          ("vin_ramp", "vin_ramp_fast2v5.txt"),
                                          ("overload", "overload_short.txt"),
+                                         ("overload", "overload_short_light.txt"),
+                                         ("climb", "climb_start.txt"),
                                          ("startup", "startup.txt"),
                                          ("load_step", "steps.txt")])
 def test_missing_file_fails(run_root, capsys, bench, name):
