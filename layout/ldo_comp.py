@@ -142,7 +142,7 @@ def row(kinds, x0, y0, gap):
 
 # Device sizes
 NULLING = ("pmosHV", 32, 0.5, 8)
-REPLICA = ("pmosHV", 5, 0.5, 1)
+FINGER = ("pmosHV", 5, 0.5, 1)
 HOLD_SOURCE = ("pmosHV", 1, 8, 1)
 CAP_DIODE = ("pmosHV", 1, 2, 1)
 PULL_CAP = ("pmosHV", 4, 2, 1)
@@ -157,8 +157,8 @@ SWITCH = ("nmosHV", 5, 0.6, 1)
 Y_RAIL = 0.0
 Y_DEV = 1.7
 Y_CHANNEL = 9.0
-NETS = ("vout", "zg", "nrep", "ctl", "byp", "nhold", "pcap", "nrep3", "nbyp", "run_l", "pbias", "nz", "gate")
-PORTS = ("gate", "pbias", "run_l", "vout")
+NETS = ("vout", "zg", "nrep", "ctl", "byp", "hold", "nhold", "pcap", "nrep3", "nbyp", "run_l", "pbias", "nz", "gate")
+PORTS = ("gate", "pbias", "run_l", "vout", "nrep", "byp", "nrep3")
 strap_y = {net: Y_CHANNEL + k * CHANNEL_PITCH for k, net in enumerate(NETS)}
 taps = {net: [] for net in NETS}
 
@@ -180,14 +180,15 @@ x_mz = X_TRUNK + 1.5
 mz = Unit(*NULLING, x_mz, Y_DEV)
 
 # Matched group at VOUT: dummy, xm11, xm10, dummy
-vout_units = row([REPLICA] * 4, mz.x0 + mz.width + 0.6, Y_DEV, 0.5)
+vout_units = row([FINGER] * 4, mz.x0 + mz.width + 0.6, Y_DEV, 0.5)
 vout_well = (mz.x0 - 0.62, vout_units[-1].x0 + vout_units[-1].width + 0.62)
 
-# Matched group at vq: dummy, xmr, xmr3, xmr3, dummy, then the pull-up cap and its diode
+# Group at vq: dummy, xmbcap, xmbcapd, xmhload, xmhpull, dummy
+# xmhload copies xmbcapd, so the two sit side by side between devices of the same L.
+VQ_ORDER = ("dummy", "cap", "capd", "hload", "hpull", "dummy")
 x_vq = vout_well[1] + 1.8 + 0.62
-vq_units = row([REPLICA] * 5, x_vq, Y_DEV, 0.5)
-pull_cap, cap_diode = row([PULL_CAP, CAP_DIODE], vq_units[-1].x0 + vq_units[-1].width + 0.6, Y_DEV, 0.6)
-vq_well = (x_vq - 0.62, cap_diode.x0 + cap_diode.width + 0.62)
+vq_units = row([PULL_CAP if name == "cap" else CAP_DIODE for name in VQ_ORDER], x_vq, Y_DEV, 0.5)
+vq_well = (x_vq - 0.62, vq_units[-1].x0 + vq_units[-1].width + 0.62)
 
 # Hold-off source, alone at VIN
 x_vin = vq_well[1] + 1.8 + 0.62
@@ -218,7 +219,7 @@ res_right = x_res + res_length + 0.71
 
 # Wells, implants and thick oxide
 wells = (vout_well, vq_well, vin_well)
-pmos_groups = ([mz] + vout_units, vq_units + [pull_cap, cap_diode], [hold_source])
+pmos_groups = ([mz] + vout_units, vq_units, [hold_source])
 y_top = Y_DEV + max(unit.height for units in pmos_groups for unit in units)
 for left, right in wells:
     rect("NWell", left, Y_RAIL - 0.62, right, y_top + 0.62)
@@ -259,23 +260,21 @@ for unit, name in zip(vout_units, ("dummy", "m11", "m10", "dummy")):
 riser_to("vout", vout_units[-1].gate_to(strap_y["vout"]))
 
 # vq group
-for unit, name in zip(vq_units, ("dummy", "mr", "mr3", "mr3", "dummy")):
-    if name == "mr3":
+for unit, name in zip(vq_units, VQ_ORDER):
+    if name == "hpull":
         riser_to("nrep3", unit.column_out(0, strap_y["nrep3"] + 0.1))
     else:
         unit.column_out(0, y_rail)
     if name == "dummy":
         unit.tie()
         continue
-    riser_to("gate", unit.gate_to(strap_y["gate"]))
-    drain = "nrep" if name == "mr" else "byp"
+    if name == "capd":
+        unit.diode()
+    else:
+        gate = "hold" if name == "hpull" else "pcap"
+        riser_to(gate, unit.gate_to(strap_y[gate]))
+    drain = {"cap": "nrep3", "capd": "pcap", "hload": "hold", "hpull": "byp"}[name]
     riser_to(drain, unit.column_out(1, strap_y[drain] + 0.1))
-pull_cap.column_out(0, y_rail)
-riser_to("nrep3", pull_cap.column_out(1, strap_y["nrep3"] + 0.1))
-riser_to("pcap", pull_cap.gate_to(strap_y["pcap"]))
-cap_diode.column_out(0, y_rail)
-cap_diode.diode()
-riser_to("pcap", cap_diode.column_out(1, strap_y["pcap"] + 0.1))
 
 # VIN group
 hold_source.column_out(0, y_rail)
@@ -293,14 +292,18 @@ for unit, name in zip(mirror, MIRROR_ORDER):
     riser_to(drain, unit.column_out(1, strap_y[drain] + 0.1))
     riser_to(gate, unit.gate_to(strap_y[gate]))
 
-# Bypass drive: inverter, then sink, hold-off diode, sink and the cap's sink
+# Bypass drive: inverter, then the hold's sense, hold-off sink, its diode and the cap's sink
 inverter.column_out(0, y_rail)
 riser_to("byp", inverter.column_out(1, strap_y["byp"] + 0.1))
 riser_to("ctl", inverter.gate_to(strap_y["ctl"]))
-for unit, drain in zip(hold, ("byp", "nhold", "byp", "pcap")):
-    unit.column_out(0, y_rail)
+for unit, (source, drain, gate) in zip(hold, (("vout", "hold", "byp"), ("vss", "byp", "nhold"),
+                                              ("vss", "nhold", "nhold"), ("vss", "pcap", "nhold"))):
+    if source == "vout":
+        riser_to("vout", unit.column_out(0, strap_y["vout"] + 0.1))
+    else:
+        unit.column_out(0, y_rail)
     riser_to(drain, unit.column_out(1, strap_y[drain] + 0.1))
-    riser_to("nhold", unit.gate_to(strap_y["nhold"]))
+    riser_to(gate, unit.gate_to(strap_y[gate]))
 
 # Holds on run_l for nz and byp
 for unit, drain in zip(run_hold, ("nz", "byp")):

@@ -169,9 +169,8 @@ MIRROR = ("pmosHV", 40, 2, 4)
 MIRROR_END = ("pmosHV", 10, 2, 1)
 SOURCE = ("pmosHV", 10, 2, 1)
 FOLD = ("pmosHV", 2, 2, 1)
-SENSE = ("nmosHV", 2, 2, 1)
+SENSE = ("nmosHV", 0.8, 2, 1)
 OFF = ("pmosHV", 16, 0.5, 2)
-REPLICA = ("pmosHV", 12, 0.5, 2)
 LOAD = ("nmosHV", 12, 3, 1)
 ROW_GAP = 0.5
 SMALL_GAP = 0.32
@@ -184,6 +183,7 @@ Y_N0 = 2.0
 Y_N1 = 18.4
 Y_PTAP_HIGH = 31.4
 Y_BAND = 34.0
+Y_SENSE_B = 36.0
 Y_MA = 44.6
 Y_MB = 56.5
 Y_F = 70.0
@@ -202,10 +202,18 @@ x_right = snap(X_ROW + width)
 width = x_right - X_ROW
 x_mid = snap(X_ROW + width / 2)
 
-# Band: sense pair on the substrate at the left, pull-up and replica in the vq well at the right
-sense_units = row([SENSE] * 6, X_ROW, Y_BAND, "up", SMALL_GAP)
-replica_unit = Unit(*REPLICA, x_right - row_width([REPLICA], 0), Y_BAND, "up")
-off_unit = Unit(*OFF, replica_unit.x0 - ROW_GAP - row_width([OFF], 0), Y_BAND, "up")
+# Band: fold mirror on the substrate at the left, gate pull-up in the vq well at the right
+# The mirror's 1.2:1 takes 0.8 um fingers, six for xmsensem (out) and five for xmsensed
+# (diode), in two rows that face each other. Two rows cannot give 6:5 one common centroid.
+# Each row is therefore symmetric about the same vertical axis, with four and two in row A and
+# two and three in row B, which leaves the two centroids about 0.5 um apart vertically.
+SENSE_A = ("dummy", "out", "diode", "out", "out", "diode", "out", "dummy")
+SENSE_B = ("dummy", "diode", "out", "diode", "out", "diode", "dummy")
+width_a = row_width([SENSE] * len(SENSE_A), SMALL_GAP)
+width_b = row_width([SENSE] * len(SENSE_B), SMALL_GAP)
+sense_a = row([SENSE] * len(SENSE_A), X_ROW, Y_BAND, "up", SMALL_GAP)
+sense_b = row([SENSE] * len(SENSE_B), X_ROW + (width_a - width_b) / 2, Y_SENSE_B, "down", SMALL_GAP)
+off_unit = Unit(*OFF, x_right - row_width([OFF], 0), Y_BAND, "up")
 
 # Mirror rows, spread over the row width
 mirror_gap = (width - row_width(MIRROR_ROW, 0)) / 3
@@ -238,7 +246,7 @@ y_well_top = Y_B + pair_height + 0.45
 rect("NWell", x_tap_left - 0.7, Y_MA - 0.8, x_tap_right + 1.7, y_vq_top)
 rect("NWell", off_unit.x0 - 0.8, Y_BAND - 0.7, x_tap_right + 1.7, Y_MA)
 rect("NWell", x_tap_left - 0.7, Y_F - 0.8, x_tap_right + 1.7, y_well_top + 0.8)
-for units in ([off_unit, replica_unit], mirror_a, mirror_b, fold_units, tail_units, pair_a, pair_b):
+for units in ([off_unit], mirror_a, mirror_b, fold_units, tail_units, pair_a, pair_b):
     y0 = min(u.y0 for u in units)
     y1 = max(u.y0 + u.height for u in units)
     rect("pSD", units[0].x0 - 0.3, y0 - 0.6, units[-1].x0 + units[-1].width + 0.3, y1 + 0.6)
@@ -275,12 +283,23 @@ def bridge(units, y0, height):
         rect("Metal1", x_tap, y0, unit.column(0 if x_tap < unit.x0 else unit.ng).x, y0 + height)
 
 
-# Band straps: nsense runs from the sense pair to the replica's drain
-b_nsense, b_nfold = Y_BAND + 0.55, Y_BAND + 1.45
-b_vq, b_gate = Y_BAND + 1.5, Y_BAND + 2.5
-x_sense_end = sense_units[-1].x0 + sense_units[-1].width
-strap("Metal2", X_ROW, replica_unit.column(1).x + 0.3, b_nsense, CHANNEL_STRAP)
-strap("Metal2", X_ROW, x_sense_end, b_nfold, CHANNEL_STRAP)
+# Band straps
+# Row A has nfold under it and nsense over it, and row B nsense over it and nfold and its own
+# VSS strap above it. The two nsense straps meet past the rows' right end.
+x_edge = x_tap_left - 1.0
+a_nfold, a_nsense = Y_BAND - 0.8, Y_BAND + 0.4
+b_nsense, b_nfold, b_vss = Y_SENSE_B + 0.4, Y_SENSE_B + 1.6, Y_SENSE_B + 2.4
+b_vq, b_gate = Y_BAND + 1.5, Y_BAND + 5.6
+x_sense_end = sense_a[-1].x0 + sense_a[-1].width
+x_join = x_sense_end + 0.5
+strap("Metal2", x_edge, x_join + 0.2, a_nsense, CHANNEL_STRAP)
+strap("Metal2", sense_b[0].x0, x_join + 0.2, b_nsense, CHANNEL_STRAP)
+rect("Metal2", x_join - 0.2, a_nsense, x_join + 0.2, b_nsense)
+strap("Metal2", X_ROW, x_sense_end, a_nfold, CHANNEL_STRAP)
+strap("Metal2", sense_b[0].x0, sense_b[-1].x0 + sense_b[-1].width, b_nfold, CHANNEL_STRAP)
+strap("Metal2", x_ptap - 0.6, sense_b[-1].x0 + sense_b[-1].width, b_vss, STRAP)
+rect("Metal1", x_ptap - 0.6, Y_PTAP_HIGH, x_ptap - 0.1, b_vss + STRAP / 2)
+via(x_ptap - 0.35, b_vss)
 strap("Metal2", off_unit.x0, x_tap_right + 1.0, b_vq, STRAP)
 via(x_tap_right + 0.5, b_vq)
 strap("Metal2", x_mid + 5.5, off_unit.column(1).x + 0.3, b_gate, STRAP)
@@ -291,22 +310,35 @@ c_gate, c_run = (bar_band + 0.5 + k * CHANNEL_PITCH for k in range(2))
 strap("Metal2", x_mid + 5.5, x_tap_right + 2.0, c_gate, CHANNEL_STRAP)
 strap("Metal2", x_tap_left - 1.0, off_unit.x0 + 1.5, c_run, CHANNEL_STRAP)
 
-# Sense pair in common centroid: dummy, sensed, sensem, sensem, sensed, dummy
+# Fold mirror, row A, sources down to the substrate tie
 vss_high = Y_PTAP_HIGH + 0.5
-for unit, name in zip(sense_units, ("dummy", "diode", "out", "out", "diode", "dummy")):
+for unit, name in zip(sense_a, SENSE_A):
     unit.column_out(0, vss_high)
     if name == "dummy":
         unit.tie()
         continue
-    unit.column_to(1, b_nsense if name == "diode" else b_nfold)
+    if name == "diode":
+        unit.column_to(1, a_nsense)
+    else:
+        via(unit.column_out(1, a_nfold - 0.1), a_nfold)
+    unit.gate_to(a_nsense, 0.5)
+
+# Fold mirror, row B, sources up to its VSS strap
+for unit, name in zip(sense_b, SENSE_B):
+    via(unit.column_out(0, b_vss + 0.1), b_vss)
+    if name == "dummy":
+        unit.tie()
+        continue
+    if name == "diode":
+        unit.column_to(1, b_nsense)
+    else:
+        via(unit.column_out(1, b_nfold + 0.1), b_nfold)
     unit.gate_to(b_nsense, 0.5)
 
-# Replica and gate pull-up, sources on vq
-for unit, drain in ((replica_unit, b_nsense), (off_unit, b_gate)):
-    unit.column_to(0, b_vq)
-    unit.column_to(1, drain)
-    unit.column_to(2, b_vq)
-replica_unit.gate_to(c_gate, 0.5)
+# Gate pull-up, sources on vq
+off_unit.column_to(0, b_vq)
+off_unit.column_to(1, b_gate)
+off_unit.column_to(2, b_vq)
 off_unit.gate_to(c_run, 0.5)
 
 # Mirror straps, each row over its own units, and the gate strap between the rows
@@ -434,7 +466,7 @@ for units, names, vss_y in (
         unit.gate_to(n_straps[gate], 0.15)
 
 # Vertical trunks
-trunk(x_nfold, b_nfold, f_nfold, (b_nfold, f_nfold))
+trunk(x_nfold, a_nfold, f_nfold, (a_nfold, b_nfold, f_nfold))
 trunk(x_mid - 6.0, n_nref, pair_straps[Y_B]["nref"],
       (n_nref, pair_straps[Y_A]["nref"], pair_straps[Y_B]["nref"]))
 trunk(x_mid - 3.0, n_nfb, pair_straps[Y_B]["nfb"],
@@ -448,9 +480,9 @@ trunk(x_mid + 6.0, n_gate, mirror_straps[Y_MB]["gate"],
       (n_gate, b_gate, c_gate, mirror_straps[Y_MA]["gate"], mirror_straps[Y_MB]["gate"]))
 
 # Ports
-x_edge = x_tap_left - 1.0
 for name, y in (("pbias", c_pbias), ("run_h", c_run), ("ref", g_ref), ("ss", g_ss), ("fb", g_fb)):
     label(name, "Metal2", x_edge, y - 0.2, x_edge + 0.4, y + 0.2)
+label("nsense", "Metal2", x_edge, a_nsense - 0.2, x_edge + 0.4, a_nsense + 0.2)
 label("gate", "Metal2", x_tap_right + 1.6, c_gate - 0.2, x_tap_right + 2.0, c_gate + 0.2)
 label("vq", "Metal1", x_tap_left + 0.1, Y_MB, x_tap_left + 0.9, Y_MB + 1.0)
 label("vin", "Metal1", x_tap_left + 0.1, Y_B, x_tap_left + 0.9, Y_B + 1.0)
