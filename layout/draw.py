@@ -6,7 +6,7 @@ import pya
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0), "EXTBlock": (111, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0), "EXTBlock": (111, 0), "TopVia1": (125, 0),
     "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
     "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
     "Metal3": (30, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
@@ -77,15 +77,15 @@ def place(cell, x, y, rotation=0, mirror=False):
 def via(x, y, bottom="Metal1", upper="Metal2", columns=1, rows=1):
     place(pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=columns, vn_rows=rows), x, y)
 
-    # Pad a single stack's inner metals up to their minimum area
-    # The Metal5 under a TopVia1 is large enough already.
-    if columns * rows > 1:
-        return
+    # Pad the stack's inner metals up to their minimum area
+    # The kit's stack draws them 0.2 um wide, and the Metal5 under a TopVia1 is large enough already.
     inner = METALS[METALS.index(bottom) + 1:METALS.index(upper)]
+    half_x = 0.2 + (columns - 1) * 0.205
+    half_y = 0.2 + (rows - 1) * 0.205
     for layer in inner:
         if layer == "Metal5" and upper == "TopMetal1":
             continue
-        rect(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
 
 
 def label(name, layer, x1, y1, x2, y2):
