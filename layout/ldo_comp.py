@@ -1,144 +1,19 @@
 # ldo_comp layout
 
 import os
+import sys
 
-import pya
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from draw import Unit, label, pcell, place, rect, row, snap, start, via, write  # noqa: E402
 
 GDS = "build/gds/ldo_comp.gds"
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
-    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
-    "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-}
+start("ldo_comp")
 
 # Wire widths, in um
 CHANNEL_STRAP = 0.4
 CHANNEL_PITCH = 0.8
 STRAP = 0.5
-GRID = 0.005
-
-# Column pitch of the kit's MOS PCells is L + COLUMN, and the active area runs
-# EDGE beyond the outer fingers in all; both are read from the PCells' output.
-COLUMN = 0.38
-EDGE = 0.30
-
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("ldo_comp")
-index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-variants = {}
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(layer, x1, y1, x2, y2):
-    x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
-    top.shapes(index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in variants:
-        cell = layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"no {name} in SG13_dev; set KLAYOUT_PATH to the kit's klayout folder")
-        variants[key] = cell
-    return variants[key]
-
-
-def place(cell, x, y, rotation=0):
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, False, snap(x), snap(y))))
-
-
-def via(x, y, bottom="Metal1", upper="Metal2"):
-    place(pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=1, vn_rows=1), x, y)
-
-    # Pad the stack's inner metals up to their minimum area
-    inner = ("Metal3", "Metal4") if bottom == "Metal2" else ()
-    for layer in inner:
-        rect(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def label(name, layer, x1, y1, x2, y2):
-    rect(layer + ".pin", x1, y1, x2, y2)
-    centre = pya.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))
-    for purpose in (".pin", ".text"):
-        top.shapes(index[layer + purpose]).insert(pya.DText(name, centre))
-
-
-class Unit:
-    """One PCell transistor with its gate contact bar above the active area,
-    which spans x0 to x0 + width and y0 to y0 + height."""
-
-    def __init__(self, kind, w, l, ng, x0, y0):
-        self.x0, self.y0 = snap(x0), snap(y0)
-        self.l, self.ng = l, ng
-        self.height = w / ng
-        self.width = ng * (l + COLUMN) + EDGE
-        place(pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng)), self.x0, self.y0)
-        self.gate_bar()
-
-    def column(self, k):
-        return snap(self.x0 + EDGE / 2 + k * (self.l + COLUMN))
-
-    def gate_bar(self):
-        # Join the finger ends in poly and contact them on Metal1
-        top_edge = self.y0 + self.height
-        left = self.x0 + EDGE + 0.04
-        right = left + (self.ng - 1) * (self.l + COLUMN) + self.l
-        rect("GatPoly", left, top_edge + 0.10, right, top_edge + 0.45)
-        count = max(1, int((right - left - 0.14 + 0.18) / 0.34))
-
-        # Keep a single finger's bar clear of the risers on its two columns
-        if self.ng == 1:
-            room = (self.column(1) - 0.08) - (self.column(0) + 0.08) - 2 * 0.2 - 0.26
-            count = max(1, min(count, int(room / 0.34) + 1))
-        start = (left + right) / 2 - (count - 1) * 0.17
-        for k in range(count):
-            x = start + k * 0.34
-            rect("Cont", x - 0.08, top_edge + 0.22, x + 0.08, top_edge + 0.38)
-        self.bar = (start - 0.13, start + (count - 1) * 0.34 + 0.13)
-        self.bar_top = top_edge + 0.40
-        rect("Metal1", self.bar[0], top_edge + 0.20, self.bar[1], self.bar_top)
-
-    def gate_to(self, strap_y):
-        """Run a Metal1 riser from the middle of the gate bar up to a strap."""
-        x = snap((self.bar[0] + self.bar[1]) / 2)
-        rect("Metal1", x - 0.1, self.bar_top - 0.1, x + 0.1, strap_y + 0.1)
-        return x
-
-    def column_out(self, k, y):
-        """Extend column k in Metal1 beyond the active area to y."""
-        x = self.column(k)
-        edge = self.y0 if y < self.y0 else self.y0 + self.height
-        rect("Metal1", x - 0.08, edge, x + 0.08, y)
-        return x
-
-    def diode(self):
-        """Join the gate bar to the drain column, for a diode."""
-        rect("Metal1", self.bar[0], self.bar_top - 0.2, self.column(1) + 0.08, self.bar_top)
-
-    def tie(self):
-        """Short the columns to the gate bar, for a dummy."""
-        last = self.column(self.ng) + 0.08
-        rect("Metal1", self.x0 + 0.07, self.y0 + self.height, last, self.bar_top)
-
-
-def row(kinds, x0, y0, gap):
-    units = []
-    x = x0
-    for kind in kinds:
-        unit = Unit(*kind, x, y0)
-        units.append(unit)
-        x += unit.width + gap
-    return units
-
 
 # Device sizes
 NULLING = ("pmosHV", 32, 0.5, 8)
@@ -157,7 +32,8 @@ SWITCH = ("nmosHV", 5, 0.6, 1)
 Y_RAIL = 0.0
 Y_DEV = 1.7
 Y_CHANNEL = 9.0
-NETS = ("vout", "zg", "nrep", "ctl", "byp", "hold", "nhold", "pcap", "nrep3", "nbyp", "run_l", "pbias", "nz", "gate")
+NETS = ("vout", "zg", "nrep", "ctl", "byp", "hold", "nhold", "pcap", "nrep3", "nbyp", "run_l", "pbias",
+        "nz", "gate")
 PORTS = ("gate", "pbias", "run_l", "vout", "nrep", "byp", "nrep3")
 strap_y = {net: Y_CHANNEL + k * CHANNEL_PITCH for k, net in enumerate(NETS)}
 taps = {net: [] for net in NETS}
@@ -351,9 +227,4 @@ for net, well in (("vq", vq_well), ("vin", vin_well)):
 label("vss", "Metal1", ptap_left + 0.5, Y_RAIL + 0.2, ptap_left + 1.3, Y_RAIL + 0.8)
 
 # Write the layout
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-options = pya.SaveLayoutOptions()
-options.gds2_write_timestamps = False
-layout.write(GDS, options)
-box = top.dbbox()
-print(f"ldo_comp: {box.width():.2f} um x {box.height():.2f} um written to {GDS}")
+write(GDS)

@@ -1,156 +1,20 @@
 # ldo_ota layout
 
 import os
+import sys
 
-import pya
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from draw import Unit, label, pcell, place, rect, row, row_width, snap, start, via, write  # noqa: E402
 
 GDS = "build/gds/ldo_ota.gds"
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
-    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
-    "Metal3": (30, 0),
-}
+start("ldo_ota")
 
 # Wire widths and the pitch of gate straps
 STRAP = 0.5
 CHANNEL_STRAP = 0.4
 CHANNEL_PITCH = 0.8
 TRUNK = 0.5
-GRID = 0.005
-
-# Column pitch of the kit's MOS PCells is L + COLUMN, and the active area runs
-# EDGE beyond the outer fingers in all; both are read from the PCells' output.
-COLUMN = 0.38
-EDGE = 0.30
-
-layout = pya.Layout()
-layout.technology_name = "sg13g2"
-layout.dbu = 0.001
-top = layout.create_cell("ldo_ota")
-index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-variants = {}
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(layer, x1, y1, x2, y2):
-    x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
-    top.shapes(index[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def pcell(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in variants:
-        cell = layout.create_cell(name, "SG13_dev", params)
-        if cell is None:
-            raise RuntimeError(f"no {name} in SG13_dev; set KLAYOUT_PATH to the kit's klayout folder")
-        variants[key] = cell
-    return variants[key]
-
-
-def via(x, y, bottom="Metal1", upper="Metal2"):
-    cell = pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=1, vn_rows=1)
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(snap(x), snap(y))))
-
-
-def label(name, layer, x1, y1, x2, y2):
-    rect(layer + ".pin", x1, y1, x2, y2)
-    centre = pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)
-    for purpose in (".pin", ".text"):
-        top.shapes(index[layer + purpose]).insert(pya.DText(name, centre))
-
-
-class Unit:
-    """One PCell transistor with its gate contact bar, placed so that its
-    active area spans x0 to x0 + width and y0 to y0 + height.
-
-    side "up" puts the gate bar above the active area, "down" below it,
-    and "turned" below it with the columns mirrored left to right.
-    """
-
-    def __init__(self, kind, w, l, ng, x0, y0, side):
-        x0, y0 = snap(x0), snap(y0)
-        self.l, self.ng = l, ng
-        self.height = w / ng
-        self.width = ng * (l + COLUMN) + EDGE
-        if side == "up":
-            self.trans = pya.DTrans(0, False, x0, y0)
-        elif side == "down":
-            self.trans = pya.DTrans(0, True, x0, y0 + self.height)
-        else:
-            self.trans = pya.DTrans(2, False, x0 + self.width, y0 + self.height)
-        self.x0, self.y0, self.side = x0, y0, side
-        cell = pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=str(ng))
-        top.insert(pya.DCellInstArray(cell.cell_index(), self.trans))
-        self.gate_bar()
-
-    def local(self, layer, x1, y1, x2, y2):
-        box = pya.DBox(x1, y1, x2, y2).transformed(self.trans)
-        rect(layer, box.left, box.bottom, box.right, box.top)
-        return box
-
-    def column(self, k):
-        return self.trans * pya.DPoint(EDGE / 2 + k * (self.l + COLUMN), 0)
-
-    def gate_bar(self):
-        # Join the finger ends in poly and contact them on Metal1
-        h = self.height
-        left = EDGE + 0.04
-        right = left + (self.ng - 1) * (self.l + COLUMN) + self.l
-        self.local("GatPoly", left, h + 0.10, right, h + 0.45)
-        count = max(1, int((right - left - 0.14 + 0.18) / 0.34))
-        start = (left + right) / 2 - (count - 1) * 0.17
-        for k in range(count):
-            x = start + k * 0.34
-            self.local("Cont", x - 0.08, h + 0.22, x + 0.08, h + 0.38)
-        self.bar_span = (start - 0.13, start + (count - 1) * 0.34 + 0.13)
-        self.bar = self.local("Metal1", self.bar_span[0], h + 0.20, self.bar_span[1], h + 0.40)
-
-    def gate_to(self, strap_y, fraction):
-        """Run a Metal1 riser from the gate bar to a strap, at a fraction of the bar's length."""
-        x = self.bar_span[0] + 0.1 + fraction * (self.bar_span[1] - self.bar_span[0] - 0.2)
-        x = snap((self.trans * pya.DPoint(x, 0)).x)
-        edge = self.bar.bottom if self.side == "up" else self.bar.top
-        rect("Metal1", x - 0.1, edge, x + 0.1, strap_y + (0.1 if strap_y > edge else -0.1))
-        via(x, strap_y)
-        return x
-
-    def column_to(self, k, strap_y):
-        """Connect column k to a strap that runs over the active area."""
-        via(self.column(k).x, strap_y)
-
-    def column_out(self, k, y):
-        """Extend column k in Metal1 beyond the active area to y."""
-        x = self.column(k).x
-        edge = self.y0 if y < self.y0 else self.y0 + self.height
-        rect("Metal1", x - 0.08, edge, x + 0.08, y)
-        return x
-
-    def tie(self):
-        """Short the columns to the gate bar, for a dummy."""
-        h = self.height
-        last = EDGE / 2 + self.ng * (self.l + COLUMN)
-        self.local("Metal1", 0.07, h, last + 0.08, h + 0.40)
-
-
-def row(kinds, x0, y0, side, gap):
-    """Place a row of units from x0 to the right."""
-    units = []
-    x = x0
-    for kind, w, l, ng in kinds:
-        unit = Unit(kind, w, l, ng, x, y0, side)
-        units.append(unit)
-        x += unit.width + gap
-    return units
-
-
-def row_width(kinds, gap):
-    return sum(ng * (l + COLUMN) + EDGE for _, _, l, ng in kinds) + gap * (len(kinds) - 1)
 
 
 def strap(layer, x1, x2, y, width):
@@ -211,30 +75,30 @@ SENSE_A = ("dummy", "out", "diode", "out", "out", "diode", "out", "dummy")
 SENSE_B = ("dummy", "diode", "out", "diode", "out", "diode", "dummy")
 width_a = row_width([SENSE] * len(SENSE_A), SMALL_GAP)
 width_b = row_width([SENSE] * len(SENSE_B), SMALL_GAP)
-sense_a = row([SENSE] * len(SENSE_A), X_ROW, Y_BAND, "up", SMALL_GAP)
-sense_b = row([SENSE] * len(SENSE_B), X_ROW + (width_a - width_b) / 2, Y_SENSE_B, "down", SMALL_GAP)
-off_unit = Unit(*OFF, x_right - row_width([OFF], 0), Y_BAND, "up")
+sense_a = row([SENSE] * len(SENSE_A), X_ROW, Y_BAND, SMALL_GAP)
+sense_b = row([SENSE] * len(SENSE_B), X_ROW + (width_a - width_b) / 2, Y_SENSE_B, SMALL_GAP, "down")
+off_unit = Unit(*OFF, x_right - row_width([OFF], 0), Y_BAND)
 
 # Mirror rows, spread over the row width
 mirror_gap = (width - row_width(MIRROR_ROW, 0)) / 3
-mirror_a = row(MIRROR_ROW, X_ROW, Y_MA, "up", mirror_gap)
-mirror_b = row(MIRROR_ROW, X_ROW, Y_MB, "down", mirror_gap)
+mirror_a = row(MIRROR_ROW, X_ROW, Y_MA, mirror_gap)
+mirror_b = row(MIRROR_ROW, X_ROW, Y_MB, mirror_gap, "down")
 
 # Fold row and tail row, centred on the trunks
-fold_units = row(SMALL_ROW, snap(x_mid - row_width(SMALL_ROW, SMALL_GAP) / 2), Y_F, "up", SMALL_GAP)
-tail_units = row(TAIL_ROW, snap(x_mid - row_width(TAIL_ROW, ROW_GAP) / 2), Y_T, "down", ROW_GAP)
+fold_units = row(SMALL_ROW, snap(x_mid - row_width(SMALL_ROW, SMALL_GAP) / 2), Y_F, SMALL_GAP)
+tail_units = row(TAIL_ROW, snap(x_mid - row_width(TAIL_ROW, ROW_GAP) / 2), Y_T, ROW_GAP, "down")
 
 # Input pair rows
 pair_gap = (width - row_width(PAIR_ROW, 0)) / 7
-pair_a = row(PAIR_ROW, X_ROW, Y_A, "up", pair_gap)
-pair_b = row(PAIR_ROW, X_ROW, Y_B, "down", pair_gap)
+pair_a = row(PAIR_ROW, X_ROW, Y_A, pair_gap)
+pair_b = row(PAIR_ROW, X_ROW, Y_B, pair_gap, "down")
 
 # NMOS loads and outputs, centred under the rows
 LOAD_ROW = [LOAD] * 7
 load_width = row_width(LOAD_ROW, 0.32)
 x_load = snap(x_mid - load_width / 2)
-loads_0 = row(LOAD_ROW, x_load, Y_N0, "up", 0.32)
-loads_1 = row(LOAD_ROW, x_load, Y_N1, "turned", 0.32)
+loads_0 = row(LOAD_ROW, x_load, Y_N0, 0.32)
+loads_1 = row(LOAD_ROW, x_load, Y_N1, 0.32, "turned")
 
 # Wells, implants and thick oxide
 x_tap_left = X_ROW - 2.0
@@ -254,18 +118,15 @@ rect("ThickGateOx", x_tap_left - 1.2, Y_PTAP_LOW - 0.8, x_tap_right + 2.2, y_wel
 
 # Well ties at both ends of the PMOS rows, vq below and VIN above
 for x, y0 in ((x_tap_left, Y_MA), (x_tap_right, Y_BAND)):
-    cell = pcell("ntap1", w="1u", l=f"{Y_MB + mirror_height - y0:g}u")
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y0)))
+    place(pcell("ntap1", w="1u", l=f"{Y_MB + mirror_height - y0:g}u"), x, y0)
 for x in (x_tap_left, x_tap_right):
-    cell = pcell("ntap1", w="1u", l=f"{Y_B + pair_height - Y_F:g}u")
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, Y_F)))
+    place(pcell("ntap1", w="1u", l=f"{Y_B + pair_height - Y_F:g}u"), x, Y_F)
 
 # Substrate ties above and below the NMOS rows
 x_ptap = x_load - 1.0
 ptap_width = load_width + 2.0
 for y in (Y_PTAP_LOW, Y_PTAP_HIGH):
-    cell = pcell("ptap1", w=f"{ptap_width:g}u", l="1u")
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x_ptap, y)))
+    place(pcell("ptap1", w=f"{ptap_width:g}u", l="1u"), x_ptap, y)
 for x in (x_ptap - 0.6, x_ptap + ptap_width - 0.5):
     rect("Metal1", x, Y_PTAP_LOW + 0.1, x + 1.1, Y_PTAP_HIGH + 0.9)
 
@@ -280,7 +141,7 @@ def well_strap(y):
 def bridge(units, y0, height):
     """Join the end dummies of a row to the well ties in Metal1."""
     for unit, x_tap in ((units[0], x_tap_left + 0.5), (units[-1], x_tap_right + 0.5)):
-        rect("Metal1", x_tap, y0, unit.column(0 if x_tap < unit.x0 else unit.ng).x, y0 + height)
+        rect("Metal1", x_tap, y0, unit.column(0 if x_tap < unit.x0 else unit.ng), y0 + height)
 
 
 # Band straps
@@ -302,7 +163,7 @@ rect("Metal1", x_ptap - 0.6, Y_PTAP_HIGH, x_ptap - 0.1, b_vss + STRAP / 2)
 via(x_ptap - 0.35, b_vss)
 strap("Metal2", off_unit.x0, x_tap_right + 1.0, b_vq, STRAP)
 via(x_tap_right + 0.5, b_vq)
-strap("Metal2", x_mid + 5.5, off_unit.column(1).x + 0.3, b_gate, STRAP)
+strap("Metal2", x_mid + 5.5, off_unit.column(1) + 0.3, b_gate, STRAP)
 
 # Gate straps above the band
 bar_band = Y_BAND + OFF[1] / OFF[3] + 0.45
@@ -321,7 +182,7 @@ for unit, name in zip(sense_a, SENSE_A):
         unit.column_to(1, a_nsense)
     else:
         via(unit.column_out(1, a_nfold - 0.1), a_nfold)
-    unit.gate_to(a_nsense, 0.5)
+    unit.gate_to(a_nsense, upper="Metal2")
 
 # Fold mirror, row B, sources up to its VSS strap
 for unit, name in zip(sense_b, SENSE_B):
@@ -333,13 +194,13 @@ for unit, name in zip(sense_b, SENSE_B):
         unit.column_to(1, b_nsense)
     else:
         via(unit.column_out(1, b_nfold + 0.1), b_nfold)
-    unit.gate_to(b_nsense, 0.5)
+    unit.gate_to(b_nsense, upper="Metal2")
 
 # Gate pull-up, sources on vq
 off_unit.column_to(0, b_vq)
 off_unit.column_to(1, b_gate)
 off_unit.column_to(2, b_vq)
-off_unit.gate_to(c_run, 0.5)
+off_unit.gate_to(c_run, upper="Metal2")
 
 # Mirror straps, each row over its own units, and the gate strap between the rows
 mirror_straps = {}
@@ -363,7 +224,7 @@ for units, y0, names in ((mirror_a, Y_MA, ("dummy", "nmir", "gate", "dummy")),
             continue
         for k in range(unit.ng + 1):
             unit.column_to(k, ys["vq"] if k % 2 == 0 else ys[name])
-        unit.gate_to(m_nmir, 0.5)
+        unit.gate_to(m_nmir, upper="Metal2")
     bridge(units, y0, mirror_height)
 
 # Fold straps: vin and nfold over the row, nlim and tail below it
@@ -388,7 +249,7 @@ for unit, name in zip(fold_units, ("dummy", "diode", "out", "out", "diode", "dum
     else:
         for k, y in ((0, f_nlim), (1, f_tail)):
             via(unit.column_out(k, y - 0.1), y)
-    unit.gate_to(f_nfold, 0.5)
+    unit.gate_to(f_nfold, upper="Metal2")
 
 # Straps over the tail row and the bias strap under it
 s_vin, s_tail, s_nlim = (Y_T + d for d in (0.6, 5.5, 7.0))
@@ -406,7 +267,7 @@ for unit, role in zip(tail_units, ("dummy", "lim", "tail", "lim", "dummy")):
         unit.column_to(1, s_vin)
         continue
     unit.column_to(1, s_nlim if role == "lim" else s_tail)
-    unit.gate_to(c_pbias, 0.5)
+    unit.gate_to(c_pbias, upper="Metal2")
 
 # Input pair straps, each row over its own units
 pair_straps = {}
@@ -437,7 +298,7 @@ for units, y0, order, fraction in ((pair_a, Y_A, ("ref", "ss", "fb"), 0.0),
         unit.column_to(0, ys["tail"])
         unit.column_to(2, ys["tail"])
         unit.column_to(1, ys[drains[name]])
-        unit.gate_to(gates[name], fraction)
+        unit.gate_to(gates[name], fraction, upper="Metal2")
     bridge(units, y0, pair_height)
 
 # NMOS straps between the two rows
@@ -463,7 +324,7 @@ for units, names, vss_y in (
         y = n_straps[drain]
         x = unit.column_out(1, y + (0.1 if y > unit.y0 else -0.1))
         via(x, y)
-        unit.gate_to(n_straps[gate], 0.15)
+        unit.gate_to(n_straps[gate], 0.15, upper="Metal2")
 
 # Vertical trunks
 trunk(x_nfold, a_nfold, f_nfold, (a_nfold, b_nfold, f_nfold))
@@ -489,9 +350,4 @@ label("vin", "Metal1", x_tap_left + 0.1, Y_B, x_tap_left + 0.9, Y_B + 1.0)
 label("vss", "Metal1", x_ptap + 0.1, Y_PTAP_LOW + 0.1, x_ptap + 1.0, Y_PTAP_LOW + 0.9)
 
 # Write the layout
-os.makedirs(os.path.dirname(GDS), exist_ok=True)
-options = pya.SaveLayoutOptions()
-options.gds2_write_timestamps = False
-layout.write(GDS, options)
-box = top.dbbox()
-print(f"ldo_ota: {box.width():.2f} um x {box.height():.2f} um written to {GDS}")
+write(GDS)
