@@ -2,7 +2,7 @@
 
 CONFIG := signoff/ldo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-DRAWN := ldo_ota ldo_comp
+DRAWN := ldo_ota ldo_comp ldo_pass
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 RUN ?= build/signoff/ldo

@@ -33,9 +33,4 @@ xcfilter2 vf vss cap_cmim w=57u l=57u ; 5 pF, with xcfilter1 27 to 32 dB from VI
 * The diode sits at 0 V in regulation, so it draws nothing through the filter resistor.
 xmdump vf vf vin vss sg13_hv_nmos w=2u l=0.6u ; empties the filter into VIN when VIN collapses, so Mc's VGD stays near a VT
 
-* wire loads, estimates
-cwn1 n1 vq 10f
-cwn2 n2 vq 10f
-cwvf vf vss 20f
-
 .ends ldo_pass
