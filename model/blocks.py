@@ -41,6 +41,12 @@ def positive(name, value, label):
     return value
 
 
+def finite(name, value, label):
+    if not math.isfinite(value):
+        raise MeasureError(f"{label}: {name} comes out as {value:g}")
+    return value
+
+
 def complex_column(table, name, path):
     values = table[name]
     if not np.iscomplexobj(values):
@@ -120,7 +126,10 @@ def pass_device(folder, pass_current):
     held = complex_column(table, "i(vhold)", path) / gate - through_held * follow
     gm2 = positive("gm2", -value_at(frequency, drain, LOW_FREQUENCY, "pass").real, "pass")
     high = 1e6
-    cgd = positive("Cgd", value_at(frequency, drain, high, "pass").imag / (2 * math.pi * high), "pass")
+
+    # Cgd seen from the drain is the overlap less the channel's transcapacitance in saturation.
+    # On 5 um fingers the second wins, so it may come out negative and only needs to be finite.
+    cgd = finite("Cgd", value_at(frequency, drain, high, "pass").imag / (2 * math.pi * high), "pass")
 
     # Conductance holding vq, from how far vq follows the gate above the filter's corner
     # The replicas on vq draw along with the pass device, so it comes out a little below the

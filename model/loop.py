@@ -12,6 +12,11 @@ from measure.wavefile import MeasureError
 BOLTZMANN = 1.380649e-23
 
 
+# Cgd read from the drain side of a saturated device holds the channel's negative
+# transcapacitance as well as the overlap.
+SIGNED = ("cgd",)
+
+
 @dataclass(frozen=True)
 class Loop:
     """Two-stage Miller loop: OTA into the pass gate, pass device into VOUT.
@@ -35,7 +40,7 @@ class Loop:
     rz: float       # nulling resistance of Mz
     c_null: float   # capacitance across Mz, nulling node to VOUT
     cz: float       # capacitance from the nulling node to ground
-    cgd: float      # pass device gate to drain
+    cgd: float      # pass device gate to drain, seen from the drain; may be negative
     beta: float     # divider ratio
     r_fb: float     # divider's Thevenin resistance at the tap
     c_fb: float     # tap and OTA input capacitance
@@ -43,7 +48,9 @@ class Loop:
     def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
-            if not math.isfinite(value) or value <= 0:
+            if not math.isfinite(value):
+                raise MeasureError(f"loop parameter {field.name} is {value}")
+            if value <= 0 and field.name not in SIGNED:
                 raise MeasureError(f"loop parameter {field.name} is {value}, it must be positive")
 
 

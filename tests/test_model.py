@@ -205,6 +205,16 @@ def test_parameter_must_be_positive(value):
         dataclasses.replace(case_loop(), gm2=value)
 
 
+def test_drain_side_cgd_may_be_negative():
+    positive = model.phase_margin(case_loop())
+    negative = model.phase_margin(dataclasses.replace(case_loop(), cgd=-0.5e-12))
+    print(f"margin with Cgd of +{case_loop().cgd * 1e12:g} pF {positive}, -0.5 pF {negative}")
+    assert negative != positive
+    for value in (float("nan"), float("inf")):
+        with pytest.raises(MeasureError):
+            dataclasses.replace(case_loop(), cgd=value)
+
+
 def test_estimates_read_the_loop():
     loop = case_loop()
     estimates = model.poles_and_zero(loop)
