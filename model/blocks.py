@@ -127,8 +127,8 @@ def pass_device(folder, pass_current):
     gm2 = positive("gm2", -value_at(frequency, drain, LOW_FREQUENCY, "pass").real, "pass")
     high = 1e6
 
-    # Cgd seen from the drain is the overlap less the channel's transcapacitance in saturation.
-    # On 5 um fingers the second wins, so it may come out negative and only needs to be finite.
+    # Cgd seen from the drain holds the channel's transcapacitance as well as the overlap. With
+    # the pass device on 5 um fingers it reads -0.46 to -0.69 pF, so it only needs to be finite.
     cgd = finite("Cgd", value_at(frequency, drain, high, "pass").imag / (2 * math.pi * high), "pass")
 
     # Conductance holding vq, from how far vq follows the gate above the filter's corner
