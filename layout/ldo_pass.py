@@ -217,7 +217,7 @@ for k in range(FOLLOWER[3] + 1):
     x = follower.column(k)
     via(x, Y_FOLLOW + 9.95, "Metal1", "Metal2", 1, 47)
     rect("Metal2", x - 0.3, Y_FOLLOW + 0.25, x + 0.3, Y_FOLLOW + 19.75)
-    via(x, Y_FOLLOW + (5.0 if k % 2 == 0 else 15.0), "Metal2", "Metal5", 1, 8)
+    via(x, Y_FOLLOW + (5.0 if k % 2 == 0 else 15.0), "Metal2", "Metal5", 1, 19)
 vq_m5 = box("Metal5", (X_FOLLOW - 0.1, Y_FOLLOW + 0.2, x_follow_end + 0.1, Y_FOLLOW + 9.7))
 vq_tm1 = box("TopMetal1", (X_FOLLOW - 0.4, y_bus_low, x_vq_bus[0] + 1.0, Y_FOLLOW + 10.0 - TM1_SPACE / 2))
 topvias(vq_m5, vq_tm1)
