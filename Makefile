@@ -3,6 +3,7 @@
 CONFIG := signoff/ldo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := ldo_ota ldo_comp ldo_pass
+MERGED := ldo_pass
 PYTHON ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 RUN ?= build/signoff/ldo
@@ -10,14 +11,14 @@ MODEL_RUN ?= build/signoff/ldo_model_sweep
 MISMATCH_RUN := build/signoff/ldo.mismatch
 MISMATCH_SAMPLES := 300
 
-.PHONY: sim deps test pytest layout rulecheck signoff crossings records pictures plots mismatch pending
+.PHONY: sim deps test pytest layout merged rulecheck signoff crossings records pictures plots mismatch pending
 
 # start-up bench at the typical corner
 sim:
 	signoff sim $(CONFIG) startup --corner tt
 
 # Python packages, layouts, measurement tests, own rule checks, then every sign-off configuration
-test: deps layout pytest rulecheck signoff
+test: deps layout merged pytest rulecheck signoff
 
 deps:
 	PIP_ROOT_USER_ACTION=ignore PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --quiet -r requirements.txt
@@ -33,6 +34,14 @@ layout:
 	  rm -f build/gds/$$cell.gds; \
 	  $(KLAYOUT) -r layout/$$cell.py || exit 1; \
 	  test -s build/gds/$$cell.gds || { echo "layout: build/gds/$$cell.gds was not written"; exit 1; }; \
+	done
+
+# extracted netlists with parallel fingers merged, for the benches of signoff/ldo.toml
+merged: layout
+	for cell in $(MERGED); do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice \
+	    sg13_hv_pmos sg13_hv_nmos || exit 1; \
 	done
 
 # the two kit rules measured by the project's own script
@@ -56,11 +65,11 @@ signoff:
 	done; exit $$status
 
 # crossings of the specification's ranges, outside CI
-crossings: layout
+crossings: merged
 	signoff run crossings/ldo_crossings.toml; $(PYTHON) doc/crossings.py
 
 # loop model against the transistors over load, outside CI
-records: layout
+records: merged
 	signoff run records/ldo_model_sweep.toml; $(PYTHON) doc/model_sweep.py
 
 # layout pictures for the documents
@@ -73,7 +82,7 @@ plots:
 
 # regulation bench with long mismatch at the typical corner, outside CI
 # The table is written even after a failed sample, since doc/mismatch.py lists failures.
-mismatch: layout
+mismatch: merged
 	signoff sim $(CONFIG) regulation --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_RUN) \
 	  || echo "mismatch: signoff sim reported a failure"
 	$(PYTHON) doc/mismatch.py $(MISMATCH_RUN) --samples $(MISMATCH_SAMPLES)
