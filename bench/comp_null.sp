@@ -53,6 +53,8 @@ inull_lo 0 xcomp_lo.nz dc 0 ac 0
 .control
 set wr_singlescale
 set wr_vecnames
+save i(vmeas_hi) i(vmeas_lo) v(gate_hi) v(gate_lo) v(xcomp_hi.zg) v(xcomp_lo.zg) v(byp_hi) v(byp_lo)
+save v(xcomp_hi.nz) v(xcomp_lo.nz) v(vq_hi) v(vq_lo)
 
 op
 let ipass_hi = i(vmeas_hi)

@@ -39,15 +39,16 @@ set wr_vecnames
 * lengthen ngspice's transient fallback so that a failed operating point lands after start-up
 optran 1 1 1 100n 60u 0
 
+* A save list would drop the noise outputs too, so every vector is kept
+
 op
 let vout = v(vout)
 let vref = v(vref)
 let ss = v(x1.ss)
-let ipass = @n.x1.xpass.xmpass.nsg13_hv_pmos[ids]
+let iin = -i(vsupply)
 let iout = i(voutmeas)
 let iload = @iload[dc]
-let ibias = @n.x1.xbias.xmbias.nsg13_hv_pmos[ids]
-print vout vref ss ipass iout iload ibias > op_load.txt
+print vout vref ss iin iout iload > op_load.txt
 
 * loop gain, voltage and current injection
 alter vtian ac = 1

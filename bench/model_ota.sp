@@ -10,7 +10,8 @@ vrun run_h vin 0
 vrunl run_l 0 0
 
 * bias, soft-start at its clamp, amplifier
-xbias vin en_h en_l pbias ok 0 ldo_bias
+vbiasmeas vin vin_bias 0
+xbias vin_bias en_h en_l pbias ok 0 ldo_bias
 xsoftstart vin pbias run_l ss 0 ldo_softstart
 xota vin vq pbias run_h vref ss fb gate nsense 0 ldo_ota
 
@@ -67,7 +68,7 @@ let vmirror = v(xota.nmir)
 let ipass = i(vmeas)
 let vq = v(vq)
 let vss = v(ss)
-let ibias = @n.xbias.xmbias.nsg13_hv_pmos[ids]
+let ibias = i(vbiasmeas)
 print vfb vref vgate vmirror vq ipass vss ibias > ota_op.txt
 
 * input drive, gate loaded

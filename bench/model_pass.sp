@@ -5,7 +5,8 @@ venh en_h 0 {vdd}
 venl en_l 0 0
 vrunh run_h vin 0
 vrunl run_l 0 0
-xbias vin en_h en_l pbias ok 0 ldo_bias
+vbiasmeas vin vin_bias 0
+xbias vin_bias en_h en_l pbias ok 0 ldo_bias
 
 * pass device on its own follower, and compensation block, into a held output
 xpass vin gate vpass vq nrep nsense byp nrep3 nx 0 ldo_pass
@@ -61,7 +62,7 @@ let vin = v(vin)
 let vq = v(vq)
 let vzg = v(xcomp.zg)
 let vbyp = v(byp)
-let ibias = @n.xbias.xmbias.nsg13_hv_pmos[ids]
+let ibias = i(vbiasmeas)
 print ipass vgate vin vq vzg vbyp ibias > pass_op.txt
 
 * gate drive, output held

@@ -27,15 +27,16 @@ set wr_vecnames
 * lengthen ngspice's transient fallback so that a failed operating point lands after start-up
 optran 1 1 1 100n 60u 0
 
+* A save list would drop the noise outputs too, so every vector is kept
+
 op
 let vout = v(vout)
 let vref = v(vref)
 let ss = v(x1.xloop.ss)
-let ipass = @n.x1.xloop.xpass.xmpass.nsg13_hv_pmos[ids]
+let iin = -i(vsupply)
 let iout = i(voutmeas)
 let iload = @iload[dc]
-let ibias = @n.x1.xloop.xbias.xmbias.nsg13_hv_pmos[ids]
-print vout vref ss ipass iout iload ibias > op_noise.txt
+print vout vref ss iin iout iload > op_noise.txt
 noise v(vout) vsupply dec 40 10k 1meg 1
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
@@ -49,11 +50,10 @@ op
 let vout = v(vout)
 let vref = v(vref)
 let ss = v(x1.xloop.ss)
-let ipass = @n.x1.xloop.xpass.xmpass.nsg13_hv_pmos[ids]
+let iin = -i(vsupply)
 let iout = i(voutmeas)
 let iload = @iload[dc]
-let ibias = @n.x1.xloop.xbias.xmbias.nsg13_hv_pmos[ids]
-print vout vref ss ipass iout iload ibias > op_noise_light.txt
+print vout vref ss iin iout iload > op_noise_light.txt
 noise v(vout) vsupply dec 40 10k 1meg 1
 setplot noise3
 wrdata noise_spectrum_light.txt onoise_spectrum

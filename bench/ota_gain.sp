@@ -42,22 +42,24 @@ vdrive drive 0 dc 0 ac 1
 .nodeset v(vout)=1.2 v(fb)=0.6 v(half)=0.6 v(gate)={vdd-2.1} v(vq)={vdd-1.25} v(pbias)={vdd-1.0}
 + v(xbias.nbias)=0.7 v(xbias.det)={vdd-0.1} v(xbias.pdet)={vdd-0.85} v(xbias.okb)=0
 + v(xbias.kick)=0.02 v(xpass.vf)={vdd} v(xpass.n1)={vdd-1.5} v(xpass.n2)={vdd-1.85}
++ v(xota.tail)=1.85 v(xota.nref)=0.8 v(xota.nfb)=0.8 v(xota.nmir)={vdd-2.15} v(xota.nlim)={vdd-0.07}
++ v(nsense)=0.7 v(xota.nfold)={vdd-0.9}
 
 .control
 set wr_singlescale
 set wr_vecnames
+save v(vout) v(vref) v(ss) i(vsupply) i(voutmeas) v(gate) v(vin) v(vq) v(fb)
 
 op
 let vout = v(vout)
 let vref = v(vref)
 let ss = v(ss)
-let ipass = @n.xpass.xmpass.nsg13_hv_pmos[ids]
+let iin = -i(vsupply)
 let iout = i(voutmeas)
 let iload = @iload[dc]
-let ibias = @n.xbias.xmbias.nsg13_hv_pmos[ids]
 let vgate = v(gate)
 let vin = v(vin)
-print vout vref ss ipass iout iload ibias > op_ota.txt
+print vout vref ss iin iout iload > op_ota.txt
 let vq = v(vq)
 print vgate vq vin
 ac dec 40 1 1g

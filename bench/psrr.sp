@@ -25,18 +25,18 @@ set wr_vecnames
 
 * lengthen ngspice's transient fallback so that a failed operating point lands after start-up
 optran 1 1 1 100n 60u 0
+save v(vout) v(vref) v(x1.xloop.ss) v(vin) v(x1.xloop.vq) i(vsupply) i(voutmeas)
 
 * full load
 op
 let vout = v(vout)
 let vref = v(vref)
 let ss = v(x1.xloop.ss)
-let ipass = @n.x1.xloop.xpass.xmpass.nsg13_hv_pmos[ids]
+let iin = -i(vsupply)
 let iout = i(voutmeas)
 let iload = @iload[dc]
-let ibias = @n.x1.xloop.xbias.xmbias.nsg13_hv_pmos[ids]
 let vq = v(x1.xloop.vq)
-print vout vref ss ipass iout iload ibias vq > op_psrr_full.txt
+print vout vref ss iin iout iload vq > op_psrr_full.txt
 ac dec 40 1k 100meg
 wrdata psrr_full.txt v(vout) v(vin) v(x1.xloop.vq)
 
@@ -47,12 +47,11 @@ op
 let vout = v(vout)
 let vref = v(vref)
 let ss = v(x1.xloop.ss)
-let ipass = @n.x1.xloop.xpass.xmpass.nsg13_hv_pmos[ids]
+let iin = -i(vsupply)
 let iout = i(voutmeas)
 let iload = @iload[dc]
-let ibias = @n.x1.xloop.xbias.xmbias.nsg13_hv_pmos[ids]
 let vq = v(x1.xloop.vq)
-print vout vref ss ipass iout iload ibias vq > op_psrr_light.txt
+print vout vref ss iin iout iload vq > op_psrr_light.txt
 ac dec 40 1k 100meg
 wrdata psrr_light.txt v(vout) v(vin) v(x1.xloop.vq)
 .endc

@@ -41,17 +41,24 @@ set wr_vecnames
 optran 1 1 1 100n 60u 0
 
 echo "loads = 6" > loads.txt
+save v(vout) v(vref) v(x1.ss) i(vsupply) i(voutmeas) v(fb_div) v(fb) i(vtian)
+save v(x1.run_h) v(x1.ok) v(x1.pbias)
 foreach tag 50u 100u 200u 500u 1m 2m
   alter iload dc = $tag
+
+  * mark the load in the log for the post's count of fallbacks
+  echo state $tag
   op
   let vout = v(vout)
   let vref = v(vref)
   let ss = v(x1.ss)
-  let ipass = @n.x1.xpass.xmpass.nsg13_hv_pmos[ids]
+  let iin = -i(vsupply)
   let iout = i(voutmeas)
   let iload = @iload[dc]
-  let ibias = @n.x1.xbias.xmbias.nsg13_hv_pmos[ids]
-  print vout vref ss ipass iout iload ibias > op_{$tag}.txt
+  let run = v(x1.run_h)
+  let ok = v(x1.ok)
+  let bias = v(x1.pbias)
+  print vout vref ss iin iout iload run ok bias > op_{$tag}.txt
   alter vtian ac = 1
   alter itian ac = 0
   ac dec 40 1 1g

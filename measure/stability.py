@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.opcheck import check_op
+from measure.opcheck import check_op, fallback_states
 from measure.report import emit, eng, folder_argument, run, say
 from measure.wavefile import MeasureError, read_table, read_values
 
@@ -15,6 +15,7 @@ SUFFIXES = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
 TAG_FILES = (re.compile(r"tian_(.+)_v\.txt"), re.compile(r"tian_(.+)_i\.txt"),
              re.compile(r"op_(.+)\.txt"))
 RAMP_KINDS = ("res", "cur")
+STATE_NAMES = ("run", "ok", "bias")
 
 
 def load_current(tag):
@@ -148,6 +149,27 @@ def measure_load(folder, tag, ramp=False):
     return crossover, phase_margin
 
 
+def load_kind(tag):
+    """The load of a ramp state (res or cur), and the same for every load of the plain bench."""
+    return tag.split("_")[0] if "_" in tag else ""
+
+
+def beside_neighbours(folder, tags, tag):
+    """Print a state that came through the fallback between its neighbours of the same load.
+
+    run is run_h, ok the bias block's ok and bias its pbias, so a fallback
+    that landed with the loop stopped or the bias in another state stands out.
+    """
+    k = tags.index(tag)
+    rows = [other for other in tags[max(k - 1, 0):k + 2] if load_kind(other) == load_kind(tag)]
+    say(f"fallback {tag} beside its neighbours:")
+    for row in rows:
+        op = read_values(folder / f"op_{row}.txt", ("vout", "iin", "iout") + STATE_NAMES)
+        mark = " (fallback)" if row == tag else ""
+        say(f"  {row}{mark}: vout {op['vout']:.5f} V, run_h {op['run']:.4f} V, ok {op['ok']:.4f} V, "
+            f"pbias {op['bias']:.4f} V, own draw {eng(op['iin'] - op['iout'], 'A')}")
+
+
 def main(argv):
     ramp = len(argv) == 2 and argv[0] == "ramp"
     folder = Path(folder_argument(argv[1:] if ramp else argv,
@@ -160,6 +182,13 @@ def main(argv):
     expected = read_values(folder / count_file, [count_name])[count_name]
     if expected != len(tags):
         raise MeasureError(f"the deck ran {expected:g} {count_name} and {len(tags)} have files")
+
+    # Name the states whose operating point came through the transient fallback
+    fallen = fallback_states(folder / "run.log", tags)
+    say(f"stability: {len(fallen)} of {len(tags)} {count_name} came through ngspice's transient "
+        "fallback" + (f": {', '.join(fallen)}" if fallen else ""))
+    for tag in fallen:
+        beside_neighbours(folder, tags, tag)
 
     # Measure each state, keeping on after a failed one
     failed = []

@@ -96,7 +96,7 @@ def pass_device(folder, pass_current):
     if abs(op["ipass"] / pass_current - 1) > CURRENT_TOLERANCE:
         raise MeasureError(f"pass: the servo left {op['ipass'] * 1e6:.2f} uA in the pass device "
                            f"against {pass_current * 1e6:.2f} uA")
-    positive("the bias current", op["ibias"], "pass")
+    positive("the bias block's supply current", op["ibias"], "pass")
     if not 0 < op["vq"] < op["vin"]:
         raise MeasureError(f"pass: vq sits at {op['vq']:.4f} V, outside 0 to VIN at {op['vin']:.4f} V")
     omega = 2 * math.pi * LOW_FREQUENCY
@@ -196,7 +196,7 @@ def amplifier(folder, pass_device):
     if op["vss"] - op["vref"] < SS_ABOVE_VREF:
         faults.append(f"ss is only {op['vss'] - op['vref']:.3f} V above vref")
     if abs(op["ibias"] / pass_device["ibias"] - 1) > CURRENT_TOLERANCE:
-        faults.append(f"the bias current is {op['ibias'] * 1e6:.3f} uA, against "
+        faults.append(f"the bias block draws {op['ibias'] * 1e6:.3f} uA, against "
                       f"{pass_device['ibias'] * 1e6:.3f} uA in the pass run")
     for label, state in (("load", op), ("balance", balance)):
         if abs(state["vfb"] - state["vref"]) > OFFSET_LIMIT:

@@ -54,6 +54,7 @@ def simulate(tmp_path):
         completed = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, capture_output=True,
                                    text=True, timeout=60)
         log = completed.stdout + completed.stderr
+        (tmp_path / "run.log").write_text(log)
         assert completed.returncode == 0, log
         assert "error" not in log.lower(), log
         return tmp_path

@@ -2,8 +2,9 @@
 
 import numpy as np
 
-GOOD_OP = {"vout": 1.2003, "vref": 0.6, "ss": 1.52, "ipass": 2.104e-3, "iout": 2.0e-3,
-           "iload": 2.0e-3, "ibias": 1.0e-5}
+GOOD_OP = {"vout": 1.2003, "vref": 0.6, "ss": 1.52, "iin": 2.16e-3, "iout": 2.0e-3,
+           "iload": 2.0e-3}
+LIGHT_OP = {**GOOD_OP, "iin": 1.6e-4, "iout": 5.0e-5, "iload": 5.0e-5}
 
 
 def write_table(path, scale, columns):
@@ -28,6 +29,18 @@ def write_table(path, scale, columns):
 def write_values(path, values):
     pairs = values.items() if isinstance(values, dict) else values
     path.write_text("".join(f"{name} = {value:e}\n" for name, value in pairs))
+
+
+def write_log(folder, tags, fallen=()):
+    """Write an ngspice log with the deck's marker before each state, and a fallback where asked."""
+    lines = ["Circuit: synthetic", "sweep res", "Note: Transient op started"]
+    for tag in tags:
+        lines += [f"state {tag}", "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+        if tag in fallen:
+            lines += ["Warning: source stepping failed", "Note: Transient op started",
+                      "Note: Transient op finished successfully"]
+        lines.append("No. of Data Rows : 1")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
 
 
 def tian_runs(frequency, gain, ratio):
@@ -56,15 +69,15 @@ def stability_folder(folder, tags=("2m",), dc_gain=1000.0, pole=1e3, ratio=0.5):
         write_table(folder / f"tian_{tag}_v.txt", "frequency", run_v)
         write_table(folder / f"tian_{tag}_i.txt", "frequency", run_i)
         write_values(folder / f"op_{tag}.txt", GOOD_OP)
-    count = len(list(folder.glob("op_*.txt")))
-    write_values(folder / "loads.txt", {"loads": count})
+    present = sorted(path.stem[3:] for path in folder.glob("op_*.txt"))
+    write_values(folder / "loads.txt", {"loads": len(present)})
+    write_log(folder, present)
     return folder
 
 
 def noise_folder(folder, density=1e-7, light_density=2e-7):
     frequency = np.logspace(3, 7, 41)
-    light_op = {**GOOD_OP, "ipass": 1.04e-4, "iout": 5.0e-5, "iload": 5.0e-5}
-    for suffix, level, op in (("", density, GOOD_OP), ("_light", light_density, light_op)):
+    for suffix, level, op in (("", density, GOOD_OP), ("_light", light_density, LIGHT_OP)):
         write_table(folder / f"noise_spectrum{suffix}.txt", "frequency",
                     {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, level)})
         write_values(folder / f"noise_contrib{suffix}.txt", [

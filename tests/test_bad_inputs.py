@@ -15,7 +15,7 @@ BENCHES = {
         ("op_2m.txt", "values", "ss"), ("loads.txt", "values", "loads")]),
     "noise": (noise, [], synthetic.noise_folder, [
         ("noise_spectrum.txt", "table", "onoise_spectrum"),
-        ("noise_contrib.txt", "values", "onoise_total"), ("op_noise.txt", "values", "ipass"),
+        ("noise_contrib.txt", "values", "onoise_total"), ("op_noise.txt", "values", "iin"),
         ("noise_spectrum_light.txt", "table", "onoise_spectrum"),
         ("noise_contrib_light.txt", "values", "onoise_total"),
         ("op_noise_light.txt", "values", "iload")]),

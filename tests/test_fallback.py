@@ -12,10 +12,14 @@ CORNER = "ss_3v0_m40"
 
 # ngspice's own fallback after a failed operating point, forced from the start: no Newton
 # iteration, no gmin or source stepping, a transient of the given length from rest.
-# The review's case is 10 us with the supplies on at once. A 1 us supply ramp and 6 us
-# land inside the soft-start hand-over, where ngspice converges.
+# The review's case is 10 us with the supplies on at once. A 1 us supply ramp and 12 us
+# land inside the soft-start hand-over (ss near 0.69 V), where ngspice converges.
 REVIEW_CASE = ("10u", "0")
-HAND_OVER_CASE = ("6u", "1u")
+HAND_OVER_CASE = ("12u", "1u")
+
+# The ramp bench runs one load and its top states alone, all of which land in the hand-over,
+# since each state's forced fallback takes seconds.
+RAMP_STATES = "1000 1050 1100 1150"
 
 
 def without_guesses(lines):
@@ -35,22 +39,42 @@ def without_guesses(lines):
     return kept
 
 
+def fewer_states(lines):
+    """Keep the 600 ohm load and the top states of the ramp bench."""
+    kept = []
+    for line in lines:
+        if line.strip() == "foreach load 1 2":
+            line = line.replace("foreach load 1 2", "foreach load 1")
+        elif line.strip().startswith("foreach millivolts "):
+            line = line[:line.index("foreach millivolts ")] + f"foreach millivolts {RAMP_STATES}"
+        kept.append(line)
+    assert sum(line.strip() == "foreach load 1" for line in kept) >= 1
+    assert sum(line.strip().startswith("foreach millivolts") for line in kept) == 1
+    return kept
+
+
 def run_fallback(copy, final_time, ramp="0", bench="noise"):
     for folder in ("spice", "bench", "measure", "signoff"):
         shutil.copytree(ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
 
-    # Bring the drawn core, since the configuration simulates its extracted layout
+    # Bring the drawn blocks and their merged netlists, since the configuration simulates them
     layouts = ROOT / "build" / "gds"
     assert (layouts / "ldo_ota.gds").is_file() and (layouts / "ldo_comp.gds").is_file(), \
         "build/gds lacks the drawn core, so run make layout first"
-    shutil.copytree(layouts, copy / "build" / "gds")
+    for folder in (ROOT / "build").iterdir():
+        if folder.is_dir() and folder.name != "signoff":
+            shutil.copytree(folder, copy / "build" / folder.name)
 
-    # Force the fallback from rest in a copy of the bench
+    # Force the fallback from rest in a copy of the bench, at every operating point it finds
     deck = copy / "bench" / f"{bench}.sp"
     lines = deck.read_text().splitlines()
     optran = [index for index, line in enumerate(lines) if line.strip().startswith("optran ")]
-    assert len(optran) == 1, f"the {bench} bench must hold one optran line"
-    lines[optran[0]] = f"optran 0 0 0 100n {final_time} {ramp}"
+    assert optran, f"the {bench} bench holds no optran line"
+    for index in optran:
+        indent = lines[index][:len(lines[index]) - len(lines[index].lstrip())]
+        lines[index] = f"{indent}optran 0 0 0 100n {final_time} {ramp}"
+    if bench == "stability_ramp":
+        lines = fewer_states(lines)
     deck.write_text("\n".join(without_guesses(lines)) + "\n")
     print(f"running the {bench} bench at {CORNER} from rest, fallback of {final_time}")
 
@@ -98,4 +122,4 @@ def test_ramp_hand_over_is_refused(signoff_tool, tmp_path):
     refused = [line for line in post.splitlines() if "soft-start device still shares" in line]
     print(f"{len(refused)} ramp states refused in the hand-over")
     assert not figure_given(completed, "pm_deg")
-    assert refused
+    assert len(refused) == len(RAMP_STATES.split())

@@ -223,7 +223,7 @@ def test_unconverged_points_left_out(ota_run):
 
 @pytest.mark.parametrize("name,value,words", [("vgate", 1.17, "gate sits"), ("vq", 2.06, "vq sits"),
                                               ("ipass", 1.0e-3, "carries"), ("vss", 0.7, "ss is"),
-                                              ("ibias", 2e-6, "bias current"), ("vfb", -50.0, "fb lies")])
+                                              ("ibias", 2e-6, "bias block draws"), ("vfb", -50.0, "fb lies")])
 def test_wrong_ota_state_fails(ota_run, name, value, words):
     state = {"vfb": 0.6001, "vref": 0.6, "vgate": 1.24, "vmirror": 1.14, "vq": 2.07, "ipass": 2.05e-3,
              "vss": 1.5, "ibias": 4e-6}

@@ -6,12 +6,11 @@ import numpy as np
 import pytest
 
 from measure import psrr
-from synthetic import GOOD_OP, write_table, write_values
+from synthetic import GOOD_OP, LIGHT_OP, write_table, write_values
 
 POLE = 1 / (2 * math.pi * 900.0 * 1e-9)
 FULL_100K = 20.0 + 10 * math.log10(1 + (1e5 / POLE) ** 2)
 LIGHT_10M = 10 * math.log10(1 + (100e6 / 10e6) ** 2)
-LIGHT_OP = {**GOOD_OP, "ipass": 1.04e-4, "iout": 5.0e-5, "iload": 5.0e-5}
 
 
 def write_sweeps(folder, full, light, frequency=None):

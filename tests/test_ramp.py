@@ -9,7 +9,7 @@ from measure.stability import loop_gain, margin
 from measure.transient import largest_fall_mv, ramp_fall_mv
 from measure.wavefile import MeasureError
 from synthetic import (GOOD_OP, dip, rc_rise, startup_folder, stability_folder, tian_runs,
-                       write_table, write_values)
+                       write_log, write_table, write_values)
 
 TAU = 1e-6
 
@@ -207,6 +207,7 @@ def test_each_ramp_state_keeps_its_margin(tmp_path, script, low_first):
         write_values(tmp_path / f"op_{tag}.txt",
                      {**GOOD_OP, "vout": millivolts / 1000, "vref": millivolts / 2000})
     write_values(tmp_path / "states.txt", {"states": 2})
+    write_log(tmp_path, ["res_0100", "res_0150"])
     result = script(stability, "ramp", tmp_path)
     assert result.code == 0, result.err
     expected = []
@@ -247,3 +248,59 @@ def test_bad_ramp_tag_refused(tmp_path, script, tag):
 def test_ramp_mode_needs_a_folder(script):
     result = script(stability, "ramp")
     assert result.code != 0 and result.figures == []
+
+
+# States that came through the transient fallback
+
+def ramp_states_with_log(folder, tags, fallen, state=None):
+    ramp_folder(folder, tags)
+    for tag in tags:
+        millivolts = int(tag.split("_")[1])
+        write_values(folder / f"op_{tag}.txt",
+                     {**GOOD_OP, "vout": millivolts / 1000, "vref": millivolts / 2000,
+                      "run": 3.3, "ok": 3.3, "bias": 2.3, **(state or {}).get(tag, {})})
+    write_log(folder, tags, fallen)
+    return folder
+
+
+def test_fallback_count_printed(tmp_path, script):
+    tags = ["res_0100", "res_0150", "res_0200", "cur_0100"]
+    ramp_states_with_log(tmp_path, tags, [])
+    result = script(stability, "ramp", tmp_path)
+    assert result.code == 0, result.err
+    assert "0 of 4 states came through ngspice's transient fallback" in result.out
+
+
+def test_fallback_state_beside_its_neighbours(tmp_path, script):
+    tags = ["res_0100", "res_0150", "res_0200", "cur_0100", "cur_0150"]
+    ramp_states_with_log(tmp_path, tags, ["res_0200", "cur_0100"],
+                         {"res_0200": {"bias": 2.25}})
+    result = script(stability, "ramp", tmp_path)
+    assert result.code == 0, result.err
+    assert "2 of 5 states came through ngspice's transient fallback: res_0200, cur_0100" in result.out
+    lines = result.out.splitlines()
+    first = lines.index("fallback res_0200 beside its neighbours:")
+    # Only neighbours of the same load stand beside a state
+    assert [line.split(":")[0].strip() for line in lines[first + 1:first + 3]] == \
+        ["res_0150", "res_0200 (fallback)"]
+    assert "pbias 2.2500 V" in lines[first + 2]
+    second = lines.index("fallback cur_0100 beside its neighbours:")
+    assert [line.split(":")[0].strip() for line in lines[second + 1:second + 3]] == \
+        ["cur_0100 (fallback)", "cur_0150"]
+
+
+def test_fallback_state_without_its_run_state_refused(tmp_path, script):
+    tags = ["res_0100", "res_0150"]
+    ramp_states_with_log(tmp_path, tags, ["res_0150"])
+    write_values(tmp_path / "op_res_0100.txt", {**GOOD_OP, "vout": 0.1, "vref": 0.05})
+    result = script(stability, "ramp", tmp_path)
+    assert result.code != 0 and result.figures == []
+    assert "no value for run" in result.err
+
+
+def test_missing_log_refused(tmp_path, script):
+    ramp_folder(tmp_path, ["res_0100", "res_0150"])
+    (tmp_path / "run.log").unlink()
+    result = script(stability, "ramp", tmp_path)
+    assert result.code != 0 and result.figures == []
+    assert "run.log is missing" in result.err

@@ -8,7 +8,7 @@ import pytest
 from conftest import CASES
 from measure import stability
 from measure.stability import loop_gain, margin
-from synthetic import one_pole_gain, stability_folder, tian_runs
+from synthetic import one_pole_gain, stability_folder, tian_runs, write_log
 
 
 def deck_parameters(deck):
@@ -151,3 +151,18 @@ def test_missing_load_refused(tmp_path, script):
     result = script(stability, tmp_path)
     assert result.code != 0 and result.figures == []
     assert "ran 3 loads and 2 have files" in result.err
+
+
+def test_fallback_load_beside_its_neighbours(tmp_path, script):
+    stability_folder(tmp_path, tags=("50u", "100u", "200u"))
+    for tag in ("50u", "100u", "200u"):
+        path = tmp_path / f"op_{tag}.txt"
+        path.write_text(path.read_text() + "run = 3.3\nok = 3.3\nbias = 2.3\n")
+    write_log(tmp_path, ["50u", "100u", "200u"], fallen=["100u"])
+    result = script(stability, tmp_path)
+    assert result.code == 0, result.err
+    assert "1 of 3 loads came through ngspice's transient fallback: 100u" in result.out
+    lines = result.out.splitlines()
+    first = lines.index("fallback 100u beside its neighbours:")
+    assert [line.split(":")[0].strip() for line in lines[first + 1:first + 4]] == \
+        ["50u", "100u (fallback)", "200u"]

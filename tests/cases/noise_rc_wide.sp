@@ -6,11 +6,10 @@ set wr_singlescale
 set wr_vecnames
 op
 let ss = 1.5
-let ipass = 2.1e-3
+let iin = 2.16e-3
 let iout = 2e-3
 let iload = 2e-3
-let ibias = 1e-5
-print vout vref ss ipass iout iload ibias > op_noise.txt
+print vout vref ss iin iout iload > op_noise.txt
 noise v(out) vin dec 10 1k 10meg 1
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
@@ -22,11 +21,10 @@ alter r1 40k
 setplot const
 op
 let ss = 1.5
-let ipass = 1.04e-4
+let iin = 1.6e-4
 let iout = 5e-5
 let iload = 5e-5
-let ibias = 1e-5
-print vout vref ss ipass iout iload ibias > op_noise_light.txt
+print vout vref ss iin iout iload > op_noise_light.txt
 noise v(out) vin dec 10 1k 10meg 1
 setplot noise3
 wrdata noise_spectrum_light.txt onoise_spectrum

@@ -23,14 +23,14 @@ vref vref 0 0.6
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+echo state 2m
 op
 let ss = 1.5
-let ipass = 2.1e-3
+let iin = 2.16e-3
 let iout = 2e-3
 let iload = 2e-3
-let ibias = 1e-5
 echo "loads = 1" > loads.txt
-print vout vref ss ipass iout iload ibias > op_2m.txt
+print vout vref ss iin iout iload > op_2m.txt
 ac dec 50 1 1g
 wrdata tian_2m_v.txt v(fb_div) v(fb) i(vtian)
 alter @vtian[acmag] = 0
