@@ -34,35 +34,40 @@ badd nadd 0 i={v(nadd) / radd * v(nswitch)}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) i(vadd) v(nswitch) i(vbase)
 
-* Keep every node of the short, for the gate voltages of the limit's devices
+* Each reset clears the save list, so it follows every reset. The short also keeps the gate,
+* source and drain of the limit's devices and its sense replica, for their stress.
 alterparam case=1
 reset
-save all
+save v(vout) i(vadd) v(nswitch) i(vsupply)
+save v(vin) v(x1.xloop.gate) v(x1.xloop.vq) v(x1.xloop.nx) v(x1.xloop.pbias) v(x1.xloop.ss)
+save v(x1.xloop.xlimit.np) v(x1.xloop.xlimit.nref)
 tran 10n 70u 0 20n
 write overload_short_nodes.raw
-wrdata overload_short.txt v(vout) i(vadd) v(nswitch)
-save v(vout) i(vadd) v(nswitch) i(vbase)
+wrdata overload_short.txt v(vout) i(vadd) v(nswitch) i(vsupply)
 
 alterparam case=2
 reset
+save v(vout) i(vadd) v(nswitch) i(vsupply)
 tran 10n 70u 0 20n
-wrdata overload_short_light.txt v(vout) i(vadd) v(nswitch)
+wrdata overload_short_light.txt v(vout) i(vadd) v(nswitch) i(vsupply)
 
 * A 2 ns step, so that a ring of the limit loop at tens of MHz is resolved
 alterparam case=3
 reset
+save v(vout) i(vadd) v(nswitch)
 tran 2n 60u 0 2n
 wrdata overload_limit.txt v(vout) i(vadd) v(nswitch)
 
 alterparam case=4
 reset
+save v(vout) i(vadd) v(nswitch)
 tran 10n 70u 0 20n
 wrdata overload_step.txt v(vout) i(vadd) v(nswitch)
 
 alterparam case=5
 reset
+save v(vout) i(vadd) v(nswitch) i(vbase)
 tran 50n 130u 0 100n
 wrdata overload_ramp.txt v(vout) i(vadd) v(nswitch) i(vbase)
 .endc

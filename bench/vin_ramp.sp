@@ -45,11 +45,13 @@ cload vout 0 200p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout) v(en) v(x1.xloop.ok) v(ncorner) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
+
+* Each reset clears the save list, so it follows every reset
 
 * ramp in 20 us
 alterparam case=1
 reset
+save v(vin) v(vout) v(en) v(x1.xloop.ok) v(ncorner) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 tran 20n 75u 0 50n
 wrdata vin_ramp_ramp20u.txt v(vin) v(vout) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 1e6 * (1u + 20u * 3.0 / v(ncorner)[0])
@@ -58,6 +60,7 @@ echo "t_us = $&t3v0" > t3v0_ramp20u.txt
 * ramp in 1 ms
 alterparam case=2
 reset
+save v(vin) v(vout) v(en) v(x1.xloop.ok) v(ncorner) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 tran 100n 1055u 0 200n
 wrdata vin_ramp_ramp1m.txt v(vin) v(vout) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 1e6 * (1u + 1000u * 3.0 / v(ncorner)[0])
@@ -66,6 +69,7 @@ echo "t_us = $&t3v0" > t3v0_ramp1m.txt
 * dip to 0
 alterparam case=3
 reset
+save v(vin) v(vout) v(en) v(x1.xloop.ok) v(ncorner) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 tran 20n 115u 0 50n
 wrdata vin_ramp_dip.txt v(vin) v(vout) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 1e6 * (61u + 1u * 3.0 / v(ncorner)[0])
@@ -74,6 +78,7 @@ echo "t_us = $&t3v0" > t3v0_dip.txt
 * dips from 3.3 V, back through 3.0 V at 61 us plus the share of the 1 us edge below it
 alterparam case=4
 reset
+save v(vin) v(vout) v(en) v(x1.xloop.ok) v(ncorner) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 tran 20n 115u 0 50n
 wrdata vin_ramp_dip1v0.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 61 + (3.0 - 1.0) / (3.3 - 1.0)
@@ -81,6 +86,7 @@ echo "t_us = $&t3v0" > t3v0_dip1v0.txt
 
 alterparam case=5
 reset
+save v(vin) v(vout) v(en) v(x1.xloop.ok) v(ncorner) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 tran 20n 115u 0 50n
 wrdata vin_ramp_dip1v5.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 61 + (3.0 - 1.5) / (3.3 - 1.5)
@@ -88,6 +94,7 @@ echo "t_us = $&t3v0" > t3v0_dip1v5.txt
 
 alterparam case=6
 reset
+save v(vin) v(vout) v(en) v(x1.xloop.ok) v(ncorner) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 tran 20n 115u 0 50n
 wrdata vin_ramp_dip2v0.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 61 + (3.0 - 2.0) / (3.3 - 2.0)
@@ -95,6 +102,7 @@ echo "t_us = $&t3v0" > t3v0_dip2v0.txt
 
 alterparam case=7
 reset
+save v(vin) v(vout) v(en) v(x1.xloop.ok) v(ncorner) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 tran 20n 115u 0 50n
 wrdata vin_ramp_dip2v5.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 61 + (3.0 - 2.5) / (3.3 - 2.5)
@@ -103,6 +111,7 @@ echo "t_us = $&t3v0" > t3v0_dip2v5.txt
 * dips from 3.3 V with 100 ns edges, back through 3.0 V at 60.1 us plus the share of the edge below it
 alterparam case=10
 reset
+save v(vin) v(vout) v(en) v(x1.xloop.ok) v(ncorner) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 tran 20n 115u 0 50n
 wrdata vin_ramp_fast2v5.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 60.1 + 0.1 * (3.0 - 2.5) / (3.3 - 2.5)
@@ -110,6 +119,7 @@ echo "t_us = $&t3v0" > t3v0_fast2v5.txt
 
 alterparam case=11
 reset
+save v(vin) v(vout) v(en) v(x1.xloop.ok) v(ncorner) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 tran 20n 115u 0 50n
 wrdata vin_ramp_fast2v0.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 60.1 + 0.1 * (3.0 - 2.0) / (3.3 - 2.0)
@@ -117,6 +127,7 @@ echo "t_us = $&t3v0" > t3v0_fast2v0.txt
 
 alterparam case=12
 reset
+save v(vin) v(vout) v(en) v(x1.xloop.ok) v(ncorner) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 tran 20n 115u 0 50n
 wrdata vin_ramp_fast1v5.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 60.1 + 0.1 * (3.0 - 1.5) / (3.3 - 1.5)
@@ -124,6 +135,7 @@ echo "t_us = $&t3v0" > t3v0_fast1v5.txt
 
 alterparam case=13
 reset
+save v(vin) v(vout) v(en) v(x1.xloop.ok) v(ncorner) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 tran 20n 115u 0 50n
 wrdata vin_ramp_fast1v0.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 60.1 + 0.1 * (3.0 - 1.0) / (3.3 - 1.0)
@@ -131,6 +143,7 @@ echo "t_us = $&t3v0" > t3v0_fast1v0.txt
 
 alterparam case=14
 reset
+save v(vin) v(vout) v(en) v(x1.xloop.ok) v(ncorner) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 tran 20n 115u 0 50n
 wrdata vin_ramp_fast0.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 let t3v0 = 60.1 + 0.1 * 3.0 / 3.3
@@ -139,6 +152,7 @@ echo "t_us = $&t3v0" > t3v0_fast0.txt
 * EN low for 1 us, settling counted from the middle of the rising edge
 alterparam case=8
 reset
+save v(vin) v(vout) v(en) v(x1.xloop.ok) v(ncorner) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 tran 20n 115u 0 50n
 wrdata vin_ramp_enpulse.txt v(vin) v(vout) v(en) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 echo "t_us = 51.05" > ten_enpulse.txt
@@ -149,6 +163,7 @@ echo "t_us = 51.05" > ten_enpulse.txt
 * some corner crossing with a step history from which Newton iteration could not converge.
 alterparam case=9
 reset
+save v(vin) v(vout) v(en) v(x1.xloop.ok) v(ncorner) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 tran 100n 602u 0 30n
 wrdata vin_ramp_triangle.txt v(vin) v(vout) v(x1.xloop.ok) v(x1.xloop.xpass.vf) v(x1.xloop.vq)
 .endc
