@@ -7,7 +7,7 @@
 * instead lift nx above vq and forward-bias the diode's drain into its well on vq.
 xmrefp nref pbias vin vin sg13_hv_pmos w=4u l=2u ; one bias unit, 4 uA
 xmrefd nref nref vss vss sg13_hv_nmos w=2u l=2u ; mirror input
-xmrefs nx nref vss vss sg13_hv_nmos w=10u l=2u ; five times xmrefd, 20 uA, so the limit sits near 5 mA
+xmrefs nx nref vss vss sg13_hv_nmos w=9.7u l=2u ; 4.85 times xmrefd, so the short draws 3.2 to 7.7 mA over corners and mismatch
 
 * excess
 * The diode takes the sense current above the threshold. While the OTA still pulls the gate, it

@@ -94,7 +94,7 @@ def test_missing_file_refused(tmp_path, script, name):
 @pytest.mark.parametrize("name, old, new", [
     ("ota_gain.txt", "v(gate)", "v(out)"),
     ("ota_gain.txt", "e+00", "e+0x"),
-    ("op_ota.txt", "ipass = ", "ipass: "),
+    ("op_ota.txt", "iin = ", "iin: "),
     ("op_ota.txt", "e-03", "e-0x"),
 ])
 def test_garbled_file_refused(tmp_path, script, name, old, new):
