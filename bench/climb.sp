@@ -32,10 +32,11 @@ cload vout 0 200p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(en) v(vin)
 
+* save again after each reset, which clears the list
 alterparam case=1
 reset
+save v(vout) v(en) v(vin)
 tran 10n 40u 0 20n
 wrdata climb_start.txt v(vout) v(en) v(vin)
 
@@ -46,11 +47,13 @@ alterparam tevent=$&half_time
 
 alterparam case=2
 reset
+save v(vout) v(en) v(vin)
 tran 10n 48u 0 20n
 wrdata climb_pulse.txt v(vout) v(en) v(vin)
 
 alterparam case=3
 reset
+save v(vout) v(en) v(vin)
 tran 10n 48u 0 20n
 wrdata climb_dip.txt v(vout) v(en) v(vin)
 .endc

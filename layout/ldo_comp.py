@@ -32,9 +32,14 @@ SWITCH = ("nmosHV", 5, 0.6, 1)
 Y_RAIL = 0.0
 Y_DEV = 1.7
 Y_CHANNEL = 9.0
-NETS = ("vout", "zg", "nrep", "ctl", "byp", "hold", "nhold", "pcap", "nrep3", "nbyp", "run_l", "pbias",
+# zg and nrep, the mirror's output and input, are high-impedance at light load and sit between
+# the static run_l and pbias, with nrep's strap over the mirror alone. Side by side, and with
+# nrep's strap across the block, they coupled to each other and to vout by 10 to 14 fF, and the
+# loop rang at 5 MHz in a 24 kohm climb through a VIN dip to 2.5 V at ff_3v6_m40.
+NETS = ("zg", "run_l", "nrep", "pbias", "vout", "ctl", "byp", "hold", "nhold", "pcap", "nrep3", "nbyp",
         "nz", "gate")
 PORTS = ("gate", "pbias", "run_l", "vout", "nrep", "byp", "nrep3")
+INNER_PORTS = ("nrep",)
 strap_y = {net: Y_CHANNEL + k * CHANNEL_PITCH for k, net in enumerate(NETS)}
 taps = {net: [] for net in NETS}
 
@@ -214,14 +219,16 @@ rect("TopMetal1", x_seam - 2.0, strap_y["gate"] - 0.82, x_seam + 2.0, Y_CAP + 2.
 
 # Channel straps
 x_left = X_TRUNK - 0.3
+start = {net: x_left if net in PORTS and net not in INNER_PORTS else min(xs) - 0.3
+         for net, xs in taps.items()}
 for net, xs in taps.items():
-    start = x_left if net in PORTS else min(xs) - 0.3
-    rect("Metal2", start, strap_y[net] - CHANNEL_STRAP / 2, max(xs) + 0.3, strap_y[net] + CHANNEL_STRAP / 2)
+    rect("Metal2", start[net], strap_y[net] - CHANNEL_STRAP / 2, max(xs) + 0.3,
+         strap_y[net] + CHANNEL_STRAP / 2)
 
 # Ports
 for net in PORTS:
     y = strap_y[net]
-    label(net, "Metal2", x_left, y - 0.2, x_left + 0.4, y + 0.2)
+    label(net, "Metal2", start[net], y - 0.2, start[net] + 0.4, y + 0.2)
 for net, well in (("vq", vq_well), ("vin", vin_well)):
     label(net, "Metal1", well[0] + 1.0, Y_RAIL + 0.2, well[0] + 1.8, Y_RAIL + 0.8)
 label("vss", "Metal1", ptap_left + 0.5, Y_RAIL + 0.2, ptap_left + 1.3, Y_RAIL + 0.8)
