@@ -1,9 +1,13 @@
 # Parallel finger merge of an extracted netlist
 # Magic extracts every finger of a multi-finger device as a device of its own, which for the
 # pass array of ldo_pass is 250 instances of the PSP model. Fingers that share their four
-# nets, model, L and finger width are one transistor, so they are written back as one
-# instance with ng fingers and the summed W and junction areas and perimeters. Every other
-# line, the capacitors among them, is kept as it is.
+# nets, model and every parameter are written back as one instance with m set to their count.
+# Every other line, the capacitors among them, is kept as it is.
+#
+# The fingers are not folded into one device with ng fingers and summed junctions. The kit's
+# model then reads the junction perimeters differently, and in a scratch climb at ff_3v6_m40
+# the loop rang where the extracted fingers did not. The kit's mismatch draws scale with
+# 1/sqrt(m l w), so m fingers keep the spread of their parallel sum.
 
 import re
 import sys
@@ -12,7 +16,7 @@ from pathlib import Path
 SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
           "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)$", re.IGNORECASE)
-JUNCTION = ("ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 class MergeError(Exception):
@@ -39,11 +43,14 @@ def parse_device(words, models):
     for name in ("w", "l"):
         if name not in parameters:
             raise MergeError(f"{words[0]}: no {name}")
+    for value in parameters.values():
+        number(value)
     return words[1:5], words[5], parameters
 
 
 def merge(text, models):
-    """Return the netlist text with parallel fingers merged, and the counts before and after."""
+    """Return the netlist text with identical parallel fingers merged, and the counts before
+    and after."""
     lines = text.splitlines()
     if any(line.startswith("+") for line in lines):
         raise MergeError("continuation lines are not read")
@@ -62,37 +69,29 @@ def merge(text, models):
         if insert is None:
             raise MergeError(f"{words[0]} lies outside a subcircuit")
         (drain, gate, source, body), model, parameters = device
-        fingers = int(number(parameters.get("ng", "1")))
-        junction = {name: number(parameters.get(name, "0")) for name in JUNCTION}
+        count = number(parameters.pop("m", "1"))
 
         # Order drain and source, since either end of a finger may be extracted first
         if drain > source:
             drain, source = source, drain
-            junction = {"ad": junction["as"], "as": junction["ad"],
-                        "pd": junction["ps"], "ps": junction["pd"]}
-        width = number(parameters["w"])
-        others = tuple(sorted((name, value) for name, value in parameters.items()
-                              if name not in ("w", "ng") + JUNCTION))
-        key = (drain, gate, source, body, model, others, round(width / fingers * 1e12))
+            parameters = {SWAPPED.get(name, name): value for name, value in parameters.items()}
+        values = tuple(sorted((name, number(value)) for name, value in parameters.items()))
+        key = (drain, gate, source, body, model, values)
         if key not in groups:
-            groups[key] = {"name": words[0], "w": 0.0, "ng": 0, **{name: 0.0 for name in JUNCTION}}
+            groups[key] = {"name": words[0], "parameters": parameters, "m": 0.0}
             order.append(key)
-        group = groups[key]
-        group["w"] += width
-        group["ng"] += fingers
-        for name in JUNCTION:
-            group[name] += junction[name]
+        groups[key]["m"] += count
     if insert is None:
         raise MergeError("no .subckt line")
 
     devices = []
     for key in order:
-        drain, gate, source, body, model, others, _ = key
+        drain, gate, source, body, model, _ = key
         group = groups[key]
-        fields = [f"w={group['w']:.6g}", *(f"{name}={value}" for name, value in others),
-                  f"ng={group['ng']}", *(f"{name}={group[name]:.6g}" for name in JUNCTION)]
-        devices.append(" ".join([group["name"], drain, gate, source, body, model] + fields))
-    before = sum(group["ng"] for group in groups.values())
+        fields = [f"{name}={value}" for name, value in group["parameters"].items()]
+        devices.append(" ".join([group["name"], drain, gate, source, body, model, *fields,
+                                 f"m={group['m']:g}"]))
+    before = round(sum(group["m"] for group in groups.values()))
     return "\n".join(kept[:insert] + devices + kept[insert:]) + "\n", before, len(devices)
 
 

@@ -1,5 +1,6 @@
 """Tests of the parallel finger merge of extracted netlists."""
 
+import math
 import subprocess
 import sys
 
@@ -16,47 +17,54 @@ CASE = CASES / "merge_fingers.spice"
 
 
 def devices(text):
-    found = {}
+    """Every MOS instance as (nets, parameters), with the parameters as numbers."""
+    found = []
     for line in text.splitlines():
         words = line.split()
         if words and words[0].startswith("X") and words[5] in MODELS:
             values = {key: merge_fingers.number(value) for key, value in
-                      (word.split("=") for word in words[6:]) if key != "pre_layout"}
-            found.setdefault(tuple(words[1:5]), []).append(values)
+                      (word.split("=") for word in words[6:])}
+            found.append((tuple(words[1:5]), values))
     return found
 
 
-def test_fingers_of_one_device_merge():
+def test_identical_fingers_merge_with_m():
     text, before, after = merge(CASE.read_text(), MODELS)
     print(text)
-    found = devices(text)
-    assert (before, after) == (9, 6)
-    pass_device = next(device for device in found[("vout", "gate", "vq", "vq")]
-                       if device["l"] == 0.5e-6 and device["ng"] > 1)
-    assert pass_device["ng"] == 3
-    assert pass_device["w"] == pytest.approx(15e-6)
-    # X0 and X2 are extracted with drain and source the other way round from X1. The vq end
-    # of X0 and the vout end of X1 are the wide ones.
-    assert pass_device["ad"] == pytest.approx((0.95 + 1.7 + 0.95) * 1e-12)
-    assert pass_device["as"] == pytest.approx((1.1 + 0.95 + 0.95) * 1e-12)
-    assert pass_device["pd"] == pytest.approx((5.38 + 10.68 + 5.38) * 1e-6)
-    assert pass_device["ps"] == pytest.approx((6 + 5.38 + 5.38) * 1e-6)
+    assert (before, after) == (10, 8)
+    inner = [values for nets, values in devices(text)
+             if nets == ("vout", "gate", "vq", "vq") and values["l"] == 0.5e-6
+             and math.isclose(values["w"], 5e-6) and math.isclose(values["as"], 0.95e-12)
+             and math.isclose(values["ad"], 0.95e-12)]
+    assert len(inner) == 1
+    assert inner[0]["m"] == 2
+    assert math.isclose(inner[0]["ad"], 0.95e-12)
+    assert inner[0]["w"] == pytest.approx(5e-6)
 
 
-def test_other_nets_width_or_length_stay_apart():
+def test_swapped_ends_join_the_matching_finger():
+    # X0 is extracted from vq to vout with its wide end on vq, so it is the same finger as one
+    # extracted from vout to vq with the wide end on the source side
     found = devices(merge(CASE.read_text(), MODELS)[0])
-    assert [device["w"] for device in found[("out2", "gate", "vq", "vq")]] == [pytest.approx(5e-6)]
-    follower = sorted((device["ng"], device["w"]) for device in found[("vin", "vf", "vq", "vss")])
-    assert follower == [(1, pytest.approx(20e-6)), (2, pytest.approx(30e-6))]
-    assert len(found[("vout", "gate", "vq", "vq")]) == 3
+    wide = [values for nets, values in found if nets == ("vout", "gate", "vq", "vq")
+            and math.isclose(values["as"], 1.1e-12)]
+    assert len(wide) == 1
+    assert wide[0]["m"] == 2
+    assert math.isclose(wide[0]["ad"], 0.95e-12)
+    assert math.isclose(wide[0]["ps"], 6e-6)
+    assert math.isclose(wide[0]["pd"], 5.38e-6)
 
 
-def test_wide_finger_and_long_device_kept():
-    text = merge(CASE.read_text(), MODELS)[0]
-    lines = [line for line in text.splitlines() if line.startswith("X")]
-    assert any("w=1e-05" in line and "ng=1" in line for line in lines)
-    assert any("l=1u" in line for line in lines)
-    assert any(line.startswith("X6 ") and "ng=2" in line and "w=3e-05" in line for line in lines)
+def test_different_junctions_width_or_length_stay_apart():
+    found = devices(merge(CASE.read_text(), MODELS)[0])
+    pass_fingers = [values for nets, values in found if nets == ("vout", "gate", "vq", "vq")]
+    print(pass_fingers)
+    assert sum(values["m"] * values["w"] for values in pass_fingers) == pytest.approx(40e-6)
+    assert sorted(values["l"] for values in pass_fingers) == [0.5e-6] * 4 + [1e-6]
+    assert [values["m"] for nets, values in found if nets[0] == "out2"] == [1]
+    follower = sorted((values["m"], values["w"]) for nets, values in found
+                      if nets == ("vin", "vf", "vq", "vss"))
+    assert follower == [(1, pytest.approx(20e-6)), (1, pytest.approx(30e-6))]
 
 
 def test_other_lines_kept_in_place():
@@ -92,7 +100,7 @@ def test_command_line(tmp_path):
     done = subprocess.run([sys.executable, script, CASE, out, *MODELS],
                           capture_output=True, text=True)
     print(done.stdout, done.stderr)
-    assert done.returncode == 0 and "9 fingers into 6 devices" in done.stdout
+    assert done.returncode == 0 and "10 fingers into 8 devices" in done.stdout
     missing = subprocess.run([sys.executable, script, tmp_path / "none.spice", out, *MODELS],
                              capture_output=True, text=True)
     assert missing.returncode == 1 and "missing" in missing.stderr

@@ -9,5 +9,7 @@ X5 vin vf vq vss sg13_hv_nmos ad=3.8p pd=20.38u as=3.8p ps=20.38u w=20u l=0.6u p
 X6 vq vf vin vss sg13_hv_nmos ad=3.8p pd=20.38u as=3.8p ps=20.38u w=30u l=0.6u ng=2 pre_layout=0
 X7 vq gate vout vq sg13_hv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=1u pre_layout=0
 X8 vf vss cap_cmim l=57u w=57u
+X9 vout gate vq vq sg13_hv_pmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.5u pre_layout=0
+X10 vout gate vq vq sg13_hv_pmos ad=0.95p pd=5.38u as=1.1p ps=6u w=5u l=0.5u pre_layout=0
 C0 vout vss 1.5f
 .ends cell
