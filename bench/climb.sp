@@ -33,11 +33,12 @@ cload vout 0 200p
 set wr_singlescale
 set wr_vecnames
 
-* save again after each reset, which clears the list
+* Each run takes at most a 5 ns step. With 20 ns the integration damped a 5 MHz ring of the loop
+* that a 4 ns step showed at 33 mV. Save again after each reset, which clears the list.
 alterparam case=1
 reset
 save v(vout) v(en) v(vin)
-tran 10n 40u 0 20n
+tran 2n 40u 0 5n
 wrdata climb_start.txt v(vout) v(en) v(vin)
 
 * Time the pulse and the dip to the middle of this climb, since it moves by several us over the
@@ -48,13 +49,13 @@ alterparam tevent=$&half_time
 alterparam case=2
 reset
 save v(vout) v(en) v(vin)
-tran 10n 48u 0 20n
+tran 2n 48u 0 5n
 wrdata climb_pulse.txt v(vout) v(en) v(vin)
 
 alterparam case=3
 reset
 save v(vout) v(en) v(vin)
-tran 10n 48u 0 20n
+tran 2n 48u 0 5n
 wrdata climb_dip.txt v(vout) v(en) v(vin)
 .endc
 .end
