@@ -5,7 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := ldo_ota ldo_comp ldo_pass
 MERGED := ldo_pass
 PYTHON ?= python3
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its code to fixed files in /tmp as it loads, so two KLayout
+# runs that start together (the planted faults of configurations run side by side) take turns.
+KLAYOUT := flock /tmp/loudless-rail.klayout.lock env KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 RUN ?= build/signoff/ldo
 MODEL_RUN ?= build/signoff/ldo_model_sweep
 MISMATCH_RUN := build/signoff/ldo.mismatch

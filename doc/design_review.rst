@@ -50,11 +50,15 @@ specification was eased for any of them.
        10 us transient from rest, which ends inside the soft-start hand-over
        with vout only 1% low.
      - A binding figure from a state the regulator never holds
-     - Every .ac and .noise bench prints vout, ss, the pass, output, load and
-       bias currents, and gives no figure unless vout is within 2%, ss is at
-       least 0.25 V above VREF and the load capacitor carries under 1% of the
-       pass current. The benches also lengthen ngspice's fallback to 60 us.
-     - ``tests/test_fallback.py`` forces a 6 us fallback with a 1 us supply
+     - Every .ac and .noise bench prints vout, ss and, in port quantities
+       alone, the input, output and set load currents, and gives no figure
+       unless vout is within 2%, ss is at least 0.25 V above VREF, the output
+       current is the set load within 1% and the IP's own draw (input less
+       output current) lies within 50 to 400 uA. Before the layout of the pass
+       array the check read the pass and bias devices by name, which
+       extraction renumbers (LP3). The benches also lengthen ngspice's
+       fallback to 60 us.
+     - ``tests/test_fallback.py`` forces a 12 us fallback with a 1 us supply
        ramp at ss_3v0_m40, which ends inside the hand-over, on ``noise`` and on
        ``stability_ramp`` (refused by the check in both), and the review's own
        case, the 10 us fallback from rest on ``noise``, which now ends on the
@@ -144,7 +148,7 @@ specification was eased for any of them.
      - The .ac guard of DR4 refuses every ramp state, whose VOUT is not 1.2 V.
      - Blocks the ramp row
      - Each ramp state is held to its own target: VOUT within 2% of twice VREF,
-       ss at least 0.25 V above VREF, currents balanced within 1%.
+       ss at least 0.25 V above VREF, and the currents checked as in DR4.
      - ``stability_ramp``, and the forced fallback of ``tests/test_fallback.py``
        repeated on that bench
    * - FC5
@@ -710,9 +714,9 @@ corners, mismatch, the model bench or ``signoff run``.
    * - CL9
      - No run checks the onset with mismatch.
      - Minor
-     - Not changed. The lowest onset is 3.40 mA (ss_3v0_m40) against 2 mA. The
-       regulation rows at 2 mA hold with 30 mismatch samples a corner.
-     - ``limit_onset`` at the corners only
+     - Not changed in that change. Later the limit got 30 mismatch samples
+       at the corners that bound it (LP5 in "Pass array and bypass hold").
+     - ``limit_onset_mismatch`` and ``short_current_mismatch``
    * - CL10
      - No bench gave the gate voltages of the limit's devices outside
        start-up.
@@ -736,7 +740,256 @@ corners, mismatch, the model bench or ``signoff run``.
        in ``ldo_comp`` opens and closes at about 5 MHz until Mz has its drive
        (``failure-recovery-bypass-toggle``).
      - Moderate
-     - Not fixed. The fix belongs in the bypass drive of the drawn
-       ``ldo_comp``. VOUT stays below its final value, and the datasheet
-       states the behaviour.
-     - None, the rows pass
+     - Not fixed in that change. It was fixed later by the bypass hold (see
+       "Pass array and bypass hold").
+     - ``recovery_fall`` and ``climb_fall``
+
+Pass array and bypass hold
+--------------------------
+
+This change draws ``ldo_pass``, moves every replica of the pass device into
+its array, holds the bypass of Cc closed through a climb, and restates the
+operating-point check in port quantities. The plan for it was read once
+before the work, and its five faults, LP1 to LP5, are in the table below with
+the part that this change builds and the part left for the later stages of
+the layout.
+
+Every figure in this section comes from the run ``make test`` of this
+revision, with ``ldo_ota``, ``ldo_comp`` and ``ldo_pass`` extracted, unless
+it names another run. ``ldo_pass`` is simulated from Magic's extraction with
+its identical parallel fingers merged into one instance each (``make merged``,
+``layout/merge_fingers.py``), since 346 separate PSP instances made every
+bench about three times slower. Against the unmerged extraction the merge
+moved the phase margins at ff_3v6_m40 by at most 0.005 deg.
+
+Replicas
+~~~~~~~~
+
+The pass device went from 100 fingers of 12.5 um to 250 fingers of 5 um, the
+width of one replica finger, so that every replica is one or two fingers of
+the array with its L of 0.5 um, in its well and on its own vq straps. Only the
+tail's replica changed its ratio, and the fold mirror of ``ldo_ota`` absorbs
+that. The limit's threshold was retrimmed for the spread of the drawn array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 25 30
+
+   * - Replica
+     - Before (own block, width)
+     - Now (fingers of the array)
+     - Ratio that the loop sees
+   * - ``xmr`` (nulling mirror)
+     - ``ldo_comp``, 5 um
+     - 1 finger, Wpass/250
+     - unchanged
+   * - ``xmr2`` (adaptive tail)
+     - ``ldo_ota``, 12 um, Wpass/104
+     - 2 fingers, Wpass/125
+     - fold mirror 1.2:1, so Wpass/104 again
+   * - ``xmr3`` (bypass pull-up)
+     - ``ldo_comp``, 2 x 5 um
+     - 2 fingers, Wpass/125
+     - unchanged
+   * - ``xmsense`` (current limit)
+     - ``ldo_limit``, 5 um
+     - 1 finger, Wpass/250
+     - threshold sink from 5 to 4.85 bias units
+
+``M10`` and ``xm11`` keep 5 um and 0.5 um beside Mz. ``null_tracking`` of
+``ldo_comp`` gives Rz gm2 of 14.34 to 15.97 (13.9 to 15.9 before), against
+12.3 to 26.3. ``limit_onset`` is 3.37 mA at ss_3v0_m40 (3.40 before), and
+``short_current`` runs from 3.74 mA (ss_3v0_m40) to 7.10 mA (ff_3v6_105),
+against 3.76 to 7.13 mA before. Without the retrim the top end was 7.32 mA on
+the schematic, and with mismatch it came within 0.05 mA of 8 mA.
+
+Matching of the drawn pass block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Devices
+     - Arrangement
+   * - Pass array and replicas
+     - Ten rows of 25 fingers of 5 um, the rows facing in pairs across their
+       gate bars. The replicas are the last fingers at the right end of rows
+       3 to 6, just inside a two-finger dummy at each end of every row, in the
+       array's NWell, with their sources on the array's vq straps
+   * - VSG clamp
+     - Three diodes of 8 fingers, each in its own NWell with its body at its
+       source
+   * - Follower
+     - 25 fingers of 20 um, with vias along every column up to Metal5
+   * - Gate filter
+     - 15 rppd segments of 64 um in series, and two cap_cmim of 57 x 57 um
+   * - Brown-out diode
+     - One NMOS of 2 um beside the follower
+
+The source and drain buses, from their drawn squares and the sheet and via
+resistances of the SG13G2 process specification (sections 2.13 and 2.14, the
+typical value and the highest):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bus
+     - Typical
+     - Highest
+     - Budget
+   * - Drain, farthest pass finger to the vout port (8.6 squares of
+       TopMetal1 and 104 TopVia1)
+     - 0.18 ohm
+     - 0.22 ohm
+     - at most 0.5 ohm
+   * - vq, follower source to the farthest pass finger (18 squares and the
+       via stacks of the follower's columns)
+     - 0.53 ohm
+     - 0.79 ohm
+     - at most 1 ohm
+   * - Current density at 20 mA on the 8 um TopMetal1 buses
+     - 2.5 mA/um
+     -
+     - 15 mA/um (section 2.15)
+   * - Current density in the follower's 0.6 um Metal2 column strips
+     - 1.4 mA/um
+     -
+     - 2 mA/um
+   * - Current per via at 20 mA
+     - at most 0.09 mA
+     -
+     - 0.4 mA (Via1 to Via4), 1.4 mA (TopVia1)
+
+Each pass column also has its own via stack of 18 to 40 ohm in series with
+its finger, the same for every finger and replica, which drops 0.15 to 0.6 mV
+at 2 mA. The largest current into the short is 7.96 mA (mismatch,
+ff_3v6_105), well under the 20 mA of the table, and the 20 mA step of the
+``overload`` bench holds 20 mA for 10 us.
+
+Extraction of the pass block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows that the pass block bears on, at their worst corner, with ``ldo_pass``
+from its schematic and from its extraction (``ldo_ota`` and ``ldo_comp``
+extracted in both):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row, worst corner
+     - Schematic
+     - Extracted
+     - Change
+   * - ``phase_margin``, ff_3v6_105, 50 uA
+     - 60.76 deg
+     - 63.31 deg
+     - +2.55 deg
+   * - ``output_noise``, ss_3v0_105, 2 mA
+     - 49.247 uVrms
+     - 49.236 uVrms
+     - -0.02%
+   * - ``psrr_band``, ss_3v0_m40, 50 uA
+     - 36.87 dB
+     - 36.62 dB
+     - -0.25 dB
+   * - ``short_current``, ss_3v0_m40 and ff_3v6_105
+     - 3.735 and 7.103 mA
+     - 3.735 and 7.103 mA
+     - none, since the extraction holds capacitance only
+
+The schematic column comes from scratch runs of the same benches with the
+layout key of ``ldo_pass`` taken out of a copy of ``signoff/ldo.toml``.
+
+The extraction of the pass block gives it 699 fF of wiring, most of it on vq
+(140 fF to vout, 125 fF to the gate and 102 fF to VIN).
+
+Bypass hold
+~~~~~~~~~~~
+
+Once the bypass switch has closed during a climb of VOUT, a latch holds it
+closed until ``ctl`` shows that Mz has its drive, and run_l clears it.
+``xmhsense`` trips on ``byp`` against VOUT, ``xmhload`` is a copy of the
+1 uA reference of the switch drive, and ``xmhpull`` lifts ``byp`` through
+the same 4 uA cap as ``xmr3``, which ``xminv`` and ``xmbhold`` outrun. The
+hold-off sink is now 0.25 uA, so the bypass closes at about 30 uA of pass
+current, under the 36 uA that the slowest ramp puts into 200 pF. Its first
+two forms are in ``failure-bypass-hold``.
+
+The rows on the climb, worst value and corner, against the revision before
+this change (dec2046, with ``ldo_ota`` and ``ldo_comp`` extracted; the
+``climb`` bench run on it unchanged, and ``recovery_fall`` read with the
+overload post of this revision from its ``overload`` waveforms):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Row
+     - Before
+     - Now
+   * - ``climb_fall``: 24 kohm start-up, EN pulse and VIN dip to 2.5 V at
+       mid-climb
+     - 4.26 mV (tt); 3.87 mV (ff_3v6_m40)
+     - 1.26 mV (ss_3v0_m40)
+   * - ``recovery_fall``: climb after the 1 ohm short at 2 mA and 50 uA
+     - 37.8 mV (ss_3v0_m40, 50 uA); 15.5, 10.6, 5.1 and 3.3 mV at
+       ss_3v0_105, ff_3v6_m40, ff_3v6_105 and tt
+     - 0 at every corner and both loads
+
+With the extracted blocks of this change the VIN dip case first rang at
+5 MHz at ff_3v6_m40, which a redraw of the straps of the nulling mirror
+removed (``failure-mirror-coupling-ring``). In a scratch run of the 24 kohm
+start-up at tt on the schematic, the hand-over from the bypass to Mz still
+rings for a few damped cycles, about 65 mV peak to peak on the pass gate,
+with no fall of VOUT.
+
+Faults of the layout plan
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Id
+     - Fault of the plan
+     - Built in this change
+     - Covered by, or left open
+   * - LP1
+     - No row sees the resistance of the straps, and replicas tapping vq away
+       from the array read high.
+     - Inside ``ldo_pass``: every replica sits on the array's own vq straps,
+       and the drain and vq buses have the budgets of the table above.
+     - The table above. The divider's Kelvin sense of VOUT at the pin and the
+       straps of the top are open for the top's stage.
+   * - LP2
+     - Replicas of another finger width, in other blocks, cannot match the
+       array.
+     - Every replica is one or two 5 um fingers of the array; the ratios are
+       retrimmed.
+     - ``replica_ratio`` of ``ldo_pass``, ``null_tracking``, ``limit_onset``,
+       ``short_current``, ``phase_margin``
+   * - LP3
+     - The op check reads device currents, which extraction renumbers.
+     - The check reads VOUT, ss, the input, output and set load currents, and
+       refuses a draw outside 50 to 400 uA.
+     - Every .ac and .noise bench, now on the extracted pass block;
+       ``tests/test_opcheck.py`` and ``tests/test_fallback.py``
+   * - LP4
+     - LVS of the whole IP fails on the ideal wire loads of ``ldo_loop``.
+     - Nothing.
+     - Open for the top's stage. ``ldo_loop`` holds five more wire-load
+       estimates, on the replica drains between ``ldo_pass`` and the blocks
+       that read them.
+   * - LP5
+     - CI time with the limit's mismatch runs.
+     - The limit's 30 samples run from ``bench/limit_mismatch.sp`` at
+       ss_3v0_m40 (both rows) and ff_3v6_105 (short current), about 2.5 CPU-s
+       a sample; the configurations run side by side; the slow fallback test
+       runs in 33 s instead of 225 s.
+     - ``make test`` of this revision, run whole, took 15 min 28 s on 8
+       cores and 70.6 CPU-minutes, of which the simulations of the sign-off
+       took 60.8 (``run_time.rst``); the four configurations ended SIGNOFF
+       PASS

@@ -17,7 +17,7 @@ The loop is a two-stage Miller amplifier. A PMOS-input current-mirror OTA drives
                                                    │ gate              │
                                   ┌────────────────┼─────────────┐     │
                                   │           ldo_comp <─vq── ldo_pass─┘
-                                  │      (Cc, Mz, Mr, M10)       │
+                                  │      (Cc, Mz, M10) <─nrep── (array, replicas)
                                   │                              │
                                   └──────── VOUT ────────────────┴──> load
                                               │
@@ -32,10 +32,10 @@ The loop is a two-stage Miller amplifier. A PMOS-input current-mirror OTA drives
 | `ldo_bias` | Beta-multiplier bias with start-up, and the undervoltage lock-out that gates `ok` |
 | `ldo_softstart` | Soft-start capacitor charged from the bias, emptied while the IP is not running |
 | `ldo_ota` | Error amplifier with fixed and adaptive tail, output mirror on vq, pulls the pass gate to vq while not running (drawn) |
-| `ldo_pass` | PMOS pass device on vq with a three-diode clamp on its gate-source voltage, the NMOS follower that drives vq, its gate filter and brown-out clamp |
-| `ldo_comp` | Miller capacitor, tracking nulling PMOS with its replica, and the bypass used during the soft-start ramp (drawn) |
+| `ldo_pass` | PMOS pass array on vq with every replica as fingers at its ends, a three-diode clamp on its gate-source voltage, the NMOS follower that drives vq, its gate filter and brown-out clamp (drawn) |
+| `ldo_comp` | Miller capacitor, tracking nulling PMOS with the mirror of its replica, and the bypass used during the soft-start ramp with its hold (drawn) |
 | `ldo_divider` | rppd feedback divider of ratio two |
-| `ldo_limit` | Current limit: a replica of the pass device on vq against a sink of five bias units, which lifts the pass gate above the limit and empties the soft-start capacitor |
+| `ldo_limit` | Current limit: the current of a replica in the pass array against a sink of 4.85 bias units, which lifts the pass gate above the limit and empties the soft-start capacitor |
 
 ## Pins
 
@@ -63,62 +63,68 @@ The five corners of the characterisation are tt (3.3 V, 27 C), ss_3v0_m40 and ss
 
 ## Electrical characteristics
 
-Every figure in this table comes from transistors, with `ldo_ota` and `ldo_comp` simulated from their extracted layouts (wiring capacitance only) and the other blocks from their schematics with estimated wire loads. signoff labels these figures "schematic", since not every block is drawn. The loop model's own figures are in the section on the model.
+Every figure in this table comes from transistors, with `ldo_ota`, `ldo_comp` and `ldo_pass` simulated from their extracted layouts (wiring capacitance only, with the identical parallel fingers of the pass array merged into one instance each) and the other blocks from their schematics with estimated wire loads. signoff labels these figures "schematic", since not every block is drawn. The loop model's own figures are in the section on the model.
 
-The figures come from the sign-off run `signoff run signoff/ldo.toml` of this revision, whose bench folders are under `build/signoff/ldo/spec/`. The last column names the bench. The sign-off run measures the ground current at tt alone, so its minimum and maximum come from `signoff sim signoff/ldo.toml quiescent` at the five corners. The mismatch rows name their runs below the table. Typical is the tt corner, and minimum and maximum are taken over the five corners. The limits are the specification's, except those marked as the project's own.
+The figures come from the sign-off run `signoff run signoff/ldo.toml` of this revision (in `make test`), whose bench folders are under `build/signoff/ldo/spec/`. The last column names the bench. The sign-off run measures the ground current at tt alone, so its minimum and maximum come from `signoff sim signoff/ldo.toml quiescent` at the five corners. The mismatch rows name their runs below the table. Typical is the tt corner, and minimum and maximum are taken over the five corners. The limits are the specification's, except those marked as the project's own.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Output voltage | 50 uA | 1.2007 | 1.2009 | 1.2011 | V | 1.17 to 1.23 | regulation |
-| Output voltage | 2 mA | 1.2002 | 1.2004 | 1.2004 | V | 1.17 to 1.23 | regulation |
+| Output voltage | 50 uA | 1.2007 | 1.2009 | 1.2012 | V | 1.17 to 1.23 | regulation |
+| Output voltage | 2 mA | 1.2003 | 1.2004 | 1.2004 | V | 1.17 to 1.23 | regulation |
 | Output change, 50 uA to 2 mA | | -0.91 | -0.44 | -0.33 | mV | | regulation |
-| Output voltage, mismatch mean less and plus 3 sigma | 50 uA, 30 samples a corner | 1.1941 | 1.2018 | 1.2099 | V | 1.17 to 1.23 | regulation, 30 samples |
-| Output voltage, mismatch mean less and plus 3 sigma | 2 mA, 30 samples a corner | 1.1936 | 1.2013 | 1.2089 | V | 1.17 to 1.23 | regulation, 30 samples |
-| Output voltage, mismatch mean less and plus 3 sigma | 50 uA, 300 samples, tt only | 1.1928 | 1.2009 | 1.2090 | V | 1.17 to 1.23 | make mismatch |
-| Output voltage, mismatch mean less and plus 3 sigma | 2 mA, 300 samples, tt only | 1.1926 | 1.2004 | 1.2082 | V | 1.17 to 1.23 | make mismatch |
+| Output voltage, mismatch mean less and plus 3 sigma | 50 uA, 30 samples a corner | 1.1945 | 1.2012 | 1.2082 | V | 1.17 to 1.23 | regulation, 30 samples |
+| Output voltage, mismatch mean less and plus 3 sigma | 2 mA, 30 samples a corner | 1.1939 | 1.2007 | 1.2072 | V | 1.17 to 1.23 | regulation, 30 samples |
+| Output voltage, mismatch mean less and plus 3 sigma | 50 uA, 300 samples, tt only | MM_LIGHT | V | 1.17 to 1.23 | make mismatch |
+| Output voltage, mismatch mean less and plus 3 sigma | 2 mA, 300 samples, tt only | MM_FULL | V | 1.17 to 1.23 | make mismatch |
 | Output after enable | 600 ohm load | 1.2002 | 1.2004 | 1.2004 | V | 1.17 to 1.23 | startup |
-| Phase margin | 50 uA | 61.4 | 66.0 | 69.7 | deg | at least 50 (stretch 60) | stability |
-| Phase margin | 2 mA | 68.5 | 73.9 | 77.8 | deg | at least 50 (stretch 60) | stability |
-| Phase margin at soft-start states | VOUT 0.1 to 1.15 V, 600 ohm and 2 mA | 61.2 | 69.1 | | deg | at least 45 (project) | stability_ramp |
-| Loop crossover | 50 uA | 1.94 | 2.34 | 2.83 | MHz | | stability |
-| Loop crossover | 2 mA | 2.81 | 3.60 | 4.61 | MHz | | stability |
+| Phase margin | 50 uA | 63.3 | 68.0 | 71.9 | deg | at least 50 (stretch 60) | stability |
+| Phase margin | 2 mA | 69.7 | 74.9 | 78.6 | deg | at least 50 (stretch 60) | stability |
+| Phase margin at soft-start states | VOUT 0.1 to 1.15 V, 600 ohm and 2 mA | 61.8 | 69.6 | | deg | at least 45 (project) | stability_ramp |
+| Loop crossover | 50 uA | 2.00 | 2.44 | 2.98 | MHz | | stability |
+| Loop crossover | 2 mA | 2.83 | 3.64 | 4.68 | MHz | | stability |
 | Integrated output noise, 10 kHz to 1 MHz | 2 mA, VREF noiseless | 33.1 | 40.7 | 49.2 | uVrms | at most 150 (stretch 80) | noise |
-| Integrated output noise, 10 kHz to 1 MHz | 50 uA, VREF noiseless | 39.3 | 48.5 | 58.4 | uVrms | at most 80 (project) | noise |
+| Integrated output noise, 10 kHz to 1 MHz | 50 uA, VREF noiseless | 39.1 | 48.3 | 58.2 | uVrms | at most 80 (project) | noise |
 | Output noise density | 2 mA, 100 kHz | 35.7 | 44.0 | 53.5 | nV/rtHz | | noise |
-| Output noise density | 2 mA, 1 MHz | 31.4 | 38.3 | 45.8 | nV/rtHz | | noise |
-| Supply rejection | 2 mA, 100 kHz | 42.1 | 42.8 | 43.4 | dB | at least 25 | psrr |
-| Supply rejection, lowest from 100 kHz to 10 MHz | 2 mA | 38.0 | 39.8 | 41.2 | dB | at least 30 (project) | psrr |
-| Supply rejection, lowest from 100 kHz to 10 MHz | 50 uA | 36.8 | 37.5 | 37.6 | dB | at least 30 (project) | psrr |
-| Undershoot | 0.2 to 2 mA in 1 us | 22.3 | 31.0 | 43.4 | mV | at most 90 | load_step |
-| Overshoot | 2 to 0.2 mA in 1 us | 23.7 | 34.0 | 48.5 | mV | | load_step |
+| Output noise density | 2 mA, 1 MHz | 31.3 | 38.3 | 45.7 | nV/rtHz | | noise |
+| Supply rejection | 2 mA, 100 kHz | 42.2 | 42.9 | 43.5 | dB | at least 25 | psrr |
+| Supply rejection, lowest from 100 kHz to 10 MHz | 2 mA | 39.2 | 40.8 | 41.9 | dB | at least 30 (project) | psrr |
+| Supply rejection, lowest from 100 kHz to 10 MHz | 50 uA | 36.6 | 37.4 | 37.8 | dB | at least 30 (project) | psrr |
+| Undershoot | 0.2 to 2 mA in 1 us | 21.2 | 29.9 | 42.2 | mV | at most 90 | load_step |
+| Overshoot | 2 to 0.2 mA in 1 us | 22.9 | 33.0 | 47.3 | mV | | load_step |
 | Start-up time, EN to within 2% | 600 ohm load | 5.95 | 8.29 | 11.5 | us | at most 20 | startup |
-| Largest fall of VOUT before it first reaches 98% | 600 ohm load | 0.23 | 0.33 | 0.87 | mV | at most 10 (project) | startup |
+| Largest fall of VOUT before it first reaches 98% | 600 ohm load | 0.26 | 0.36 | 0.70 | mV | at most 10 (project) | startup |
+| Largest fall of VOUT in its climb | 24 kohm: start-up, EN low for 1 us and VIN dip to 2.5 V at mid-climb | 0.46 | 0.57 | 1.26 | mV | at most 10 (project) | climb |
+| Largest fall of VOUT in its climb after a 1 ohm short | 2 mA and 50 uA | 0 | 0 | 0 | mV | at most 10 (project) | overload |
 | Bias start-up, EN to 90% of bias current | | 0.25 | 0.44 | 0.72 | us | at most 5 | bias |
-| Ground current | 50 uA load | 108.3 | 131.3 | 163.3 | uA | at most 400 at tt | quiescent, five corners by signoff sim |
-| Largest gate-source voltage | start-up, 600 ohm load | 3.01 | 3.31 | 3.61 | V | | startup |
+| Ground current | 50 uA load | 108.3 | 131.2 | 163.0 | uA | at most 400 at tt | quiescent, five corners by signoff sim |
+| Largest gate-source voltage | start-up, 600 ohm load | 3.01 | 3.31 | 3.60 | V | | startup |
 | Undervoltage lock-out, rising VIN | 2 mA | 2.23 | 2.34 | 2.48 | V | | vin_ramp |
 | Undervoltage lock-out, falling VIN | 2 mA | 1.98 | 2.06 | 2.16 | V | | vin_ramp |
-| Peak output, EN tied to VIN, VIN ramps and dips with 1 us edges | 2 mA | 1.205 | 1.206 | 1.212 | V | at most 1.32 (project) | vin_ramp |
+| Peak output, EN tied to VIN, VIN ramps and dips with 1 us edges | 2 mA | 1.205 | 1.206 | 1.211 | V | at most 1.32 (project) | vin_ramp |
 | Peak output, EN tied to VIN, VIN dips with 100 ns edges | 2 mA | 1.205 | 1.206 | 1.207 | V | at most 1.32 (project) | vin_ramp |
-| Lowest output, VIN dips from 3.3 to 2.5 V with 100 ns edges | 2 mA | 1.190 | 1.192 | 1.192 | V | at least 1.14 (project) | vin_ramp |
+| Lowest output, VIN dips from 3.3 to 2.5 V with 100 ns edges | 2 mA | 1.191 | 1.193 | 1.193 | V | at least 1.14 (project) | vin_ramp |
 | Settling after VIN reaches 3.0 V or EN rises again | 2 mA, every case above | 5.95 | 8.28 | 11.5 | us | at most 50 (project) | vin_ramp |
 | Follower gate-source voltage, largest | 2 mA, every vin_ramp case | 1.68 | 1.93 | 2.20 | V | | vin_ramp |
-| Follower gate-drain voltage, largest | 2 mA, every vin_ramp case | 3.09 | 3.14 | 3.17 | V | | vin_ramp |
-| Current into a 1 ohm short | 2 mA and 50 uA | 3.76 | 5.11 | 7.13 | mA | 3 to 8 (project) | overload |
-| Limit onset, output 1% low | load ramped from 2 to 20 mA in 100 us | 3.40 | 4.69 | 6.55 | mA | at least 2 (project) | overload |
+| Follower gate-drain voltage, largest | 2 mA, every vin_ramp case | 3.10 | 3.14 | 3.17 | V | | vin_ramp |
+| Current into a 1 ohm short | 2 mA and 50 uA | 3.74 | 5.09 | 7.10 | mA | 3 to 8 (project) | overload |
+| Current into a 1 ohm short, mismatch mean less and plus 3 sigma | 2 mA, 30 samples at ss_3v0_m40 and ff_3v6_105 | 3.01 | | 7.96 | mA | 3 to 8 (project) | limit_mismatch, 30 samples |
+| Input current during a 1 ohm short | 2 mA and 50 uA | 3.96 | 5.39 | 7.51 | mA | | overload |
+| Limit onset, output 1% low | load ramped from 2 to 20 mA in 100 us | 3.37 | 4.65 | 6.51 | mA | at least 2 (project) | overload |
+| Limit onset, mismatch mean less 3 sigma | 30 samples at ss_3v0_m40 | 2.71 | | | mA | at least 2 (project) | limit_mismatch, 30 samples |
 | Peak output after a short or a 20 mA overload is released | short at 2 mA and 50 uA, 20 mA step | 1.2007 | 1.2009 | 1.2011 | V | at most 1.32 (project) | overload |
-| Settling after the release | short at 2 mA and 50 uA, 20 mA step | 2.86 | 4.17 | 5.98 | us | at most 20 (project) | overload |
-| Peak-to-peak output in limit, from 5 us | 100 ohm added to 2 mA | 0.002 | 0.004 | 0.012 | mV | at most 10 (project) | overload |
+| Settling after the release | short at 2 mA and 50 uA, 20 mA step | 2.80 | 4.12 | 5.92 | us | at most 20 (project) | overload |
+| Peak-to-peak output in limit, from 5 us | 100 ohm added to 2 mA | 0.001 | 0.003 | 0.011 | mV | at most 10 (project) | overload |
 | Headroom at VIN of 3.0 V, vq less VOUT | 2 mA, ss_3v0_m40 | 0.55 | | | V | | psrr operating point |
-| Area of `ldo_ota` | drawn layout | | 3,814 | | um2 | | make layout |
-| Area of `ldo_comp` | drawn layout | | 13,087 | | um2 | | make layout |
-| Area of the whole IP | estimate | | 0.04 | | mm2 | | estimate |
+| Area of `ldo_ota` | drawn layout | | 3,815 | | um2 | | make layout |
+| Area of `ldo_comp` | drawn layout | | 13,200 | | um2 | | make layout |
+| Area of `ldo_pass` | drawn layout | | 14,783 | | um2 | | make layout |
+| Area of the whole IP | estimate | | 0.047 | | mm2 | | estimate |
 
 The mismatch rows come from two runs of the regulation bench. The 30-sample rows come from the sign-off run itself, which draws 30 fixed-seed samples at each corner, and their minimum and maximum are the lowest mean less 3 sigma and the highest mean plus 3 sigma over the corners. The 300-sample rows are `make mismatch` at tt alone, whose full table, with the samples that gave no figure, is in [mismatch.rst](mismatch.rst). In the mismatch rows the typical column gives the mean at tt. The 300-sample run was made on the same circuit as the sign-off run. For the soft-start states the minimum is the lowest of the 44 states at any corner, and the typical value the lowest at tt.
 
 For the vin_ramp rows the value at each corner is the worst over the cases of that row, and the minimum and maximum are taken over those per-corner values. The headroom row is read from the operating point of the psrr bench at 2 mA, where vq sits at 1.746 V at ss_3v0_m40 and VOUT at 1.200 V.
 
-The ground current at tt with 50 uA splits as follows. The figures come from a scratch transient of the same circuit at tt with a 0 V source in the VIN and vq pin of each block, averaged from 30 to 40 us. Of the pass device's 103 uA, 50 uA goes to the load.
+The ground current at tt with 50 uA splits as follows. The figures come from a scratch transient at tt with a 0 V source in the VIN and vq pin of each block, averaged from 30 to 40 us, made on the revision before the replicas of the pass device moved into `ldo_pass`, whose total was 131.3 uA. In this revision the replicas' currents flow in `ldo_pass` and are counted with the block that reads them, and the total is 131.2 uA. Of the pass device's 103 uA, 50 uA goes to the load.
 
 | Where | Current (uA) |
 |---|---|
@@ -131,17 +137,17 @@ The ground current at tt with 50 uA splits as follows. The figures come from a s
 | `ldo_softstart`, `ldo_enable`, clamp and filter | 1.1 |
 | Total | 131.3 |
 
-The areas are the bounding boxes that `make layout` prints for the drawn blocks (34.38 x 110.95 um and 142.40 x 91.90 um). The whole-IP figure is an estimate, not a drawn figure. It adds to the two drawn blocks the pass device with its clamp, the follower with its 10 pF filter and 500 kohm rppd, the divider, the soft-start capacitor, the bias, the enable logic and about 30% for wiring between blocks.
+The areas are the bounding boxes that `make layout` prints for the drawn blocks (34.38 x 110.95 um, 142.40 x 92.70 um and 116.40 x 127.00 um). The whole-IP figure is an estimate, not a drawn figure. It adds to the three drawn blocks the divider, the soft-start capacitor, the bias, the current limit, the enable logic and about 30% for wiring between blocks.
 
 ## Typical curves
 
-Every plot is drawn by `doc/plot_datasheet.py` (`make plots`) from the sign-off run named above and the model sweep of `make records`, with the drawn core extracted. The layout pictures are drawn by `doc/plot_layout.py` (`make pictures`).
+Every plot is drawn by `doc/plot_datasheet.py` (`make plots`) from the sign-off run named above and the model sweep of `make records`, with the three drawn blocks extracted. The layout pictures are drawn by `doc/plot_layout.py` (`make pictures`).
 
 Loop gain and phase at 50 uA and 2 mA, at tt and at the corner with the lowest phase margin (stability run):
 
 ![Loop gain](datasheet_loop_gain.png)
 
-Phase margin against load at every corner (stability run, solid), with the loop model's margin at nine loads (`make records`, dashed). The margin is lowest at the lightest load and at the fast corners, and the model stays within 1.70 deg below and 0.55 deg above the transistors.
+Phase margin against load at every corner (stability run, solid), with the loop model's margin at nine loads (`make records`, dashed). The margin is lowest at the lightest load and at the fast corners, and the model stays within 1.18 deg below and 0.80 deg above the transistors.
 
 ![Phase margin against load](datasheet_phase_margin.png)
 
@@ -165,11 +171,13 @@ Load step from 0.2 to 2 mA and back with 1 us edges at every corner (load_step r
 
 ![Load step](datasheet_load_step.png)
 
-The drawn core, `ldo_ota` and `ldo_comp`:
+The drawn blocks, `ldo_ota`, `ldo_comp` and `ldo_pass`:
 
 ![ldo_ota layout](layout_ldo_ota.png)
 
 ![ldo_comp layout](layout_ldo_comp.png)
+
+![ldo_pass layout](layout_ldo_pass.png)
 
 ## How to use it
 
@@ -181,7 +189,7 @@ VREF drives one MOS gate, so it draws no DC current. The loop copies VREF to VOU
 
 The IP needs no capacitor of its own at VOUT. The loop is compensated inside the IP and has been characterised with the 200 pF of the load, so place that capacitance close to the load. Another value has not been simulated.
 
-Ripple on VIN reaches VOUT through two paths in series. The follower passes it to vq only through its gate-drain capacitance against the 10 pF filter, and the loop and the pass device attenuate what is left on vq. The psrr run gives at least 38.0 dB at 2 mA and 36.8 dB at 50 uA anywhere from 100 kHz to 10 MHz, and 42 dB or more at 20 MHz, at every corner. The lowest points lie between 0.6 and 5.3 MHz. You do not need to filter VIN for the IP.
+Ripple on VIN reaches VOUT through two paths in series. The follower passes it to vq only through its gate-drain capacitance against the 10 pF filter, and the loop and the pass device attenuate what is left on vq. The psrr run gives at least 39.2 dB at 2 mA and 36.6 dB at 50 uA anywhere from 100 kHz to 10 MHz, and 41 dB or more at 20 MHz, at every corner. The lowest points lie between 0.3 and 5.0 MHz. You do not need to filter VIN for the IP.
 
 ### Enable
 
@@ -189,33 +197,37 @@ EN is a CMOS input of the VIN domain, with a series rsil resistor of about 300 o
 
 ### Start-up
 
-After EN rises the bias reaches 90% of its current within 0.72 us. The soft-start capacitor then charges from the bias, and the OTA follows the lower of VREF and the soft-start voltage, so VOUT ramps up without overshoot. With a 600 ohm load VOUT stays within 2% of its final value from at most 11.5 us after EN.
+After EN rises the bias reaches 90% of its current within 0.72 us. The soft-start capacitor then charges from the bias, and the OTA follows the lower of VREF and the soft-start voltage, so VOUT ramps up without overshoot. With a 600 ohm load VOUT stays within 2% of its final value from at most 11.5 us after EN. With 24 kohm VOUT climbs with no fall of more than 1.3 mV, also when EN is driven low for 1 us or VIN dips to 2.5 V for 10 us halfway up (climb run).
 
 The undervoltage lock-out keeps the pass gate at vq and the soft-start capacitor empty until VIN passes the rising threshold, so every start is soft whether EN or VIN rises last. You can tie EN to VIN.
 
 ## Current limit
 
-The output current is limited to 3.8 to 7.1 mA over the corners, so a short at VOUT draws a few times the rated load and not the 89 to 147 mA that the pass device can deliver. A replica of the pass device at 1/250 of its width senses the current on vq against a sink of five bias units. Above that threshold the limit lifts the pass gate, and a copy of the excess empties the soft-start capacitor, so the OTA comes out of saturation and the limit settles at its threshold. When the short or the overload goes, VOUT returns through the soft-start ramp, as at start-up, and does not overshoot.
+The output current is limited to 3.7 to 7.1 mA over the corners, and to 3.0 to 8.0 mA with mismatch, so a short at VOUT draws a few times the rated load and not the 89 to 147 mA that the pass device can deliver. A replica of the pass device, one of its 250 fingers, senses the current on vq against a sink of 4.85 bias units. Above that threshold the limit lifts the pass gate, and a copy of the excess empties the soft-start capacitor, so the OTA comes out of saturation and the limit settles at its threshold. When the short or the overload goes, VOUT returns through the soft-start ramp, as at start-up, and does not overshoot.
 
-The figures come from the overload bench of the sign-off run named above, with the drawn core extracted and `ldo_limit` from its schematic. The short is a 1 ohm load switched on for 10 us with 10 ns edges. The current into it is averaged from 1 us after it closes. The 200 pF empties within nanoseconds, and the first microsecond, in which the limit settles, averages 4.4 to 7.6 mA from 50 ns on. The limit onset is the whole load current at which VOUT has fallen 1% while 66.7 ohm is brought in over 100 us on top of the 2 mA load.
+The figures come from the overload bench of the sign-off run named above, with the drawn blocks extracted and `ldo_limit` from its schematic. The short is a 1 ohm load switched on for 10 us with 10 ns edges. The current into it is averaged from 1 us after it closes. The 200 pF empties within nanoseconds, and the first microsecond, in which the limit settles, averages 3.9 to 7.6 mA from 50 ns on. The mismatch figures come from 30 samples of a short deck of its own (`limit_mismatch`) at ss_3v0_m40 and ff_3v6_105, which bound the limit, and give mean less and plus three sigma. The limit onset is the whole load current at which VOUT has fallen 1% while 66.7 ohm is brought in over 100 us on top of the 2 mA load.
 
 | Corner | Short, 2 mA (mA) | Short, 50 uA (mA) | Onset at 1.2 V (mA) | In limit, 100 ohm (mA) | Settling after release (us) |
 |---|---|---|---|---|---|
-| tt | 5.11 | 5.12 | 4.69 | 4.19 | 4.12 |
-| ss_3v0_m40 | 3.76 | 3.77 | 3.40 | 3.09 | 5.92 |
-| ss_3v0_105 | 5.51 | 5.52 | 4.90 | 4.51 | 4.38 |
-| ff_3v6_105 | 7.12 | 7.13 | 6.55 | 5.83 | 2.80 |
-| ff_3v6_m40 | 4.94 | 4.95 | 4.53 | 4.05 | 3.72 |
+| tt | 5.08 | 5.09 | 4.65 | 4.17 | 4.12 |
+| ss_3v0_m40 | 3.74 | 3.74 | 3.37 | 3.06 | 5.92 |
+| ss_3v0_105 | 5.45 | 5.46 | 4.85 | 4.47 | 4.38 |
+| ff_3v6_105 | 7.09 | 7.10 | 6.51 | 5.80 | 2.80 |
+| ff_3v6_m40 | 4.95 | 4.96 | 4.53 | 4.05 | 3.72 |
 
-The settling column is for the short at 2 mA. The limit follows the bias current, which is lowest at ss_3v0_m40 and highest at ff_3v6_105. It sits lower at 1.2 V than in a short, since the replica's drain voltage is then higher than the pass device's. In limit with 100 ohm the output holds at 0.31 to 0.58 V with at most 0.012 mV peak to peak from 5 us after the load is applied, in a run with a 2 ns time step, so the second loop that the limit closes around the pass device leaves no ring. After the short and after a 10 us step from 2 to 20 mA with 100 ns edges, VOUT rises no higher than its final value, at most 1.2011 V, and stays within 2% of it from at most 5.98 us after the release.
+The settling column is for the short at 2 mA. The limit follows the bias current, which is lowest at ss_3v0_m40 and highest at ff_3v6_105. It sits lower at 1.2 V than in a short, since the replica's drain voltage is then higher than the pass device's. In limit with 100 ohm the output holds at 0.31 to 0.58 V with at most 0.011 mV peak to peak from 5 us after the load is applied, in a run with a 2 ns time step, so the second loop that the limit closes around the pass device leaves no ring. After the short and after a 10 us step from 2 to 20 mA with 100 ns edges, VOUT rises no higher than its final value, at most 1.2011 V, and stays within 2% of it from at most 5.92 us after the release. During the short the IP draws 3.96 to 7.51 mA from VIN, the short's current and its own.
 
-Over the short case the limit's own devices see at most 1.53 V from gate to source (`xmpulld`, as the short closes). Its reference mirror `xmrefp` sees up to 3.59 V from gate to drain at ff_3v6_105 while the bias starts, as every PMOS mirror of pbias does, since pbias sits at VIN until the bias runs. The limit is not rated for VIN below 3.0 V. In a dip of VIN to 2.0 V that keeps the lock-out on, the pass device goes into dropout while its replica stays saturated, so the limit acts at 2 mA (see "Edge rate of VIN").
+Over the short case the limit's own devices see at most 1.54 V from gate to source (`xmpulld`, as the short closes). Its reference mirror `xmrefp` sees up to 3.59 V from gate to drain at ff_3v6_105 while the bias starts, as every PMOS mirror of pbias does, since pbias sits at VIN until the bias runs. The limit is not rated for VIN below 3.0 V. In a dip of VIN to 2.0 V that keeps the lock-out on, the pass device goes into dropout while its replica stays saturated, so the limit acts at 2 mA (see "Edge rate of VIN").
 
-With a 50 uA load the ramp back after the release is not smooth. The bypass of the Miller capacitor opens and closes at about 5 MHz until Mz takes over near 1 V, so VOUT climbs in steps of some tens of mV (about 15 steps at ss_3v0_m40, 2 to 6 at the other corners, overload run). VOUT stays below its final value throughout. At 2 mA the ramp is smooth.
+After the release VOUT climbs back through the soft-start without a fall at both loads (`recovery_fall`, 0 at every corner). A latch holds the bypass of the Miller capacitor closed from the moment it closes until Mz has its drive, so at 50 uA it no longer opens and closes at about 5 MHz on the way up, as it did before the latch (a staircase with falls of up to 37.8 mV at ss_3v0_m40).
 
 Short at VOUT with a 2 mA load, and its release, at every corner (overload run):
 
 ![Short and release](datasheet_short.png)
+
+With 24 kohm and 200 pF, the start-up from EN and the climb after a 1 ohm short is released, at every corner (climb and overload runs):
+
+![Start-up and release at 50 uA](datasheet_light_climb.png)
 
 ## Limitations
 
@@ -262,18 +274,18 @@ The model is a nodal description of the two-stage loop with five nodes: the pass
 
 The loop gain is found by breaking the loop at the OTA input, as the Tian probe does in the transistor benches. The output noise is the OTA's input-referred density, the divider's density at its tap and the pass device's drain current density, each from a `.noise` run of its block, carried to VOUT through the closed loop and integrated from 10 kHz to 1 MHz. The DC output is VREF plus the OTA's systematic offset (read where the gate equals the mirror's own node) plus the gate's move from that point to the load's gate voltage divided by gm1 r1, all divided by the divider ratio.
 
-The `model` bench runs the block simulations at each corner through signoff, with the drawn core extracted, and compares the model at 2 mA with a whole-loop run of its own. Its log also gives the textbook estimates of the poles and the zero. At tt and 2 mA they put the output pole at 6.9 MHz and the zero of Cc and Mz at 7.3 MHz, so the zero cancels the output pole, with the crossover near beta gm1/Cc at 3.6 MHz and the pole left by Mz at 112 MHz (`signoff sim signoff/ldo.toml model --corner tt`).
+The `model` bench runs the block simulations at each corner through signoff, with the drawn blocks extracted, and compares the model at 2 mA with a whole-loop run of its own. Its log also gives the textbook estimates of the poles and the zero. At tt and 2 mA they put the output pole at 7.2 MHz and the zero of Cc and Mz at 7.1 MHz, so the zero cancels the output pole, with the crossover near beta gm1/Cc at 3.6 MHz and the pole left by Mz at 163 MHz (the `model` bench of the sign-off run at tt).
 
 The same sign-off run gave, at 2 mA:
 
 | Corner | Phase margin, model (deg) | Phase margin, transistors (deg) | Difference (deg) | Noise, model (uVrms) | Noise difference (%) | VOUT, model (V) | VOUT difference (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 73.87 | 73.88 | 0.02 | 40.72 | 0.07 | 1.20023 | 0.176 |
-| ss_3v0_m40 | 78.31 | 77.76 | 0.55 | 35.83 | 0.02 | 1.20019 | 0.091 |
-| ss_3v0_105 | 78.18 | 77.76 | 0.42 | 49.26 | 0.04 | 1.20009 | 0.321 |
-| ff_3v6_105 | 68.24 | 68.66 | 0.42 | 45.53 | 0.09 | 1.19933 | 0.886 |
-| ff_3v6_m40 | 68.71 | 68.46 | 0.25 | 33.11 | 0.05 | 1.20022 | 0.146 |
+| tt | 75.21 | 74.87 | 0.33 | 40.71 | 0.04 | 1.20024 | 0.184 |
+| ss_3v0_m40 | 79.40 | 78.60 | 0.80 | 35.81 | 0.00 | 1.20019 | 0.098 |
+| ss_3v0_105 | 79.32 | 78.57 | 0.74 | 49.23 | 0.00 | 1.20009 | 0.333 |
+| ff_3v6_105 | 69.93 | 69.81 | 0.12 | 45.53 | 0.06 | 1.19934 | 0.907 |
+| ff_3v6_m40 | 70.15 | 69.65 | 0.50 | 33.10 | 0.04 | 1.20022 | 0.153 |
 
 The specification holds the phase-margin difference to at most 5 deg at every corner, and the project holds the noise difference to 10% and the VOUT difference to 2 mV.
 
-Over load, the model gives a phase margin up to 1.70 deg below the transistors' at 50 uA, because it leaves out the adaptive tail's return path through the OTA's mirror (see `doc/model_sweep.rst` and `doc/failure-model-light-load.rst`). It is therefore slightly pessimistic where the margin is smallest.
+Over load (`make records`), the model gives a phase margin from 1.18 deg below the transistors' (200 uA) to 0.80 deg above them (2 mA), and its noise lies within 0.23% of theirs (see `doc/model_sweep.rst`). The pass device's gate-drain capacitance, read from the drain side, comes out negative on 5 um fingers, and the model takes it with its sign (`doc/failure-model-cgd-sign.rst`).
