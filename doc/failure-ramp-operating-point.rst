@@ -25,3 +25,13 @@ nodes and the resized OTA's nodes, and the ramp bench starts its fallback with a
 50 ns step. At ff_3v6_m40 and ss_3v0_m40 every state then converged without the
 transient fallback (``signoff sim signoff/ldo.toml stability_ramp``, extracted
 core), and the bench runs in well under a minute per corner.
+
+Later
+-----
+
+The guesses were later taken from a DC sweep of VREF that climbs as the
+soft-start does, and ``stability_ramp`` prints how many states came through
+the fallback. In the sign-off run with ``ldo_pass`` drawn and extracted none of
+the 44 states did at any corner. On the schematic two states at ss_3v0_m40
+(2 mA at VOUT of 0.50 and 0.55 V) still fell back, and their run_h, ok and
+pbias matched their neighbours'.
