@@ -52,7 +52,7 @@ rulecheck: layout
 
 # every configuration side by side, each run whole even after a failed one
 # The block configurations are small, so they take two cores each beside the whole IP's run.
-signoff:
+signoff: merged
 	mkdir -p build/logs
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -23,10 +23,10 @@ cload vout 0 200p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) i(vload)
+save v(vout) i(vload) v(x1.xloop.byp)
 * Limit the step to 20 ns, since one mismatch sample in 300 stopped at the bias start with 50 ns.
 tran 20n 54u 0 20n
-wrdata regulation.txt v(vout) i(vload)
+wrdata regulation.txt v(vout) i(vload) v(x1.xloop.byp)
 echo "load_ua = 50" > steps.txt
 echo "t_end_us = 30" >> steps.txt
 echo "load_ua = 200" >> steps.txt

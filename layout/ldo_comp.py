@@ -76,9 +76,9 @@ x_vin = vq_well[1] + 1.8 + 0.62
 hold_source = Unit(*HOLD_SOURCE, x_vin, Y_DEV)
 vin_well = (x_vin - 0.62, hold_source.x0 + hold_source.width + 0.62)
 
-# NMOS mirror in common centroid: dummy, then A B C B A C A B C B A, then dummy,
+# NMOS mirror in common centroid: dummy, then A B C B A A B C B A, then dummy,
 # with A = xmn1, B = xmn2 and C = xmn3
-MIRROR_ORDER = ("dummy",) + tuple("ABCBACABCBA") + ("dummy",)
+MIRROR_ORDER = ("dummy",) + tuple("ABCBAABCBA") + ("dummy",)
 x_nmos = vin_well[1] + 1.2
 mirror = row([MIRROR] * len(MIRROR_ORDER), x_nmos, Y_DEV, 0.32)
 

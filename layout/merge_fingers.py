@@ -7,7 +7,9 @@
 # The fingers are not folded into one device with ng fingers and summed junctions. In a scratch
 # run of 230 pass fingers at 1 MHz that form gave the drain current a quadrature part of the
 # other sign, while m gave the same current as the separate fingers to ten digits. The kit's
-# mismatch draws scale with 1/sqrt(m l w), so m fingers keep the spread of their parallel sum.
+# threshold and mobility draws scale with 1/sqrt(m l w), so m fingers keep the spread of their
+# parallel sum. Its W and L draws ignore m, so a merged group gets one L draw where separate
+# fingers would average theirs, and its spread comes out wider, never narrower.
 
 import re
 import sys

@@ -254,11 +254,13 @@ def read_load_steps(path):
 
 
 def regulation(folder):
-    time, (vout, load) = read_waves(folder / "regulation.txt", ["v(vout)", "i(vload)"])
+    time, (vout, load, bypass) = read_waves(folder / "regulation.txt",
+                                            ["v(vout)", "i(vload)", "v(x1.xloop.byp)"])
     steps = read_load_steps(folder / "steps.txt")
 
-    # Average vout over the end of each load window
+    # Average vout, and take the highest gate of the bypass switch, over the end of each load window
     results = []
+    gates = []
     previous_end = time[0]
     for load_ua, end in steps:
         if end - FINAL_WINDOW < previous_end:
@@ -267,9 +269,12 @@ def regulation(folder):
         start = end - FINAL_WINDOW
         level = window_mean(time, vout, start, end, f"the {load_ua:g} uA window")
         current = window_mean(time, load, start, end, f"the {load_ua:g} uA window")
+        inside = (time >= start) & (time <= end)
+        gate = float(np.max(bypass[inside]))
         say(f"regulation: {load_ua:g} uA up to {eng(end, 's')}, vout {level:.5f} V, "
-            f"i(vload) {eng(current, 'A')}")
+            f"i(vload) {eng(current, 'A')}, bypass gate at most {gate:.4f} V")
         results.append((load_ua, level))
+        gates.append(gate)
         previous_end = end
 
     # Pick the lightest and full loads
@@ -284,6 +289,7 @@ def regulation(folder):
         emit("vout", level)
     for name, level in named.items():
         emit(name, level)
+    emit("bypass_gate_v", max(gates))
 
 
 def load_step(folder):

@@ -18,10 +18,12 @@ xmn2 zg nrep vss vss sg13_hv_nmos w=4u l=2u ; keeps saturation with 0.27 V at ss
 xm10 zg zg vout vout sg13_hv_pmos w=5u l=0.5u ; the pass finger's W and L, so its VSG copies the pass device's
 
 * bypass detector
-* xm11 copies M10 and xmn3 asks for 3/4 of the replica current, so ctl rises to VOUT only
-* once M10 carries most of its current, and Mz then has its full gate drive.
+* xm11 copies M10 and xmn3 asks for half the replica current, so ctl rises to VOUT once M10
+* carries most of its current, and Mz then has its gate drive. At light load both pairs run in
+* weak inversion, where mismatch spreads their ratio by about 17%. With 3/4 some samples kept
+* ctl low, the bypass stayed closed in regulation, and the margin at 50 uA fell to 38 deg.
 xm11 ctl zg vout vout sg13_hv_pmos w=5u l=0.5u ; copy of xm10
-xmn3 ctl nrep vss vss sg13_hv_nmos w=3u l=2u ; 3/4 of xmn2, threshold at 75% of the replica current
+xmn3 ctl nrep vss vss sg13_hv_nmos w=2u l=2u ; half of xmn2, threshold at 50% of the replica current
 
 * bypass switch drive
 * byp swings from VSS to vq. Near the top of the ramp that leaves the switch only vq less VOUT,

@@ -142,13 +142,17 @@ REGULATION_LOADS = (50.0, 200.0, 1000.0, 2000.0)
 REGULATION_RESISTANCE = 10.0
 
 
-def regulation_folder(folder, loads=REGULATION_LOADS):
+def regulation_folder(folder, loads=REGULATION_LOADS, gates=(0.03, 0.03, 0.03, 0.03)):
+    """Each load window ends with the bypass gate at its value of gates; the gate also jumps
+    to 2 V early in the first window, which lies outside every averaging window."""
     time = np.linspace(0, 40e-6, 4001)
     ends = [10e-6, 20e-6, 30e-6, 40e-6]
     load = np.select([time <= end for end in ends], [ua * 1e-6 for ua in loads])
     vout = 1.2 - REGULATION_RESISTANCE * load
+    bypass = np.select([time <= end for end in ends], list(gates))
+    bypass = np.where(time < 2e-6, 2.0, bypass)
     write_table(folder / "regulation.txt", "time",
-                {"time": time, "v(vout)": vout, "i(vload)": load})
+                {"time": time, "v(vout)": vout, "i(vload)": load, "v(x1.xloop.byp)": bypass})
     pairs = []
     for ua, end in zip(loads, ends):
         pairs += [("load_ua", ua), ("t_end_us", end * 1e6)]

@@ -23,7 +23,8 @@ BENCHES = {
         ("startup.txt", "table", "v(vout)"), ("startup_nodes.raw", "raw", None),
         ("cells.spice", "netlist", None)]),
     "regulation": (transient, ["regulation"], synthetic.regulation_folder, [
-        ("regulation.txt", "table", "i(vload)"), ("steps.txt", "values", "t_end_us")]),
+        ("regulation.txt", "table", "i(vload)"), ("regulation.txt", "table", "v(x1.xloop.byp)"),
+        ("steps.txt", "values", "t_end_us")]),
     "load_step": (transient, ["load_step"], synthetic.load_step_folder, [
         ("load_step.txt", "table", "v(vout)"), ("steps.txt", "values", "t_fall_us")]),
     "quiescent": (transient, ["quiescent"], synthetic.quiescent_folder, [

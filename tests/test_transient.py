@@ -181,10 +181,20 @@ def test_regulation(tmp_path, script, loads):
     result = script(transient, "regulation", regulation_folder(tmp_path, loads))
     assert result.code == 0, result.err
     expected = {ua: 1.2 - REGULATION_RESISTANCE * ua * 1e-6 for ua in loads}
-    assert [name for name, _ in result.figures] == ["vout"] * 4 + ["vout_light", "vout_full"]
+    assert [name for name, _ in result.figures] == (["vout"] * 4 + ["vout_light", "vout_full",
+                                                                     "bypass_gate_v"])
     assert result.values("vout") == [pytest.approx(expected[ua], abs=1e-6) for ua in loads]
     assert result.values("vout_light") == [pytest.approx(expected[50.0], abs=1e-6)]
     assert result.values("vout_full") == [pytest.approx(expected[2000.0], abs=1e-6)]
+    assert result.values("bypass_gate_v") == [pytest.approx(0.03, abs=1e-9)]
+
+
+@pytest.mark.parametrize("gates", [(1.9, 0.03, 0.04, 0.05), (0.05, 0.04, 0.03, 1.9)],
+                         ids=["closed at 50 uA", "closed at 2 mA"])
+def test_regulation_bypass_gate_is_the_highest(tmp_path, script, gates):
+    result = script(transient, "regulation", regulation_folder(tmp_path, gates=gates))
+    assert result.code == 0, result.err
+    assert result.values("bypass_gate_v") == [pytest.approx(1.9, abs=1e-9)]
 
 
 @pytest.mark.parametrize("old, new, reason", [
