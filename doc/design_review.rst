@@ -993,3 +993,90 @@ Faults of the layout plan
        cores and 70.6 CPU-minutes, of which the simulations of the sign-off
        took 60.8 (``run_time.rst``); the four configurations ended SIGNOFF
        PASS
+
+Review of the pass array
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The finished change had one independent reading for faults between its
+parts, made by a separate agent session with the netlists, benches,
+measurement scripts, layout scripts, documents and the folders of a sign-off
+run of the change before the fixes below. It ran plain ngspice on copies of
+that run's decks (mismatch samples of the regulation bench at ss_3v0_m40 and
+ff_3v6_m40, the stability bench with one sample's draw, the overload and
+climb benches with a 4 ns step) and did not run DRC, LVS, the test suite or
+the other corners for PA1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - PA1
+     - At 50 uA the bypass stayed closed in regulation in four mismatch
+       samples at ss_3v0_m40 and two at ff_3v6_m40, since the detector's
+       3/4 threshold lies within the mismatch of two weak-inversion pairs.
+       One sample's margin at 50 uA was 38.2 deg.
+     - Serious
+     - ``xmn3`` asks for half the replica current
+       (``failure-bypass-detector-mismatch``).
+     - ``bypass_open`` over 30 samples at every corner, which fails with the
+       3/4 detector
+   * - PA2
+     - ``replica_ratio`` reads 1 on any correct layout, since the drains are
+       held at one voltage and the extraction holds capacitance only, and its
+       comment claimed that the limit's margins absorb a 5% error.
+     - Moderate
+     - Comment corrected. The row is kept as a guard against a replica drawn
+       at the wrong width or on the wrong net, and the README says so.
+     - ``replica_ratio``
+   * - PA3
+     - The patched line of the limit's planted fault kept the comment of the
+       original.
+     - Minor
+     - Comment of the patched line corrected.
+     - ``limit_threshold_double_width``
+   * - PA4
+     - ``make signoff`` alone did not re-merge the extraction of ``ldo_pass``,
+       so a strap change that keeps LVS could be simulated from an old merge.
+     - Minor
+     - ``signoff`` now depends on ``merged``. CI runs both in ``make test``.
+     - ``make test``
+   * - PA5
+     - The merge script claimed that m keeps the mismatch spread, while the
+       kit's W and L draws ignore m.
+     - Minor
+     - Comment corrected: the merge makes the pass device's spread wider,
+       never narrower.
+     - None needed
+   * - PA6
+     - After the release of a short VOUT jumps to about 0.37 V, sags by 123
+       to 178 mV while the soft-start catches up, and then climbs.
+       ``recovery_fall`` opens at half the final value and does not see the
+       sag.
+     - Minor
+     - Kept, since VOUT stays far below its final value and rises once ss
+       passes it. The datasheet states the jump and the sag.
+     - ``release_peak``, ``recovery_fall``
+   * - PA7
+     - The layout fault of ``ldo_pass`` is caught by the missing nrep3 label
+       rather than by the device's source net.
+     - Minor
+     - Kept. The slip puts the source on vq, as the other replicas have it,
+       and LVS refuses it either way.
+     - ``pass_bypass_replica_on_vq``
+
+Beyond the faults, the reading re-merged the extraction and found the same
+netlist byte for byte, with 250 pass fingers, replicas of 1, 2, 2 and 1
+fingers and 40 dummies. With a 4 ns step ``recovery_fall`` stayed 0 at
+ss_3v0_m40 and ff_3v6_m40 with the bypass switching once, and the climbs
+showed no ring after the 98% point. The IP's own draw over 270 operating
+points lay within 67 and 298 uA, inside the 50 to 400 uA of the check.
+
+The limit's mismatch row is met with little room. The short current with 30
+samples runs from 3.01 mA (ss_3v0_m40) to 7.96 mA (ff_3v6_105) against 3 to
+8 mA. The spread comes from the bias current over corners and from the
+mismatch of the one-finger sense replica against its sink.
