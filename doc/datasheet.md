@@ -219,7 +219,7 @@ The settling column is for the short at 2 mA. The limit follows the bias current
 
 Over the short case the limit's own devices see at most 1.54 V from gate to source (`xmpulld`, as the short closes). Its reference mirror `xmrefp` sees up to 3.59 V from gate to drain at ff_3v6_105 while the bias starts, as every PMOS mirror of pbias does, since pbias sits at VIN until the bias runs. The limit is not rated for VIN below 3.0 V. In a dip of VIN to 2.0 V that keeps the lock-out on, the pass device goes into dropout while its replica stays saturated, so the limit acts at 2 mA (see "Edge rate of VIN").
 
-After the release VOUT climbs back through the soft-start without a fall at both loads (`recovery_fall`, 0 at every corner). A latch holds the bypass of the Miller capacitor closed from the moment it closes until Mz has its drive, so at 50 uA it no longer opens and closes at about 5 MHz on the way up, as it did before the latch (a staircase with falls of up to 37.8 mV at ss_3v0_m40).
+Within about 100 ns of the release VOUT jumps to 0.3 to 0.6 V, and then sags by up to about 0.2 V while the soft-start, which the limit emptied, catches up with it. From half of its final value on, VOUT climbs back through the soft-start without a fall at both loads (`recovery_fall`, 0 at every corner). A latch holds the bypass of the Miller capacitor closed from the moment it closes until Mz has its drive, so at 50 uA it no longer opens and closes at about 5 MHz on the way up, as it did before the latch (a staircase with falls of up to 37.8 mV at ss_3v0_m40).
 
 Short at VOUT with a 2 mA load, and its release, at every corner (overload run):
 
