@@ -85,7 +85,7 @@ plots:
 # regulation bench with long mismatch at the typical corner, outside CI
 # The table is written even after a failed sample, since doc/mismatch.py lists failures.
 mismatch: merged
-	signoff sim $(CONFIG) regulation --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_RUN) \
+	signoff sim $(CONFIG) regulation --corner tt --samples $(MISMATCH_SAMPLES) -j 4 --out $(MISMATCH_RUN) \
 	  || echo "mismatch: signoff sim reported a failure"
 	$(PYTHON) doc/mismatch.py $(MISMATCH_RUN) --samples $(MISMATCH_SAMPLES)
 

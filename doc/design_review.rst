@@ -798,7 +798,7 @@ that. The limit's threshold was retrimmed for the spread of the drawn array.
 
 ``M10`` and ``xm11`` keep 5 um and 0.5 um beside Mz. ``null_tracking`` of
 ``ldo_comp`` gives Rz gm2 of 14.34 to 15.97 (13.9 to 15.9 before), against
-12.3 to 26.3. ``limit_onset`` is 3.37 mA at ss_3v0_m40 (3.40 before), and
+12.3 to 26.3. ``limit_onset`` is 3.38 mA at ss_3v0_m40 (3.40 before), and
 ``short_current`` runs from 3.74 mA (ss_3v0_m40) to 7.10 mA (ff_3v6_105),
 against 3.76 to 7.13 mA before. Without the retrim the top end was 7.32 mA on
 the schematic, and with mismatch it came within 0.05 mA of 8 mA.
@@ -864,7 +864,7 @@ typical value and the highest):
 
 Each pass column also has its own via stack of 18 to 40 ohm in series with
 its finger, the same for every finger and replica, which drops 0.15 to 0.6 mV
-at 2 mA. The largest current into the short is 7.96 mA (mismatch,
+at 2 mA. The largest current into the short is 7.82 mA (mismatch,
 ff_3v6_105), well under the 20 mA of the table, and the 20 mA step of the
 ``overload`` bench holds 20 mA for 10 us.
 
@@ -885,23 +885,25 @@ extracted in both):
      - Change
    * - ``phase_margin``, ff_3v6_105, 50 uA
      - 60.76 deg
-     - 63.31 deg
-     - +2.55 deg
+     - 63.27 deg
+     - +2.51 deg
    * - ``output_noise``, ss_3v0_105, 2 mA
      - 49.247 uVrms
-     - 49.236 uVrms
-     - -0.02%
+     - 49.240 uVrms
+     - -0.01%
    * - ``psrr_band``, ss_3v0_m40, 50 uA
      - 36.87 dB
-     - 36.62 dB
-     - -0.25 dB
+     - 36.60 dB
+     - -0.27 dB
    * - ``short_current``, ss_3v0_m40 and ff_3v6_105
      - 3.735 and 7.103 mA
      - 3.735 and 7.103 mA
      - none, since the extraction holds capacitance only
 
 The schematic column comes from scratch runs of the same benches with the
-layout key of ``ldo_pass`` taken out of a copy of ``signoff/ldo.toml``.
+layout key of ``ldo_pass`` taken out of a copy of ``signoff/ldo.toml``, made
+before the bypass detector was changed for PA1. The detector does not act in
+these regulating states at the nominal corners, where the bypass is open.
 
 The extraction of the pass block gives it 699 fF of wiring, most of it on vq
 (140 fF to vout, 125 fF to the gate and 102 fF to VIN).
@@ -916,7 +918,9 @@ closed until ``ctl`` shows that Mz has its drive, and run_l clears it.
 the same 4 uA cap as ``xmr3``, which ``xminv`` and ``xmbhold`` outrun. The
 hold-off sink is now 0.25 uA, so the bypass closes at about 30 uA of pass
 current, under the 36 uA that the slowest ramp puts into 200 pF. Its first
-two forms are in ``failure-bypass-hold``.
+two forms are in ``failure-bypass-hold``. The detector that opens the bypass
+now asks for half the replica current instead of 3/4, and ``bypass_open``
+holds the switch open in regulation over every mismatch sample (PA1 below).
 
 The rows on the climb, worst value and corner, against the revision before
 this change (dec2046, with ``ldo_ota`` and ``ldo_comp`` extracted; the
@@ -933,7 +937,7 @@ overload post of this revision from its ``overload`` waveforms):
    * - ``climb_fall``: 24 kohm start-up, EN pulse and VIN dip to 2.5 V at
        mid-climb
      - 4.26 mV (tt); 3.87 mV (ff_3v6_m40)
-     - 1.26 mV (ss_3v0_m40)
+     - 1.94 mV (ff_3v6_m40)
    * - ``recovery_fall``: climb after the 1 ohm short at 2 mA and 50 uA
      - 37.8 mV (ss_3v0_m40, 50 uA); 15.5, 10.6, 5.1 and 3.3 mV at
        ss_3v0_105, ff_3v6_m40, ff_3v6_105 and tt
@@ -989,9 +993,9 @@ Faults of the layout plan
        ss_3v0_m40 (both rows) and ff_3v6_105 (short current), about 2.5 CPU-s
        a sample; the configurations run side by side; the slow fallback test
        runs in 33 s instead of 225 s.
-     - ``make test`` of this revision, run whole, took 15 min 28 s on 8
-       cores and 70.6 CPU-minutes, of which the simulations of the sign-off
-       took 60.8 (``run_time.rst``); the four configurations ended SIGNOFF
+     - ``make test`` of this revision, run whole, took 15 min 44 s on 8
+       cores and 72.3 CPU-minutes, of which the simulations of the sign-off
+       took 62.9 (``run_time.rst``); the four configurations ended SIGNOFF
        PASS
 
 Review of the pass array
@@ -1077,6 +1081,7 @@ showed no ring after the 98% point. The IP's own draw over 270 operating
 points lay within 67 and 298 uA, inside the 50 to 400 uA of the check.
 
 The limit's mismatch row is met with little room. The short current with 30
-samples runs from 3.01 mA (ss_3v0_m40) to 7.96 mA (ff_3v6_105) against 3 to
-8 mA. The spread comes from the bias current over corners and from the
+samples runs from 3.11 mA (ss_3v0_m40) to 7.82 mA (ff_3v6_105) against 3 to
+8 mA, and from 3.01 to 7.96 mA in the run before the fix of PA1, which drew
+other random numbers for the same devices. The spread comes from the bias current over corners and from the
 mismatch of the one-finger sense replica against its sink.

@@ -52,38 +52,39 @@ Every figure below comes from the run `make test` of this revision (its `signoff
 | Phase margin, 50 uA to 2 mA | at least 50 deg (stretch 60) | 63.3 deg | ff_3v6_105, 50 uA |
 | Integrated output noise, 10 kHz to 1 MHz, 2 mA | at most 150 uVrms (stretch 80) | 49.2 uVrms | ss_3v0_105 |
 | Output voltage, 50 uA to 2 mA | 1.17 to 1.23 V | 1.2012 V | ff_3v6_105 |
-| Output voltage, mismatch mean plus and minus 3 sigma, 50 uA | 1.17 to 1.23 V | 1.1945 to 1.2082 V | tt and ff_3v6_105 |
-| Output voltage, mismatch mean plus and minus 3 sigma, 2 mA | 1.17 to 1.23 V | 1.1939 to 1.2072 V | ff_3v6_105 and ss_3v0_105 |
+| Output voltage, mismatch mean plus and minus 3 sigma, 50 uA | 1.17 to 1.23 V | 1.1943 to 1.2083 V | tt and ff_3v6_105 |
+| Output voltage, mismatch mean plus and minus 3 sigma, 2 mA | 1.17 to 1.23 V | 1.1938 to 1.2074 V | ff_3v6_105 and ss_3v0_105 |
 | Supply rejection at 100 kHz, 2 mA | at least 25 dB | 42.2 dB | ff_3v6_105 |
 | Undershoot, 0.2 to 2 mA in 1 us | at most 90 mV | 42.2 mV | ss_3v0_105 |
 | Start-up, EN to within 2% | at most 20 us | 11.5 us | ss_3v0_m40 |
 | Bias start-up, EN to 90% of bias current | at most 5 us | 0.72 us | ss_3v0_105 |
-| Ground current, 50 uA load | at most 400 uA | 131.2 uA | tt |
+| Ground current, 50 uA load | at most 400 uA | 131.0 uA | tt |
 | Peak output, EN tied to VIN: ramps, dips, EN pulse | at most 1.32 V | 1.211 V | ss_3v0_105, dip to 0 and EN pulse |
 | Peak output, EN tied to VIN: dips with 100 ns edges | at most 1.32 V | 1.207 V | ff_3v6_105 |
 | Lowest output, dip to 2.5 V with 100 ns edges | at least 1.14 V | 1.191 V | ff_3v6_105 |
 | Settling after VIN reaches 3.0 V or EN rises again | at most 50 us | 11.5 us | ss_3v0_m40 |
 | Largest fall of VOUT before it first reaches 98%, 600 ohm | at most 10 mV | 0.70 mV | ss_3v0_m40 |
-| Largest fall of VOUT in its climb, 24 kohm: start-up, EN pulse and VIN dip to 2.5 V at mid-climb | at most 10 mV | 1.26 mV | ss_3v0_m40 |
+| Largest fall of VOUT in its climb, 24 kohm: start-up, EN pulse and VIN dip to 2.5 V at mid-climb | at most 10 mV | 1.94 mV | ff_3v6_m40 |
 | Largest fall of VOUT in its climb after a short, 2 mA and 50 uA | at most 10 mV | 0 mV | every corner |
-| Phase margin at soft-start states, VOUT 0.1 to 1.15 V | at least 45 deg | 61.8 deg | ff_3v6_105 |
+| Phase margin at soft-start states, VOUT 0.1 to 1.15 V | at least 45 deg | 62.7 deg | ff_3v6_105 |
+| Gate of the bypass switch in regulation, 50 uA to 2 mA, 30 mismatch samples a corner | at most 0.6 V | 0.027 V | ss_3v0_105 |
 | Lowest supply rejection, 100 kHz to 10 MHz, 2 mA and 50 uA | at least 30 dB | 36.6 dB | ss_3v0_m40, 50 uA |
 | Integrated output noise, 10 kHz to 1 MHz, 50 uA | at most 80 uVrms | 58.2 uVrms | ss_3v0_105 |
-| Limit onset, output 1% low on a slow load ramp | at least 2 mA | 3.37 mA | ss_3v0_m40 |
-| Limit onset, mismatch mean less 3 sigma | at least 2 mA | 2.71 mA | ss_3v0_m40 |
+| Limit onset, output 1% low on a slow load ramp | at least 2 mA | 3.38 mA | ss_3v0_m40 |
+| Limit onset, mismatch mean less 3 sigma | at least 2 mA | 2.80 mA | ss_3v0_m40 |
 | Current into a 1 ohm short, 2 mA and 50 uA | 3 to 8 mA | 3.74 to 7.10 mA | ss_3v0_m40 and ff_3v6_105 |
-| Current into a 1 ohm short, 2 mA, mismatch mean less and plus 3 sigma | 3 to 8 mA | 3.01 to 7.96 mA | ss_3v0_m40 and ff_3v6_105 |
-| Peak output after the short is released | at most 1.32 V | 1.2011 V | ff_3v6_105, 50 uA |
+| Current into a 1 ohm short, 2 mA, mismatch mean less and plus 3 sigma | 3 to 8 mA | 3.11 to 7.82 mA | ss_3v0_m40 and ff_3v6_105 |
+| Peak output after the short is released | at most 1.32 V | 1.2012 V | ff_3v6_105, 50 uA |
 | Settling after a short or a 20 mA overload is released | at most 20 us | 5.92 us | ss_3v0_m40, 2 mA |
 | Peak-to-peak output in limit, 100 ohm, from 5 us | at most 10 mV | 0.011 mV | ss_3v0_105 |
 | Peak output after a 2 to 20 mA step of 10 us | at most 1.32 V | 1.2004 V | tt |
-| Model phase margin against transistors, 2 mA | at most 5 deg | 0.80 deg | ss_3v0_m40 |
-| Model output noise against the transistors, 2 mA | at most 10% | 0.06% | ff_3v6_105 |
+| Model phase margin against transistors, 2 mA | at most 5 deg | 0.91 deg | ss_3v0_m40 |
+| Model output noise against the transistors, 2 mA | at most 10% | 0.04% | ff_3v6_105 |
 | Model VOUT against the transistors, 2 mA | at most 2 mV | 0.91 mV | ff_3v6_105 |
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures with their minimum, typical and maximum over the corners, the plots and the limits of use.
 
-The rows on VIN ramps and dips, the falls of VOUT, the soft-start margin, the supply rejection across 100 kHz to 10 MHz, the noise at 50 uA, the current limit and its recovery, and the model's noise and VOUT are the project's own, with their limits. The limit's mismatch rows run 30 samples at the corners that bound them, ss_3v0_m40 and ff_3v6_105. In the same run the crossover runs from 1.99 MHz (100 uA, ss_3v0_105) to 4.68 MHz (2 mA, ff_3v6_m40), and the undervoltage lock-out releases at 2.23 to 2.48 V and trips at 1.98 to 2.16 V of VIN over the five corners. The largest gate-source voltage is 3.60 V at ff_3v6_105 and ff_3v6_m40, on the enable logic, which swings from rail to rail by design. The follower that drives vq sees at most 2.20 V from gate to source and 3.17 V from gate to drain in the vin_ramp cases. During a 1 ohm short the IP draws 3.96 mA (ss_3v0_m40) to 7.51 mA (ff_3v6_105) from VIN, the short's current plus its own. The split of the ground current by block is in the datasheet.
+The rows on VIN ramps and dips, the falls of VOUT, the soft-start margin, the bypass gate in regulation, the supply rejection across 100 kHz to 10 MHz, the noise at 50 uA, the current limit and its recovery, and the model's noise and VOUT are the project's own, with their limits. The limit's mismatch rows run 30 samples at the corners that bound them, ss_3v0_m40 and ff_3v6_105. In the same run the crossover runs from 1.99 MHz (100 uA, ss_3v0_105) to 4.68 MHz (2 mA, ff_3v6_m40), and the undervoltage lock-out releases at 2.23 to 2.48 V and trips at 1.98 to 2.16 V of VIN over the five corners. The largest gate-source voltage is 3.60 V at ff_3v6_105 and ff_3v6_m40, on the enable logic, which swings from rail to rail by design. The follower that drives vq sees at most 2.20 V from gate to source and 3.17 V from gate to drain in the vin_ramp cases. During a 1 ohm short the IP draws 3.96 mA (ss_3v0_m40) to 7.51 mA (ff_3v6_105) from VIN, the short's current plus its own. The split of the ground current by block is in the datasheet.
 
 The drawn blocks have configurations of their own (tt, ss_3v0_m40 and ff_3v6_105), whose runs in the same `make test` gave:
 
@@ -110,7 +111,7 @@ Each planted fault is a patch applied by signoff to a copy of the project, and e
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
 | `divider_tap_short` | `signoff/ldo.toml` | the lower end of the divider's bottom unit wired to fb | function_typical |
-| `miller_cap_short_side` | `signoff/ldo.toml` | the two Cc cells drawn 50 um wide instead of 70 um, so Cc is about 7.4 pF | phase_margin (40.9 deg at ff_3v6_m40) |
+| `miller_cap_short_side` | `signoff/ldo.toml` | the two Cc cells drawn 50 um wide instead of 70 um, so Cc is about 7.4 pF | phase_margin (41.0 deg at ff_3v6_m40) |
 | `limit_threshold_double_width` | `signoff/ldo.toml` | the current limit's threshold sink drawn at twice its width, so the limit sits near twice its value | short_current (14.0 mA at ff_3v6_105) |
 | `ota_nfb_via_missing` | `signoff/ldo_ota.toml` | a missing via on nfb in the OTA layout | LVS |
 | `pass_bypass_replica_on_vq` | `signoff/ldo_pass.toml` | the source of the bypass pull-up replica `xmr3` drawn on vq like the other replicas, instead of on nrep3 | LVS |
@@ -131,7 +132,7 @@ Draw the three blocks, merge the pass array's fingers in its extraction, run the
 
     make test
 
-`make test` first installs the Python packages of `requirements.txt` (numpy, pytest, the klayout module and matplotlib) with pip (`make deps`), so it needs Python 3 with pip. It runs the four configurations side by side, the whole IP's on every core and each block's on two, with their logs in `build/logs/`. A whole run of this revision took 15.5 minutes on eight cores and about 71 CPU-minutes, and `doc/run_time.rst` gives the seconds of every bench at every corner (`python3 doc/run_time.py` after a run).
+`make test` first installs the Python packages of `requirements.txt` (numpy, pytest, the klayout module and matplotlib) with pip (`make deps`), so it needs Python 3 with pip. It runs the four configurations side by side, the whole IP's on every core and each block's on two, with their logs in `build/logs/`. A whole run of this revision took 15.7 minutes on eight cores and about 72 CPU-minutes, and `doc/run_time.rst` gives the seconds of every bench at every corner (`python3 doc/run_time.py` after a run).
 
 The benches of `signoff/ldo.toml` simulate `ldo_pass` from `build/merged/ldo_pass.spice`, its extraction with identical parallel fingers merged into one instance with m (`make merged`, which `make test` runs after `make layout`):
 
@@ -156,7 +157,7 @@ Run the loop model against the transistors at nine loads from 50 uA to 2 mA at e
 
     make records
 
-Run the regulation bench at the typical corner with 300 mismatch samples, two at a time, and write `doc/mismatch.rst` with the statistics and every sample that gave no figure (about 13 minutes, outside CI):
+Run the regulation bench at the typical corner with 300 mismatch samples, four at a time, and write `doc/mismatch.rst` with the statistics and every sample that gave no figure (about 13 minutes on four cores, outside CI):
 
     make mismatch
 

@@ -72,15 +72,15 @@ The figures come from the sign-off run `signoff run signoff/ldo.toml` of this re
 | Output voltage | 50 uA | 1.2007 | 1.2009 | 1.2012 | V | 1.17 to 1.23 | regulation |
 | Output voltage | 2 mA | 1.2003 | 1.2004 | 1.2004 | V | 1.17 to 1.23 | regulation |
 | Output change, 50 uA to 2 mA | | -0.91 | -0.44 | -0.33 | mV | | regulation |
-| Output voltage, mismatch mean less and plus 3 sigma | 50 uA, 30 samples a corner | 1.1945 | 1.2012 | 1.2082 | V | 1.17 to 1.23 | regulation, 30 samples |
-| Output voltage, mismatch mean less and plus 3 sigma | 2 mA, 30 samples a corner | 1.1939 | 1.2007 | 1.2072 | V | 1.17 to 1.23 | regulation, 30 samples |
+| Output voltage, mismatch mean less and plus 3 sigma | 50 uA, 30 samples a corner | 1.1943 | 1.2011 | 1.2083 | V | 1.17 to 1.23 | regulation, 30 samples |
+| Output voltage, mismatch mean less and plus 3 sigma | 2 mA, 30 samples a corner | 1.1938 | 1.2007 | 1.2074 | V | 1.17 to 1.23 | regulation, 30 samples |
 | Output voltage, mismatch mean less and plus 3 sigma | 50 uA, 300 samples, tt only | MM_LIGHT | V | 1.17 to 1.23 | make mismatch |
 | Output voltage, mismatch mean less and plus 3 sigma | 2 mA, 300 samples, tt only | MM_FULL | V | 1.17 to 1.23 | make mismatch |
 | Output after enable | 600 ohm load | 1.2002 | 1.2004 | 1.2004 | V | 1.17 to 1.23 | startup |
-| Phase margin | 50 uA | 63.3 | 68.0 | 71.9 | deg | at least 50 (stretch 60) | stability |
+| Phase margin | 50 uA | 63.3 | 67.9 | 71.8 | deg | at least 50 (stretch 60) | stability |
 | Phase margin | 2 mA | 69.7 | 74.9 | 78.6 | deg | at least 50 (stretch 60) | stability |
-| Phase margin at soft-start states | VOUT 0.1 to 1.15 V, 600 ohm and 2 mA | 61.8 | 69.6 | | deg | at least 45 (project) | stability_ramp |
-| Loop crossover | 50 uA | 2.00 | 2.44 | 2.98 | MHz | | stability |
+| Phase margin at soft-start states | VOUT 0.1 to 1.15 V, 600 ohm and 2 mA | 62.7 | 71.5 | | deg | at least 45 (project) | stability_ramp |
+| Loop crossover | 50 uA | 2.01 | 2.44 | 2.98 | MHz | | stability |
 | Loop crossover | 2 mA | 2.83 | 3.64 | 4.68 | MHz | | stability |
 | Integrated output noise, 10 kHz to 1 MHz | 2 mA, VREF noiseless | 33.1 | 40.7 | 49.2 | uVrms | at most 150 (stretch 80) | noise |
 | Integrated output noise, 10 kHz to 1 MHz | 50 uA, VREF noiseless | 39.1 | 48.3 | 58.2 | uVrms | at most 80 (project) | noise |
@@ -90,13 +90,13 @@ The figures come from the sign-off run `signoff run signoff/ldo.toml` of this re
 | Supply rejection, lowest from 100 kHz to 10 MHz | 2 mA | 39.2 | 40.8 | 41.9 | dB | at least 30 (project) | psrr |
 | Supply rejection, lowest from 100 kHz to 10 MHz | 50 uA | 36.6 | 37.4 | 37.8 | dB | at least 30 (project) | psrr |
 | Undershoot | 0.2 to 2 mA in 1 us | 21.2 | 29.9 | 42.2 | mV | at most 90 | load_step |
-| Overshoot | 2 to 0.2 mA in 1 us | 22.9 | 33.0 | 47.3 | mV | | load_step |
+| Overshoot | 2 to 0.2 mA in 1 us | 22.8 | 32.9 | 47.3 | mV | | load_step |
 | Start-up time, EN to within 2% | 600 ohm load | 5.95 | 8.29 | 11.5 | us | at most 20 | startup |
 | Largest fall of VOUT before it first reaches 98% | 600 ohm load | 0.26 | 0.36 | 0.70 | mV | at most 10 (project) | startup |
-| Largest fall of VOUT in its climb | 24 kohm: start-up, EN low for 1 us and VIN dip to 2.5 V at mid-climb | 0.46 | 0.57 | 1.26 | mV | at most 10 (project) | climb |
+| Largest fall of VOUT in its climb | 24 kohm: start-up, EN low for 1 us and VIN dip to 2.5 V at mid-climb | 0.46 | 0.57 | 1.94 | mV | at most 10 (project) | climb |
 | Largest fall of VOUT in its climb after a 1 ohm short | 2 mA and 50 uA | 0 | 0 | 0 | mV | at most 10 (project) | overload |
 | Bias start-up, EN to 90% of bias current | | 0.25 | 0.44 | 0.72 | us | at most 5 | bias |
-| Ground current | 50 uA load | 108.3 | 131.2 | 163.0 | uA | at most 400 at tt | quiescent, five corners by signoff sim |
+| Ground current | 50 uA load | 108.3 | 131.0 | 163.0 | uA | at most 400 at tt | quiescent, five corners by signoff sim |
 | Largest gate-source voltage | start-up, 600 ohm load | 3.01 | 3.31 | 3.60 | V | | startup |
 | Undervoltage lock-out, rising VIN | 2 mA | 2.23 | 2.34 | 2.48 | V | | vin_ramp |
 | Undervoltage lock-out, falling VIN | 2 mA | 1.98 | 2.06 | 2.16 | V | | vin_ramp |
@@ -107,11 +107,11 @@ The figures come from the sign-off run `signoff run signoff/ldo.toml` of this re
 | Follower gate-source voltage, largest | 2 mA, every vin_ramp case | 1.68 | 1.93 | 2.20 | V | | vin_ramp |
 | Follower gate-drain voltage, largest | 2 mA, every vin_ramp case | 3.10 | 3.14 | 3.17 | V | | vin_ramp |
 | Current into a 1 ohm short | 2 mA and 50 uA | 3.74 | 5.09 | 7.10 | mA | 3 to 8 (project) | overload |
-| Current into a 1 ohm short, mismatch mean less and plus 3 sigma | 2 mA, 30 samples at ss_3v0_m40 and ff_3v6_105 | 3.01 | | 7.96 | mA | 3 to 8 (project) | limit_mismatch, 30 samples |
+| Current into a 1 ohm short, mismatch mean less and plus 3 sigma | 2 mA, 30 samples at ss_3v0_m40 and ff_3v6_105 | 3.11 | | 7.82 | mA | 3 to 8 (project) | limit_mismatch, 30 samples |
 | Input current during a 1 ohm short | 2 mA and 50 uA | 3.96 | 5.39 | 7.51 | mA | | overload |
-| Limit onset, output 1% low | load ramped from 2 to 20 mA in 100 us | 3.37 | 4.65 | 6.51 | mA | at least 2 (project) | overload |
-| Limit onset, mismatch mean less 3 sigma | 30 samples at ss_3v0_m40 | 2.71 | | | mA | at least 2 (project) | limit_mismatch, 30 samples |
-| Peak output after a short or a 20 mA overload is released | short at 2 mA and 50 uA, 20 mA step | 1.2007 | 1.2009 | 1.2011 | V | at most 1.32 (project) | overload |
+| Limit onset, output 1% low | load ramped from 2 to 20 mA in 100 us | 3.38 | 4.66 | 6.53 | mA | at least 2 (project) | overload |
+| Limit onset, mismatch mean less 3 sigma | 30 samples at ss_3v0_m40 | 2.80 | | | mA | at least 2 (project) | limit_mismatch, 30 samples |
+| Peak output after a short or a 20 mA overload is released | short at 2 mA and 50 uA, 20 mA step | 1.2007 | 1.2009 | 1.2012 | V | at most 1.32 (project) | overload |
 | Settling after the release | short at 2 mA and 50 uA, 20 mA step | 2.80 | 4.12 | 5.92 | us | at most 20 (project) | overload |
 | Peak-to-peak output in limit, from 5 us | 100 ohm added to 2 mA | 0.001 | 0.003 | 0.011 | mV | at most 10 (project) | overload |
 | Headroom at VIN of 3.0 V, vq less VOUT | 2 mA, ss_3v0_m40 | 0.55 | | | V | | psrr operating point |
@@ -124,7 +124,7 @@ The mismatch rows come from two runs of the regulation bench. The 30-sample rows
 
 For the vin_ramp rows the value at each corner is the worst over the cases of that row, and the minimum and maximum are taken over those per-corner values. The headroom row is read from the operating point of the psrr bench at 2 mA, where vq sits at 1.746 V at ss_3v0_m40 and VOUT at 1.200 V.
 
-The ground current at tt with 50 uA splits as follows. The figures come from a scratch transient at tt with a 0 V source in the VIN and vq pin of each block, averaged from 30 to 40 us, made on the revision before the replicas of the pass device moved into `ldo_pass`, whose total was 131.3 uA. In this revision the replicas' currents flow in `ldo_pass` and are counted with the block that reads them, and the total is 131.2 uA. Of the pass device's 103 uA, 50 uA goes to the load.
+The ground current at tt with 50 uA splits as follows. The figures come from a scratch transient at tt with a 0 V source in the VIN and vq pin of each block, averaged from 30 to 40 us, made on the revision before the replicas of the pass device moved into `ldo_pass`, whose total was 131.3 uA. In this revision the replicas' currents flow in `ldo_pass` and are counted with the block that reads them, and the total is 131.0 uA. Of the pass device's 103 uA, 50 uA goes to the load.
 
 | Where | Current (uA) |
 |---|---|
@@ -197,25 +197,25 @@ EN is a CMOS input of the VIN domain, with a series rsil resistor of about 300 o
 
 ### Start-up
 
-After EN rises the bias reaches 90% of its current within 0.72 us. The soft-start capacitor then charges from the bias, and the OTA follows the lower of VREF and the soft-start voltage, so VOUT ramps up without overshoot. With a 600 ohm load VOUT stays within 2% of its final value from at most 11.5 us after EN. With 24 kohm VOUT climbs with no fall of more than 1.3 mV, also when EN is driven low for 1 us or VIN dips to 2.5 V for 10 us halfway up (climb run).
+After EN rises the bias reaches 90% of its current within 0.72 us. The soft-start capacitor then charges from the bias, and the OTA follows the lower of VREF and the soft-start voltage, so VOUT ramps up without overshoot. With a 600 ohm load VOUT stays within 2% of its final value from at most 11.5 us after EN. With 24 kohm VOUT climbs with no fall of more than 2 mV, also when EN is driven low for 1 us or VIN dips to 2.5 V for 10 us halfway up (climb run).
 
 The undervoltage lock-out keeps the pass gate at vq and the soft-start capacitor empty until VIN passes the rising threshold, so every start is soft whether EN or VIN rises last. You can tie EN to VIN.
 
 ## Current limit
 
-The output current is limited to 3.7 to 7.1 mA over the corners, and to 3.0 to 8.0 mA with mismatch, so a short at VOUT draws a few times the rated load and not the 89 to 147 mA that the pass device can deliver. A replica of the pass device, one of its 250 fingers, senses the current on vq against a sink of 4.85 bias units. Above that threshold the limit lifts the pass gate, and a copy of the excess empties the soft-start capacitor, so the OTA comes out of saturation and the limit settles at its threshold. When the short or the overload goes, VOUT returns through the soft-start ramp, as at start-up, and does not overshoot.
+The output current is limited to 3.7 to 7.1 mA over the corners, and to 3.1 to 7.8 mA with mismatch, so a short at VOUT draws a few times the rated load and not the 89 to 147 mA that the pass device can deliver. A replica of the pass device, one of its 250 fingers, senses the current on vq against a sink of 4.85 bias units. Above that threshold the limit lifts the pass gate, and a copy of the excess empties the soft-start capacitor, so the OTA comes out of saturation and the limit settles at its threshold. When the short or the overload goes, VOUT returns through the soft-start ramp, as at start-up, and does not overshoot.
 
 The figures come from the overload bench of the sign-off run named above, with the drawn blocks extracted and `ldo_limit` from its schematic. The short is a 1 ohm load switched on for 10 us with 10 ns edges. The current into it is averaged from 1 us after it closes. The 200 pF empties within nanoseconds, and the first microsecond, in which the limit settles, averages 3.9 to 7.6 mA from 50 ns on. The mismatch figures come from 30 samples of a short deck of its own (`limit_mismatch`) at ss_3v0_m40 and ff_3v6_105, which bound the limit, and give mean less and plus three sigma. The limit onset is the whole load current at which VOUT has fallen 1% while 66.7 ohm is brought in over 100 us on top of the 2 mA load.
 
 | Corner | Short, 2 mA (mA) | Short, 50 uA (mA) | Onset at 1.2 V (mA) | In limit, 100 ohm (mA) | Settling after release (us) |
 |---|---|---|---|---|---|
-| tt | 5.08 | 5.09 | 4.65 | 4.17 | 4.12 |
-| ss_3v0_m40 | 3.74 | 3.74 | 3.37 | 3.06 | 5.92 |
-| ss_3v0_105 | 5.45 | 5.46 | 4.85 | 4.47 | 4.38 |
-| ff_3v6_105 | 7.09 | 7.10 | 6.51 | 5.80 | 2.80 |
-| ff_3v6_m40 | 4.95 | 4.96 | 4.53 | 4.05 | 3.72 |
+| tt | 5.08 | 5.09 | 4.66 | 4.17 | 4.12 |
+| ss_3v0_m40 | 3.74 | 3.74 | 3.38 | 3.06 | 5.92 |
+| ss_3v0_105 | 5.45 | 5.46 | 4.86 | 4.47 | 4.42 |
+| ff_3v6_105 | 7.09 | 7.10 | 6.53 | 5.80 | 2.80 |
+| ff_3v6_m40 | 4.95 | 4.96 | 4.54 | 4.05 | 3.72 |
 
-The settling column is for the short at 2 mA. The limit follows the bias current, which is lowest at ss_3v0_m40 and highest at ff_3v6_105. It sits lower at 1.2 V than in a short, since the replica's drain voltage is then higher than the pass device's. In limit with 100 ohm the output holds at 0.31 to 0.58 V with at most 0.011 mV peak to peak from 5 us after the load is applied, in a run with a 2 ns time step, so the second loop that the limit closes around the pass device leaves no ring. After the short and after a 10 us step from 2 to 20 mA with 100 ns edges, VOUT rises no higher than its final value, at most 1.2011 V, and stays within 2% of it from at most 5.92 us after the release. During the short the IP draws 3.96 to 7.51 mA from VIN, the short's current and its own.
+The settling column is for the short at 2 mA. The limit follows the bias current, which is lowest at ss_3v0_m40 and highest at ff_3v6_105. It sits lower at 1.2 V than in a short, since the replica's drain voltage is then higher than the pass device's. In limit with 100 ohm the output holds at 0.31 to 0.58 V with at most 0.011 mV peak to peak from 5 us after the load is applied, in a run with a 2 ns time step, so the second loop that the limit closes around the pass device leaves no ring. After the short and after a 10 us step from 2 to 20 mA with 100 ns edges, VOUT rises no higher than its final value, at most 1.2012 V, and stays within 2% of it from at most 5.92 us after the release. During the short the IP draws 3.96 to 7.51 mA from VIN, the short's current and its own.
 
 Over the short case the limit's own devices see at most 1.54 V from gate to source (`xmpulld`, as the short closes). Its reference mirror `xmrefp` sees up to 3.59 V from gate to drain at ff_3v6_105 while the bias starts, as every PMOS mirror of pbias does, since pbias sits at VIN until the bias runs. The limit is not rated for VIN below 3.0 V. In a dip of VIN to 2.0 V that keeps the lock-out on, the pass device goes into dropout while its replica stays saturated, so the limit acts at 2 mA (see "Edge rate of VIN").
 
@@ -274,17 +274,17 @@ The model is a nodal description of the two-stage loop with five nodes: the pass
 
 The loop gain is found by breaking the loop at the OTA input, as the Tian probe does in the transistor benches. The output noise is the OTA's input-referred density, the divider's density at its tap and the pass device's drain current density, each from a `.noise` run of its block, carried to VOUT through the closed loop and integrated from 10 kHz to 1 MHz. The DC output is VREF plus the OTA's systematic offset (read where the gate equals the mirror's own node) plus the gate's move from that point to the load's gate voltage divided by gm1 r1, all divided by the divider ratio.
 
-The `model` bench runs the block simulations at each corner through signoff, with the drawn blocks extracted, and compares the model at 2 mA with a whole-loop run of its own. Its log also gives the textbook estimates of the poles and the zero. At tt and 2 mA they put the output pole at 7.2 MHz and the zero of Cc and Mz at 7.1 MHz, so the zero cancels the output pole, with the crossover near beta gm1/Cc at 3.6 MHz and the pole left by Mz at 163 MHz (the `model` bench of the sign-off run at tt).
+The `model` bench runs the block simulations at each corner through signoff, with the drawn blocks extracted, and compares the model at 2 mA with a whole-loop run of its own. Its log also gives the textbook estimates of the poles and the zero. At tt and 2 mA they put the output pole at 7.2 MHz and the zero of Cc and Mz at 7.1 MHz, so the zero cancels the output pole, with the crossover near beta gm1/Cc at 3.6 MHz and the pole left by Mz at 175 MHz (the `model` bench of the sign-off run at tt).
 
 The same sign-off run gave, at 2 mA:
 
 | Corner | Phase margin, model (deg) | Phase margin, transistors (deg) | Difference (deg) | Noise, model (uVrms) | Noise difference (%) | VOUT, model (V) | VOUT difference (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 75.21 | 74.87 | 0.33 | 40.71 | 0.04 | 1.20024 | 0.184 |
-| ss_3v0_m40 | 79.40 | 78.60 | 0.80 | 35.81 | 0.00 | 1.20019 | 0.098 |
-| ss_3v0_105 | 79.32 | 78.57 | 0.74 | 49.23 | 0.00 | 1.20009 | 0.333 |
-| ff_3v6_105 | 69.93 | 69.81 | 0.12 | 45.53 | 0.06 | 1.19934 | 0.907 |
-| ff_3v6_m40 | 70.15 | 69.65 | 0.50 | 33.10 | 0.04 | 1.20022 | 0.153 |
+| tt | 75.39 | 74.90 | 0.50 | 40.71 | 0.02 | 1.20024 | 0.184 |
+| ss_3v0_m40 | 79.54 | 78.62 | 0.91 | 35.81 | 0.01 | 1.20019 | 0.098 |
+| ss_3v0_105 | 79.46 | 78.59 | 0.86 | 49.23 | 0.03 | 1.20009 | 0.333 |
+| ff_3v6_105 | 70.18 | 69.83 | 0.35 | 45.52 | 0.04 | 1.19934 | 0.908 |
+| ff_3v6_m40 | 70.39 | 69.67 | 0.72 | 33.09 | 0.03 | 1.20022 | 0.154 |
 
 The specification holds the phase-margin difference to at most 5 deg at every corner, and the project holds the noise difference to 10% and the VOUT difference to 2 mV.
 
