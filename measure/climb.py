@@ -18,21 +18,14 @@ CLIMB_HIGH = 0.9
 DIP_DROP = 0.1
 
 
-def falling_edge(time, signal, start, what):
-    """First time after start at which signal falls through half of its swing."""
-    high, low = float(np.max(signal)), float(np.min(signal))
-    below = np.flatnonzero((time > start) & (signal < 0.5 * (high + low)))
-    if len(below) == 0:
-        raise MeasureError(f"{what} never falls after {eng(start, 's')}")
-    return float(time[below[0]])
-
-
-def rising_edge(time, signal, start, what):
-    high, low = float(np.max(signal)), float(np.min(signal))
-    above = np.flatnonzero((time > start) & (signal > 0.5 * (high + low)))
-    if len(above) == 0:
-        raise MeasureError(f"{what} never rises again after {eng(start, 's')}")
-    return float(time[above[0]])
+def next_edge(time, signal, start, what, rising):
+    """First time after start at which signal rises (or falls) through half of its swing."""
+    middle = 0.5 * (float(np.max(signal)) + float(np.min(signal)))
+    past = signal > middle if rising else signal < middle
+    found = np.flatnonzero((time > start) & past)
+    if len(found) == 0:
+        raise MeasureError(f"{what} never {'rises' if rising else 'falls'} after {eng(start, 's')}")
+    return float(time[found[0]])
 
 
 def check_in_climb(time, vout, instant, final, what):
@@ -72,9 +65,9 @@ def pulse_case(folder):
     time, (vout, enable, _) = read_waves(folder / "climb_pulse.txt", COLUMNS)
     edge = enable_edge(time, enable)
     final = final_value(time, vout)
-    low = falling_edge(time, enable, edge, "v(en)")
+    low = next_edge(time, enable, edge, "v(en)", rising=False)
     level = check_in_climb(time, vout, low, final, "the EN pulse")
-    again = rising_edge(time, enable, low, "v(en)")
+    again = next_edge(time, enable, low, "v(en)", rising=True)
     fall, at, start, reach = fall_from_half(time, vout, again, final)
     say(f"climb pulse: EN low at {eng(low, 's')} with vout at {level:.0%}, high again at "
         f"{eng(again, 's')}, climb from {eng(start, 's')} to {eng(reach, 's')}, "
