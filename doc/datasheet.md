@@ -147,7 +147,7 @@ Loop gain and phase at 50 uA and 2 mA, at tt and at the corner with the lowest p
 
 ![Loop gain](datasheet_loop_gain.png)
 
-Phase margin against load at every corner (stability run, solid), with the loop model's margin at nine loads (`make records`, dashed). The margin is lowest at the lightest load and at the fast corners, and the model stays within 1.18 deg below and 0.80 deg above the transistors.
+Phase margin against load at every corner (stability run, solid), with the loop model's margin at nine loads (`make records`, dashed). The margin is lowest at the lightest load and at the fast corners, and the model stays within 0.89 deg below and 0.91 deg above the transistors.
 
 ![Phase margin against load](datasheet_phase_margin.png)
 
@@ -288,4 +288,4 @@ The same sign-off run gave, at 2 mA:
 
 The specification holds the phase-margin difference to at most 5 deg at every corner, and the project holds the noise difference to 10% and the VOUT difference to 2 mV.
 
-Over load (`make records`), the model gives a phase margin from 1.18 deg below the transistors' (200 uA) to 0.80 deg above them (2 mA), and its noise lies within 0.23% of theirs (see `doc/model_sweep.rst`). The pass device's gate-drain capacitance, read from the drain side, comes out negative on 5 um fingers, and the model takes it with its sign (`doc/failure-model-cgd-sign.rst`).
+Over load (`make records`), the model gives a phase margin from 0.89 deg below the transistors' (200 uA) to 0.91 deg above them (2 mA), and its noise lies within 0.21% of theirs (see `doc/model_sweep.rst`). The pass device's gate-drain capacitance, read from the drain side, comes out negative on 5 um fingers, and the model takes it with its sign (`doc/failure-model-cgd-sign.rst`).
