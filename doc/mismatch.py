@@ -18,7 +18,7 @@ from measure.wavefile import MeasureError, parse_number  # noqa: E402
 SAMPLES = 300
 RUN = "build/signoff/ldo.mismatch"
 TABLE = "doc/mismatch.rst"
-COMMAND = ("signoff sim signoff/ldo.toml regulation --corner tt --samples {samples} -j 2 "
+COMMAND = ("signoff sim signoff/ldo.toml regulation --corner tt --samples {samples} -j 4 "
            "--out {run}")
 CORNER = "tt"
 NAMED = (("vout_light", "50 uA", "output_voltage_mismatch_light"),
@@ -186,8 +186,8 @@ def write_table(path, command, samples, nominal, loads, good, failed):
              "", "Output voltage with mismatch", "============================", "",
              f"This table comes from {samples} mismatch samples of the regulation bench at the",
              f"typical corner, run by ``{command}``.",
-             "The error amplifier and the compensation block are simulated from their extracted",
-             "layouts and the other blocks from their schematics (signoff labels the figures",
+             "The error amplifier, the compensation block and the pass block are simulated from",
+             "their extracted layouts and the other blocks from their schematics (signoff labels the figures",
              "schematic). Sigma is the sample standard deviation. The specification holds",
              f"the mean less and plus three sigma within {LIMITS[0]} to {LIMITS[1]} V.", "",
              ".. list-table::", "   :header-rows: 1", "",

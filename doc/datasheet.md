@@ -74,8 +74,8 @@ The figures come from the sign-off run `signoff run signoff/ldo.toml` of this re
 | Output change, 50 uA to 2 mA | | -0.91 | -0.44 | -0.33 | mV | | regulation |
 | Output voltage, mismatch mean less and plus 3 sigma | 50 uA, 30 samples a corner | 1.1943 | 1.2011 | 1.2083 | V | 1.17 to 1.23 | regulation, 30 samples |
 | Output voltage, mismatch mean less and plus 3 sigma | 2 mA, 30 samples a corner | 1.1938 | 1.2007 | 1.2074 | V | 1.17 to 1.23 | regulation, 30 samples |
-| Output voltage, mismatch mean less and plus 3 sigma | 50 uA, 300 samples, tt only | MM_LIGHT | V | 1.17 to 1.23 | make mismatch |
-| Output voltage, mismatch mean less and plus 3 sigma | 2 mA, 300 samples, tt only | MM_FULL | V | 1.17 to 1.23 | make mismatch |
+| Output voltage, mismatch mean less and plus 3 sigma | 50 uA, 300 samples, tt only | 1.1921 | 1.2007 | 1.2094 | V | 1.17 to 1.23 | make mismatch |
+| Output voltage, mismatch mean less and plus 3 sigma | 2 mA, 300 samples, tt only | 1.1919 | 1.2003 | 1.2087 | V | 1.17 to 1.23 | make mismatch |
 | Output after enable | 600 ohm load | 1.2002 | 1.2004 | 1.2004 | V | 1.17 to 1.23 | startup |
 | Phase margin | 50 uA | 63.3 | 67.9 | 71.8 | deg | at least 50 (stretch 60) | stability |
 | Phase margin | 2 mA | 69.7 | 74.9 | 78.6 | deg | at least 50 (stretch 60) | stability |
