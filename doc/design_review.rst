@@ -924,8 +924,9 @@ holds the switch open in regulation over every mismatch sample (PA1 below).
 
 The rows on the climb, worst value and corner, against the revision before
 this change (dec2046, with ``ldo_ota`` and ``ldo_comp`` extracted; the
-``climb`` bench run on it unchanged, and ``recovery_fall`` read with the
-overload post of this revision from its ``overload`` waveforms):
+``climb`` bench run on it in its first form, with a 20 ns step, and
+``recovery_fall`` read with the overload post of this revision from its
+``overload`` waveforms):
 
 .. list-table::
    :header-rows: 1
@@ -996,7 +997,8 @@ Faults of the layout plan
      - ``make test`` of this revision, run whole, took 15 min 44 s on 8
        cores and 72.3 CPU-minutes, of which the simulations of the sign-off
        took 62.9 (``run_time.rst``); the four configurations ended SIGNOFF
-       PASS
+       PASS. ``.ci/run`` in a clean clone of the same design, with an
+       empty HOME, took 16 min 33 s with the same figures
 
 Review of the pass array
 ~~~~~~~~~~~~~~~~~~~~~~~~
