@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.report import emit, eng, run, say
+from measure.report import emit, eng, run, run_cases, say
 from measure.transient import (RAMP_FRACTION, enable_edge, final_value, largest_fall_mv,
                                ramp_fall_mv, read_waves, time_to_fraction, value_at)
 from measure.wavefile import MeasureError
@@ -51,10 +51,14 @@ def fall_from_half(time, vout, event, final):
     return fall, at, start, reach
 
 
+def read_case(folder, case):
+    """Waves of one case, with the time of EN's first rise and VOUT's final value."""
+    time, (vout, enable, vin) = read_waves(folder / f"climb_{case}.txt", COLUMNS)
+    return time, vout, enable, vin, enable_edge(time, enable), final_value(time, vout)
+
+
 def start_case(folder):
-    time, (vout, enable, _) = read_waves(folder / "climb_start.txt", COLUMNS)
-    edge = enable_edge(time, enable)
-    final = final_value(time, vout)
+    time, vout, enable, _, edge, final = read_case(folder, "start")
     fall, at, reach = ramp_fall_mv(time, vout, edge, final)
     say(f"climb start: vout {final:.5f} V final, {RAMP_FRACTION:.0%} {eng(reach, 's')} after EN, "
         f"largest fall {fall:.3f} mV at {eng(at, 's')}")
@@ -62,9 +66,7 @@ def start_case(folder):
 
 
 def pulse_case(folder):
-    time, (vout, enable, _) = read_waves(folder / "climb_pulse.txt", COLUMNS)
-    edge = enable_edge(time, enable)
-    final = final_value(time, vout)
+    time, vout, enable, _, edge, final = read_case(folder, "pulse")
     low = next_edge(time, enable, edge, "v(en)", rising=False)
     level = check_in_climb(time, vout, low, final, "the EN pulse")
     again = next_edge(time, enable, low, "v(en)", rising=True)
@@ -76,9 +78,7 @@ def pulse_case(folder):
 
 
 def dip_case(folder):
-    time, (vout, enable, vin) = read_waves(folder / "climb_dip.txt", COLUMNS)
-    edge = enable_edge(time, enable)
-    final = final_value(time, vout)
+    time, vout, _, vin, edge, final = read_case(folder, "dip")
     drop = np.flatnonzero((time > edge) & (vin < vin[0] - DIP_DROP))
     if len(drop) == 0:
         raise MeasureError(f"v(vin) never dips by {DIP_DROP} V after EN")
@@ -93,15 +93,7 @@ def dip_case(folder):
 
 def climb(folder):
     measures = {"start": start_case, "pulse": pulse_case, "dip": dip_case}
-    falls, failed = {}, []
-    for case in CASES:
-        try:
-            falls[case] = measures[case](folder)
-        except MeasureError as error:
-            say(f"climb {case}: {error}")
-            failed.append(case)
-    if failed:
-        raise MeasureError(f"no figures, since climb case {', '.join(failed)} failed")
+    falls = run_cases("climb", [(case, measures[case], (folder,)) for case in CASES])
     for case in CASES:
         emit("fall_mv", falls[case])
     worst = max(CASES, key=lambda case: falls[case])

@@ -8,7 +8,7 @@ import numpy as np
 from measure.netlist import mos_devices
 from measure.opcheck import VOUT_NOMINAL, VOUT_TOLERANCE
 from measure.rawfile import read_raw
-from measure.report import emit, eng, run, say
+from measure.report import emit, eng, run, run_cases, say
 from measure.transient import (FINAL_WINDOW, MICRO, RAMP_FRACTION, check_span, final_value,
                                largest_fall_mv, largest_vgs, read_waves, settling_time,
                                time_to_fraction, window_mean)
@@ -189,19 +189,10 @@ def limit_stress(folder, tag=STRESS_CASE):
 
 
 def overload(folder):
-    results = {}
-    failed = []
     steps = [(tag, short_case, (folder, tag)) for tag in SHORTS]
     steps += [(STEP, step_case, (folder,)), (HELD, held_case, (folder,)), (RAMP, onset_case, (folder,)),
               (f"{STRESS_CASE} stress", limit_stress, (folder,))]
-    for tag, measure, arguments in steps:
-        try:
-            results[tag] = measure(*arguments)
-        except MeasureError as error:
-            say(f"overload {tag}: {error}")
-            failed.append(tag)
-    if failed:
-        raise MeasureError(f"no figures, since overload case {', '.join(failed)} failed")
+    results = run_cases("overload", steps)
 
     for tag in SHORTS:
         current, peak, settle, drawn, fall = results[tag]

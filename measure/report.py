@@ -41,6 +41,24 @@ def run(main, argv):
         return 1
 
 
+def run_cases(label, steps):
+    """Run every (tag, measure, arguments) step and return their results by tag.
+
+    A failed step is reported and the others still run, so that one log names
+    every failure, and then no result is returned at all.
+    """
+    results, failed = {}, []
+    for tag, measure, arguments in steps:
+        try:
+            results[tag] = measure(*arguments)
+        except MeasureError as error:
+            say(f"{label} {tag}: {error}")
+            failed.append(tag)
+    if failed:
+        raise MeasureError(f"no figures, since {label} case {', '.join(failed)} failed")
+    return results
+
+
 def folder_argument(argv, usage):
     if len(argv) != 1:
         raise MeasureError(f"usage: {usage}")
