@@ -996,9 +996,10 @@ Faults of the layout plan
        runs in 33 s instead of 225 s.
      - ``make test`` of this revision, run whole, took 15 min 44 s on 8
        cores and 72.3 CPU-minutes, of which the simulations of the sign-off
-       took 62.9 (``run_time.rst``); the four configurations ended SIGNOFF
-       PASS. ``.ci/run`` in a clean clone of the same design, with an
-       empty HOME, took 16 min 33 s with the same figures
+       took 62.9; the four configurations ended SIGNOFF PASS. ``.ci/run`` in
+       a clean clone of the same design, with an empty HOME, took 16 min
+       38 s with the same figures, and its simulations 63.6 CPU-minutes
+       (``run_time.rst``, from that run)
 
 Review of the pass array
 ~~~~~~~~~~~~~~~~~~~~~~~~

@@ -132,7 +132,7 @@ Draw the three blocks, merge the pass array's fingers in its extraction, run the
 
     make test
 
-`make test` first installs the Python packages of `requirements.txt` (numpy, pytest, the klayout module and matplotlib) with pip (`make deps`), so it needs Python 3 with pip. It runs the four configurations side by side, the whole IP's on every core and each block's on two, with their logs in `build/logs/`. A whole run of this revision took 15.7 minutes on eight cores and about 72 CPU-minutes, and `doc/run_time.rst` gives the seconds of every bench at every corner (`python3 doc/run_time.py` after a run).
+`make test` first installs the Python packages of `requirements.txt` (numpy, pytest, the klayout module and matplotlib) with pip (`make deps`), so it needs Python 3 with pip. It runs the four configurations side by side, the whole IP's on every core and each block's on two, with their logs in `build/logs/`. A whole run of this revision took 15.7 minutes on eight cores and about 72 CPU-minutes, and `doc/run_time.rst` gives the seconds of every bench at every corner in a clean-clone run of `.ci/run` (`python3 doc/run_time.py` after a run).
 
 The benches of `signoff/ldo.toml` simulate `ldo_pass` from `build/merged/ldo_pass.spice`, its extraction with identical parallel fingers merged into one instance with m (`make merged`, which `make test` runs after `make layout`):
 
