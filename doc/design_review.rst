@@ -97,7 +97,7 @@ specification was eased for any of them.
      - The architecture said the output pole falls below the crossover at
        light load, against its own numbers.
      - Wording
-     - Text corrected.
+     - Corrected.
      - None needed
    * - DR10
      - The model as first defined takes only gm1, r1, C1, gm2, r2, Cc and Rz from block
@@ -1088,3 +1088,23 @@ samples runs from 3.11 mA (ss_3v0_m40) to 7.82 mA (ff_3v6_105) against 3 to
 8 mA, and from 3.01 to 7.96 mA in the run before the fix of PA1, which drew
 other random numbers for the same devices. The spread comes from the bias current over corners and from the
 mismatch of the one-finger sense replica against its sink.
+
+Datasheet statements on brown-out
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - DS1
+     - The datasheet claimed regulation down to the lock-out's falling
+       threshold, where VOUT is 0.98 to 1.06 V, and gave the follower's
+       figure for a 100 ns return to 3.3 V as one to 3.6 V.
+     - Minor
+     - Corrected.
+     - ``uvlo_fall_vout_v``, printed

@@ -40,10 +40,9 @@ Results
 -------
 The thresholds come from a VIN triangle in the ``vin_ramp`` bench (0 to VIN in
 300 us and down to 1.0 V in 300 us, 2 mA load), read on ``ok`` inside the IP. The
-last column is VOUT 1 us before ``ok`` falls. The table comes from the run
-``signoff run signoff/ldo.toml`` with the drawn core extracted and the other
-blocks as schematics, after the later changes to ``ok`` (its delay capacitor and
-the uvb clamp).
+table comes from the run ``signoff run signoff/ldo.toml`` with the drawn core
+extracted and the other blocks as schematics, after the later changes to ``ok``
+(its delay capacitor and the uvb clamp).
 
 .. list-table::
    :header-rows: 1
@@ -51,27 +50,21 @@ the uvb clamp).
    * - Corner
      - Rising threshold
      - Falling threshold
-     - VOUT before lock-out
    * - tt
      - 2.344 V
      - 2.063 V
-     - 1.1999 V
    * - ss_3v0_m40
      - 2.369 V
      - 2.117 V
-     - 1.1998 V
    * - ss_3v0_105
      - 2.479 V
      - 2.155 V
-     - 1.1997 V
    * - ff_3v6_105
      - 2.382 V
      - 2.052 V
-     - 1.1997 V
    * - ff_3v6_m40
      - 2.229 V
      - 1.978 V
-     - 1.2000 V
 
 The figures below the table were taken on the schematic before those changes.
 

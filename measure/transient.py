@@ -421,7 +421,7 @@ def undervoltage(folder, tag="triangle"):
     time, (vin, vout, ok) = read_waves(path, ["v(vin)", "v(vout)", "v(x1.xloop.ok)"])
     rise, fall, fall_at = undervoltage_thresholds(time, vin, ok)
 
-    # Take vout just before the lock-out, where the loop must still regulate
+    # Take vout just before the lock-out trips
     check_span(time, fall_at - UNDERVOLTAGE_LEAD, fall_at, "the lock-out")
     vout_there = value_at(time, vout, fall_at - UNDERVOLTAGE_LEAD)
     say(f"vin_ramp {tag}: ok rises at VIN {rise:.4f} V and falls at VIN {fall:.4f} V, "

@@ -6,7 +6,7 @@ The loop is a two-stage Miller amplifier. A PMOS-input current-mirror OTA drives
 
 Above the crossover Cc holds the pass gate to VOUT, so the pass device would carry ripple and fast edges of VIN straight to VOUT. Its source therefore sits on a quiet rail, vq, driven from VIN by an NMOS source follower whose gate sits on a 5 us RC filter. Every replica of the pass device is one or two 5 um fingers of the pass array itself, at its ends, so each shares the array's finger width, L, well and vq straps. The VSG clamp and the OTA's output mirror sit on vq too, and Mz is sized for the pass device's transconductance as the follower degenerates it.
 
-While VOUT is too low for M10 to give Mz its gate drive (during the soft-start ramp and after an overload), a switched rppd bypass ties Cc to VOUT, and it opens once a copy of M10 carries most of its current. Once closed, a latch holds it closed until then, so a climb at light load does not toggle it. An undervoltage lock-out keeps the pass gate at vq and the soft-start capacitor empty until VIN is high enough for the loop to regulate, so every start is soft, whether EN or VIN rises last.
+While VOUT is too low for M10 to give Mz its gate drive (during the soft-start ramp and after an overload), a switched rppd bypass ties Cc to VOUT, and it opens once a copy of M10 carries most of its current. Once closed, a latch holds it closed until then, so a climb at light load does not toggle it. An undervoltage lock-out keeps the pass gate at vq and the soft-start capacitor empty until VIN passes the rising threshold, so every start is soft, whether EN or VIN rises last.
 
 A current limit senses the pass current with one more replica on vq. Above about 250 times a bias-derived reference it lifts the pass gate, and a copy of the excess empties the soft-start capacitor, so the OTA leaves saturation. When the short or overload goes, VOUT returns through the soft-start ramp without overshoot.
 

@@ -2,7 +2,7 @@
 
 loudless-rail is a capless low-dropout regulator, delivered as hard IP in IHP SG13G2. It supplies 1.2 V from a 3.0 to 3.6 V rail to the VCO and charge pump of a SerDes clock PLL, for loads of 50 uA to 2 mA with 200 pF of decoupling on the load side. It is built for low output noise, since every microvolt on this rail becomes jitter in the PLL.
 
-The loop is a two-stage Miller amplifier. A PMOS-input current-mirror OTA drives the gate of a PMOS pass device, and an rppd divider of ratio two closes the loop against the 0.6 V reference that you supply at VREF. The Miller capacitor runs in series with a triode PMOS whose resistance tracks 1/gm of the pass device, so the compensation zero follows the output pole over the whole load range. An adaptive tail current in the OTA raises the crossover at full load, which sets the supply rejection at 100 kHz. Above the crossover the pass device would pass VIN to VOUT, so its source sits on a quiet rail, vq, which an NMOS source follower drives from VIN with its gate on a 5 us RC filter. Ripple and fast edges of VIN reach vq only through the follower's gate-drain capacitance against the filter. A soft-start ramps the reference seen by the OTA after enable, and an undervoltage lock-out holds the pass device off until VIN is high enough for the loop to regulate. A current limit holds a short at VOUT to a few milliamps, and the output comes back from it through the soft-start.
+The loop is a two-stage Miller amplifier. A PMOS-input current-mirror OTA drives the gate of a PMOS pass device, and an rppd divider of ratio two closes the loop against the 0.6 V reference that you supply at VREF. The Miller capacitor runs in series with a triode PMOS whose resistance tracks 1/gm of the pass device, so the compensation zero follows the output pole over the whole load range. An adaptive tail current in the OTA raises the crossover at full load, which sets the supply rejection at 100 kHz. Above the crossover the pass device would pass VIN to VOUT, so its source sits on a quiet rail, vq, which an NMOS source follower drives from VIN with its gate on a 5 us RC filter. Ripple and fast edges of VIN reach vq only through the follower's gate-drain capacitance against the filter. A soft-start ramps the reference seen by the OTA after enable, and an undervoltage lock-out holds the pass device off until VIN passes the rising threshold. A current limit holds a short at VOUT to a few milliamps, and the output comes back from it through the soft-start.
 
 ## Block diagram
 
@@ -105,7 +105,7 @@ The figures come from the sign-off run `signoff run signoff/ldo.toml` of this re
 | Lowest output, VIN dips from 3.3 to 2.5 V with 100 ns edges | 2 mA | 1.191 | 1.193 | 1.193 | V | at least 1.14 (project) | vin_ramp |
 | Settling after VIN reaches 3.0 V or EN rises again | 2 mA, every case above | 5.95 | 8.28 | 11.5 | us | at most 50 (project) | vin_ramp |
 | Follower gate-source voltage, largest | 2 mA, every vin_ramp case | 1.68 | 1.93 | 2.20 | V | | vin_ramp |
-| Follower gate-drain voltage, largest | 2 mA, every vin_ramp case | 3.10 | 3.14 | 3.17 | V | | vin_ramp |
+| Follower gate-drain voltage, largest | 2 mA, every vin_ramp case, dips with 100 ns edges from 3.3 V | 3.10 | 3.14 | 3.17 | V | | vin_ramp |
 | Current into a 1 ohm short | 2 mA and 50 uA | 3.74 | 5.09 | 7.10 | mA | 3 to 8 (project) | overload |
 | Current into a 1 ohm short, mismatch mean less and plus 3 sigma | 2 mA, 30 samples at ss_3v0_m40 and ff_3v6_105 | 3.11 | | 7.82 | mA | 3 to 8 (project) | limit_mismatch, 30 samples |
 | Input current during a 1 ohm short | 2 mA and 50 uA | 3.96 | 5.39 | 7.51 | mA | | overload |
@@ -233,7 +233,7 @@ With 24 kohm and 200 pF, the start-up from EN and the climb after a 1 ohm short 
 
 ### Gate stress at VIN of 3.6 V
 
-The sg13_hv devices are rated for a gate-source voltage of at most 3.3 V at 27 C by the process specification. The enable logic and the switches of the IP swing from rail to rail by design, so up to the full VIN sits across their gates, and the startup run gives 3.60 V at ff_3v6_105 and ff_3v6_m40 (on `xmrunhn` in `ldo_enable`). This follows the kit's own hv I/O cells, which are characterised at 3.6 V. These devices use L of at least 0.5 um (PMOS) and 0.6 um (NMOS). The other gates are kept below 3.3 V by the clamps on the soft-start node and on the pass gate, with one exception set by the edge rate of VIN. The follower's gate trails VIN through its 5 us filter, so a fast rise of VIN appears across its gate and drain. The vin_ramp run gives at most 3.17 V (ff_3v6_105) when VIN returns from 0 to 3.6 V in 100 ns, and 3.16 V when it rises from 0 in 1 us. A rise from 0 to 3.6 V much faster than 100 ns has not been simulated and can take this device above 3.3 V. The startup run names only the device with the largest value at each corner, so the other devices that see nearly the full VIN are not listed. Take this into account in your own reliability assessment if VIN stays near 3.6 V for long periods.
+The sg13_hv devices are rated for a gate-source voltage of at most 3.3 V at 27 C by the process specification. The enable logic and the switches of the IP swing from rail to rail by design, so up to the full VIN sits across their gates, and the startup run gives 3.60 V at ff_3v6_105 and ff_3v6_m40 (on `xmrunhn` in `ldo_enable`). This follows the kit's own hv I/O cells, which are characterised at 3.6 V. These devices use L of at least 0.5 um (PMOS) and 0.6 um (NMOS). The other gates are kept below 3.3 V by the clamps on the soft-start node and on the pass gate, with one exception set by the edge rate of VIN. The follower's gate trails VIN through its 5 us filter, so a fast rise of VIN appears across its gate and drain. The vin_ramp run gives at most 3.17 V (ff_3v6_105), both when VIN returns from 0 to 3.3 V in 100 ns and when it rises from 0 to 3.6 V in 1 us. A return from 0 to 3.6 V in 100 ns takes this device above 3.3 V. The startup run names only the device with the largest value at each corner, so the other devices that see nearly the full VIN are not listed. Take this into account in your own reliability assessment if VIN stays near 3.6 V for long periods.
 
 ### Undervoltage lock-out
 
@@ -247,7 +247,7 @@ The lock-out thresholds are read on the internal `ok` node while VIN rises from 
 | ff_3v6_105 | 2.382 | 2.052 |
 | ff_3v6_m40 | 2.229 | 1.978 |
 
-Below the falling threshold the pass device is switched off, and above the rising threshold the output restarts through the soft-start. A dip that stays above the falling threshold rides through without a restart. In the same run VOUT was within 0.4 mV of 1.2 V at 2 mA 1 us before the lock-out tripped, at every corner, so the loop still regulates down to the falling threshold.
+Below the falling threshold the pass device is switched off, and above the rising threshold the output restarts through the soft-start. A dip that stays above the falling threshold rides through without a restart, but not in regulation. At 2 mA the pass device leaves regulation well above the falling threshold, and VOUT falls with VIN (VOUT 1 us before the trip is 0.98 to 1.06 V in the vin_ramp run).
 
 ### Edge rate of VIN
 
