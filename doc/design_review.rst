@@ -97,7 +97,7 @@ specification was eased for any of them.
      - The architecture said the output pole falls below the crossover at
        light load, against its own numbers.
      - Wording
-     - Corrected.
+     - Text corrected.
      - None needed
    * - DR10
      - The model as first defined takes only gm1, r1, C1, gm2, r2, Cc and Rz from block
@@ -1102,9 +1102,9 @@ Datasheet statements on brown-out
      - Fix
      - Covered by
    * - DS1
-     - The datasheet claimed regulation down to the lock-out's falling
-       threshold, where VOUT is 0.98 to 1.06 V, and gave the follower's
-       figure for a 100 ns return to 3.3 V as one to 3.6 V.
+     - The datasheet claimed regulation down to the falling threshold, where
+       the extracted vin_ramp run gives VOUT of 0.98 to 1.06 V, and named
+       3.6 V for the follower's 100 ns return to 3.3 V.
      - Minor
      - Corrected.
      - ``uvlo_fall_vout_v``, printed

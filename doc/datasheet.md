@@ -233,7 +233,7 @@ With 24 kohm and 200 pF, the start-up from EN and the climb after a 1 ohm short 
 
 ### Gate stress at VIN of 3.6 V
 
-The sg13_hv devices are rated for a gate-source voltage of at most 3.3 V at 27 C by the process specification. The enable logic and the switches of the IP swing from rail to rail by design, so up to the full VIN sits across their gates, and the startup run gives 3.60 V at ff_3v6_105 and ff_3v6_m40 (on `xmrunhn` in `ldo_enable`). This follows the kit's own hv I/O cells, which are characterised at 3.6 V. These devices use L of at least 0.5 um (PMOS) and 0.6 um (NMOS). The other gates are kept below 3.3 V by the clamps on the soft-start node and on the pass gate, with one exception set by the edge rate of VIN. The follower's gate trails VIN through its 5 us filter, so a fast rise of VIN appears across its gate and drain. The vin_ramp run gives at most 3.17 V (ff_3v6_105), both when VIN returns from 0 to 3.3 V in 100 ns and when it rises from 0 to 3.6 V in 1 us. A return from 0 to 3.6 V in 100 ns takes this device above 3.3 V. The startup run names only the device with the largest value at each corner, so the other devices that see nearly the full VIN are not listed. Take this into account in your own reliability assessment if VIN stays near 3.6 V for long periods.
+The sg13_hv devices are rated for a gate-source voltage of at most 3.3 V at 27 C by the process specification. The enable logic and the switches of the IP swing from rail to rail by design, so up to the full VIN sits across their gates, and the startup run gives 3.60 V at ff_3v6_105 and ff_3v6_m40 (on `xmrunhn` in `ldo_enable`). This follows the kit's own hv I/O cells, which are characterised at 3.6 V. These devices use L of at least 0.5 um (PMOS) and 0.6 um (NMOS). The other gates are kept below 3.3 V by the clamps on the soft-start node and on the pass gate, with one exception set by the edge rate of VIN. The follower's gate trails VIN through its 5 us filter, so a fast rise of VIN appears across its gate and drain. The vin_ramp run, with the drawn blocks extracted, gives at most 3.17 V (ff_3v6_105), both when VIN returns from 0 to 3.3 V in 100 ns and when it rises from 0 to 3.6 V in 1 us. A return from 0 to 3.6 V in 100 ns takes this device above 3.3 V. The startup run names only the device with the largest value at each corner, so the other devices that see nearly the full VIN are not listed. Take this into account in your own reliability assessment if VIN stays near 3.6 V for long periods.
 
 ### Undervoltage lock-out
 
@@ -247,7 +247,7 @@ The lock-out thresholds are read on the internal `ok` node while VIN rises from 
 | ff_3v6_105 | 2.382 | 2.052 |
 | ff_3v6_m40 | 2.229 | 1.978 |
 
-Below the falling threshold the pass device is switched off, and above the rising threshold the output restarts through the soft-start. A dip that stays above the falling threshold rides through without a restart, but not in regulation. At 2 mA the pass device leaves regulation well above the falling threshold, and VOUT falls with VIN (VOUT 1 us before the trip is 0.98 to 1.06 V in the vin_ramp run).
+Below the falling threshold the pass device is switched off, and above the rising threshold the output restarts through the soft-start. A dip that stays above the falling threshold rides through without a restart, but not in regulation. At 2 mA the pass device leaves regulation well above the falling threshold, and VOUT falls with VIN (VOUT 1 us before the trip is 0.98 to 1.06 V in the vin_ramp run, drawn blocks extracted).
 
 ### Edge rate of VIN
 
